@@ -1,0 +1,56 @@
+# ODDS: `make` builds the library and its committed views, `make check` tests and signs it off.
+
+PYTHON ?= python3
+VENV := build/venv
+HDL21 := build/hdl21
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := odds_delay_1 odds_endtap
+STICKS := $(CELLS:%=cells/%.stick)
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard odds/*.py)
+
+.PHONY: all build views check test signoff clean
+
+all: build views
+
+build: build/gds/.done build/cells/.done
+
+# Python environments
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# hdl21 lives in a venv of its own; vlsirtools writes the SPICE, so it is pinned too
+$(HDL21)/.done:
+	$(PYTHON) -m venv $(HDL21)
+	$(HDL21)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0
+	touch $@
+
+# layout and LEF
+build/gds/.done: $(VENV)/.done $(STICKS) $(SOURCES)
+	$(PY) -m odds.build --gds build/gds --lef build/lef $(STICKS)
+	touch $@
+
+# schematics
+build/cells/.done: $(HDL21)/.done odds/netlists.py
+	$(HDL21)/bin/python -m odds.netlists --out build/cells
+	touch $@
+
+# committed views, copied from what was just built
+views: build
+	cp build/lef/*.lef lef/
+	cp build/cells/*.spice cells/
+
+test: $(VENV)/.done build
+	$(PY) -m pytest -q
+
+signoff: build
+	signoff run signoff/odds.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+"""Draw every stick diagram into build/gds and write its LEF into build/lef."""
+
+import argparse
+import os
+import sys
+
+from . import compiler, lef
+from . import stick as s
+
+# cells with no signal that the library places at the ends of a line
+ENDCAPS = ("odds_endtap",)
+
+
+def directions(stick):
+    """A pin on a diffusion is driven by the slice; a pin that only reaches gates is an input."""
+    driven = {net for device in stick.devices for net in (device.left, device.right)}
+    return {pin.name: "OUTPUT" if pin.name in driven else "INPUT" for pin in stick.pins}
+
+
+def build(path, gds_folder, lef_folder):
+    stick = s.parse(path)
+    gds = os.path.join(gds_folder, stick.name + ".gds")
+    compiler.write_gds(stick, gds)
+    macro_class = "CORE WELLTAP" if stick.name in ENDCAPS else "CORE"
+    lef.write_lef(gds, stick.name, os.path.join(lef_folder, stick.name + ".lef"),
+                  directions(stick), macro_class)
+    return stick.name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sticks", nargs="+")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--lef", default="build/lef")
+    args = parser.parse_args(argv)
+
+    os.makedirs(args.lef, exist_ok=True)
+    failed = 0
+    for path in args.sticks:
+        try:
+            print("drew", build(path, args.gds, args.lef))
+        except (s.StickError, lef.LefError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
