@@ -293,6 +293,8 @@ class Parser:
             else:
                 ends.append(self.number(word))
         x1, x2 = ends
+        if x1 >= x2:
+            self.fail(words[4], f"pin {name} needs X1 < X2")
         if x2 - x1 < t.PIN_MIN_LENGTH - 1e-9:
             self.fail(words[4], f"pin {name} is {x2 - x1:.3f} um long, under the template's {t.PIN_MIN_LENGTH:g} um")
         if x1 < 0 or x2 > self.stick.width + 1e-9:

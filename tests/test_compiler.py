@@ -1,0 +1,176 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from odds import compiler, template
+from odds.stick import StickError
+from odds.template import LAYERS
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases" / "stick"
+WIDTH = template.width_for_sites(5)
+LINE_Y = (1.79, 1.99)
+
+
+def layer(layout, name):
+    spec = LAYERS[name]
+    return layout.layer(spec.layer, spec.datatype)
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(layout, name)))
+
+
+def labels(layout, cell, name):
+    return list(db.Texts(cell.begin_shapes_rec(layer(layout, name))).each())
+
+
+def area(x1, y1, x2, y2):
+    return db.Region(db.DBox(x1, y1, x2, y2).to_itype(template.DBU))
+
+
+def dbox(box):
+    return box.to_dtype(template.DBU)
+
+
+def boxes(shapes):
+    return [dbox(polygon.bbox()) for polygon in shapes.merged().each()]
+
+
+def covers(shapes, x1, y1, x2, y2):
+    return (area(x1, y1, x2, y2) - shapes).is_empty()
+
+
+@pytest.fixture(scope="module")
+def delay():
+    return compiler.compile_stick(str(CELLS / "odds_delay_1.stick"))
+
+
+@pytest.fixture(scope="module")
+def endtap():
+    return compiler.compile_stick(str(CELLS / "odds_endtap.stick"))
+
+
+def test_rails(delay):
+    metal1 = region(*delay, "Metal1")
+    assert covers(metal1, 0, -0.22, WIDTH, 0.22)
+    assert covers(metal1, 0, 3.56, WIDTH, 4.00)
+
+
+def test_wells_and_implants(delay):
+    assert dbox(region(*delay, "NWell").bbox()) == db.DBox(-0.24, 1.75, WIDTH + 0.24, 4.17)
+    psd = region(*delay, "pSD")
+    assert covers(psd, 0, -0.18, WIDTH, 0.18)
+    assert covers(psd, 0, 1.76, WIDTH, 3.60)
+
+
+def test_boundary(delay):
+    boundary = region(*delay, "prBoundary").merged()
+    assert boundary.is_box()
+    assert dbox(boundary.bbox()) == db.DBox(0, 0, WIDTH, 3.78)
+
+
+def test_substrate_tap(delay):
+    tap = region(*delay, "Activ").merged().interacting(area(0, -0.01, WIDTH, 0.01))
+    assert boxes(tap) == [db.DBox(0, -0.15, WIDTH, 0.15)]
+    contacts = region(*delay, "Cont").interacting(tap)
+    assert sorted(box.left for box in boxes(contacts)) == pytest.approx(
+        [0.16 + 0.48 * k for k in range(5)])
+
+
+def test_device_rows(delay):
+    activ = boxes(region(*delay, "Activ"))
+    pmos = [box for box in activ if box.bottom >= 1.75 and box.top < 3.63]
+    nmos = [box for box in activ if box.bottom > 0.15 and box.top < 1.75]
+    assert len(pmos) == len(nmos) == 2
+    assert all(box.top <= 3.30 + 1e-9 for box in pmos)
+    assert all(box.bottom == pytest.approx(0.50) for box in nmos)
+
+
+def test_pins_have_labels(delay):
+    pins = list(region(*delay, "Metal2.pin").merged().each())
+    found = {text.string: text.position() for text in labels(*delay, "Metal2.text")}
+    assert sorted(found) == ["A", "Y"]
+    for pin in pins:
+        assert any(pin.inside(point) for point in found.values())
+    line_in = next(dbox(pin.bbox()) for pin in pins if pin.inside(found["A"]))
+    line_out = next(dbox(pin.bbox()) for pin in pins if pin.inside(found["Y"]))
+    assert (line_in.bottom, line_in.top) == pytest.approx(LINE_Y)
+    assert (line_out.bottom, line_out.top) == pytest.approx(LINE_Y)
+    assert line_in.left == 0
+    assert line_out.right == pytest.approx(WIDTH)
+
+
+def test_via1_on_grid(delay):
+    vias = list(region(*delay, "Via1").each())
+    assert vias
+    for via in vias:
+        box = via.bbox()
+        assert (box.left + box.right) % 10 == 0
+        assert (box.bottom + box.top) % 10 == 0
+
+
+def test_mirrored_keeps_line_track(delay):
+    layout, cell = delay
+    top = layout.create_cell("mirrored")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, 0, 3780)))
+    pins = boxes(region(layout, top, "Metal2.pin"))
+    assert len(pins) == 2
+    for pin in pins:
+        assert (pin.bottom, pin.top) == pytest.approx(LINE_Y)
+
+
+def test_abutted_copies_join_line(delay):
+    layout, cell = delay
+    top = layout.create_cell("pair")
+    for x in (0, 2400):
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
+    metal2 = region(layout, top, "Metal2").merged()
+    found = labels(layout, top, "Metal2.text")
+    second_in = next(text.position() for text in found if text.string == "A" and text.position().x > 2400)
+    first_out = next(text.position() for text in found if text.string == "Y" and text.position().x < 2400)
+    line = next(polygon for polygon in metal2.each() if polygon.inside(second_in))
+    assert line.inside(first_out)
+
+    wiring = region(*delay, "Metal2") - region(*delay, "Metal2.pin")
+    for x in (0, WIDTH):
+        assert wiring.interacting(area(x - 0.001, -1, x + 0.001, 5)).is_empty()
+
+
+def test_failed_cell_writes_nothing(tmp_path):
+    out = tmp_path / "odds_case.gds"
+    with pytest.raises(StickError, match="unknown net"):
+        compiler.write_gds(str(CASES / "unknown_net.stick"), str(out))
+    assert not out.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+class MissingLibrary:
+    def name(self):
+        return "nokit_dev"
+
+
+def test_library_not_loaded(monkeypatch):
+    monkeypatch.setattr("odds.compiler.kit.load_pcells", MissingLibrary)
+    with pytest.raises(StickError, match=r"odds_delay_1\.stick:9:1: create_cell returned None"):
+        compiler.compile_stick(str(CELLS / "odds_delay_1.stick"))
+
+
+def test_device_too_wide_for_row():
+    with pytest.raises(StickError, match=r"nmos_too_wide\.stick:5:1: nmos Activ .* above the NMOS row"):
+        compiler.compile_stick(str(CASES / "nmos_too_wide.stick"))
+
+
+def test_endtap(endtap):
+    layout, cell = endtap
+    width = template.width_for_sites(2)
+    assert cell.child_instances() == 0
+    metal1 = region(layout, cell, "Metal1")
+    assert covers(metal1, 0, -0.22, width, 0.22)
+    assert covers(metal1, 0, 3.56, width, 4.00)
+    assert boxes(region(layout, cell, "Activ")) == [db.DBox(0, -0.15, width, 0.15),
+                                                   db.DBox(0, 3.63, width, 3.93)]
+    assert dbox(region(layout, cell, "NWell").bbox()) == db.DBox(-0.24, 1.75, width + 0.24, 4.17)
+    assert covers(region(layout, cell, "pSD"), 0, -0.18, width, 0.18)

@@ -1,0 +1,57 @@
+from pathlib import Path
+
+import pytest
+
+from odds import stick
+from odds.stick import StickError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "stick"
+
+
+def failure(name):
+    with pytest.raises(StickError) as caught:
+        stick.parse(CASES / f"{name}.stick")
+    return caught.value
+
+
+@pytest.mark.parametrize("name, line, column, words", [
+    ("value_missing", 5, 1, "'pmos' takes 5 values"),
+    ("unknown_statement", 5, 1, "unknown statement 'transistor'"),
+    ("unknown_net", 5, 22, "unknown net 'B'"),
+    ("unknown_layer", 5, 7, "unknown layer 'Metal9'"),
+    ("under_wmin", 5, 12, "Wmin"),
+    ("uncontacted", 5, 12, "without contacts"),
+    ("pin_between_tracks", 5, 14, "off the track grid"),
+    ("pin_above_tracks", 5, 14, "off the track grid"),
+    ("width_off_sites", 2, 7, "not a whole number of 0.48 um sites"),
+    ("pin_short", 5, 16, "under the template's 0.72 um"),
+    ("pin_near_side", 5, 21, "must touch the side or stay 0.21 um"),
+])
+def test_failure_names_file_line_column(name, line, column, words):
+    error = failure(name)
+    assert (error.line, error.column) == (line, column)
+    assert f"{name}.stick:{line}:{column}: " in str(error)
+    assert words in str(error)
+
+
+def test_missing_file():
+    with pytest.raises(StickError, match="absent.stick.*cannot read"):
+        stick.parse(CASES / "absent.stick")
+
+
+def test_minimal():
+    minimal = stick.parse(CASES / "minimal.stick")
+    assert minimal.width == 2.40
+    assert minimal.sites == 5
+    assert minimal.devices[0].width == 0.30
+
+
+def test_delay_1():
+    delay = stick.parse(ROOT / "cells" / "odds_delay_1.stick")
+    assert delay.sites == 5
+    assert len(delay.devices) == 4
+    line_in, line_out = delay.pin("A"), delay.pin("Y")
+    assert line_in.track == line_out.track == 4
+    assert line_in.x1 == 0
+    assert line_out.x2 == delay.width
