@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan of ODDS was reviewed once before any cell was drawn. The ten cases
+below are the ones that held, each with what we changed and where it is
+covered. A row whose cover is an issue or a release is not covered yet, and the
+part it needs stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - What goes wrong
+     - What we do
+     - Covered by
+   * - DR1
+     - In the routed block the power grid is built before global placement,
+       so no stripe lands on the Metal3 strap of odds_tdelay_1, VDDT floats and
+       routed LVS fails.
+     - Test-supply slices are placed at fixed positions in a floorplan hook,
+       under a VDDT stripe with vias down to their straps, before the grid is
+       built.
+     - Issue 4 (signoff's routed check with odds_tdelay_1 in the block, and a
+       block test that every VDDT pin is on net VDDT).
+   * - DR2
+     - Two T flip-flops, one on each clock edge, on one reset: released while
+       CLK is high, the falling one toggles first and the 90 and 270 degree
+       phases swap. The Verilog model starts either way, so the logic check
+       cannot see it.
+     - The 90 degree stage is odds_dffn_1, a falling-edge D flip-flop that
+       samples the 0 degree Q, so the order is fixed by construction.
+     - Release 2 (bench divider_phases, releasing RN once with CLK high and
+       once with CLK low).
+   * - DR3
+     - Two stages sized like sg13g2_inv_1 give only about 110 ps (tt) and
+       175 ps (ss) of offset, and a sampler as slow as sg13g2_dfrbp_1 leaves
+       about 10 ps of it. The trip formula N / (N - 2) ignored setup and hold.
+     - Trips are written as (N - 2) d_T = N d - t_setup for calibrate and
+       N d + t_hold for detect. Spec rows: no flip for a 3 % droop, both
+       flipped before 0.8 of VDD. Stage delay and sampler are sized together.
+     - Issue 4 (setup and hold of odds_sample_1 against two stage delays) and
+       Release 2 (bench detector_sweep at tt and ss, extracted, against the
+       hand estimate from the single-stage delay).
+   * - DR4
+     - Sweeping VDDT down to VDD / 2 runs past the alias point near 0.74 V,
+       where the experimental line lags by half a period and the outputs read
+       "no droop" again.
+     - The sweep runs from VDD down to 0.8 of VDD, counts each output's first
+       change and reports the two trips apart.
+     - Release 2 (bench detector_sweep, and a test of the trip finder on a
+       record that flips back).
+   * - DR5
+     - The ORFS floorplan step runs eliminate_dead_logic and unbuffer before
+       any dont_touch of ours, and deletes odds_endtap (no signal pin) and
+       odds_delay_1 (a buffer to the resizer).
+     - PRE_FLOORPLAN_TCL runs global_connect and sets every non-clocked ODDS
+       instance dont_touch; clocked cells drive block ports.
+     - Issue 3 (signoff's routed check, and a block test that the placed
+       instances hold every row cell).
+   * - DR6
+     - Datasheets built by ``make`` from signoff's figures cannot be made on
+       a fresh clone, before ``signoff run`` has run.
+     - Datasheets are written from the committed Liberty and LEF only and name
+       the run that made them.
+     - Issue 3 (``make`` on a fresh clone in CI).
+   * - DR7
+     - The characteriser loads no transistor model: the kit's .spiceinit
+       resolves $PDK_ROOT/$PDK, and PDK names another kit here; with an empty
+       HOME there is no .spiceinit at all.
+     - Every run folder gets its own .spiceinit with absolute OSDI paths under
+       $PDK_ROOT/ihp-sg13g2; nothing reads PDK or HOME.
+     - Issue 3 (a characteriser test with an empty HOME and PDK=nokit).
+   * - DR8
+     - Bisected setup, hold, recovery and removal at two corners take about
+       2,560 transients, 166 core-minutes, which is 83 minutes on two cores
+       before anything else runs.
+     - Budgets are kept in core-minutes. A constraint search starts from one
+       transient that steps the offset every cycle and refines it in two or
+       three runs; sweeps stop at the first change of both outputs.
+     - Issues 3 to 5 (CI timed on this machine and under ``taskset -c 0,1``
+       at every release). Issue 2 reports its CI time in its closing note.
+   * - DR9
+     - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
+       Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
+       horizontal track.
+     - The block has its own track file: horizontal tracks every 0.42 um from
+       0.21 um (3.78 um is 9 x 0.42, so mirrored rows match), vertical every
+       0.48 um.
+     - Issue 3 (the track file) and Release 3 (the pin-access report: every
+       slice pin has an access point).
+   * - DR10
+     - The flip-flop widths were below the kit's equivalents, which are drawn
+       on Metal1 alone and give no tracks to buses.
+     - Widths are estimated from the kit's equivalents plus 20 %:
+       odds_sample_1 30 sites, odds_tff_1 and odds_dffn_1 34.
+     - Issues 4 and 5 (signoff's area figures against the kit's, in the
+       datasheets).
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two more cases.
+Neither part is built yet, so the rule is written here and on the part's row
+of ``signoff/pending``, and the case will be simulated when the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - What goes wrong
+     - What we do
+     - Covered by
+   * - 1
+     - The divider's spacing limit is 5 % of a quarter output period, but its
+       errors are fixed delays (Q against QN, rising against falling
+       clock-to-Q). A bench at a slow clock passes a divider that misses the
+       limit at the test chip's 400 MHz.
+     - Bench divider_phases runs with CLK at 400 MHz, the test chip's clock,
+       at tt and ss, with the same stated load on all four phase outputs.
+     - Release 2 (bench divider_phases; row ``plan:bench:divider_phases``).
+   * - 2
+     - Eight three-state drivers share the tap bus of odds_pline_8. With every
+       SEL low the bus floats; a change from one tap to the next leaves a gap
+       or an overlap, and an overlap while an edge sits between the two taps
+       makes the drivers fight and can add a clock pulse.
+     - SEL is one-hot. The bus has a keeper (or a default driver) that holds
+       it while no tap is selected. SEL may change only while the line is
+       quiet, between the edge leaving the last stage and the next clock edge.
+       odds_pdelay_1 and odds_pline_8 are drawn to these rules.
+     - Release 2 (a bench for all SEL low and for changes between neighbouring
+       taps under a running clock; rows ``plan:cell:odds_pdelay_1``,
+       ``plan:block:odds_pline_8`` and ``plan:bench:pline_select``).

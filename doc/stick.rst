@@ -1,0 +1,130 @@
+Stick diagrams and the compiler
+===============================
+
+Every ODDS slice is drawn from a stick diagram in ``cells/CELL.stick``. The
+diagram says where the transistors stand and how they are wired, and the
+compiler in ``odds/compiler.py`` turns it into ``klayout.db`` geometry. The
+transistors are the kit's own ``nmos`` and ``pmos`` PCells from SG13_dev,
+placed with string parameters (``w='0.74u'``, ``l='0.13u'``, ``ng='1'``).
+Everything else, the poly contacts, vias, taps, rails, wells, implants, pins and
+boundary, is drawn by our primitives in ``odds/primitives.py`` to the slice
+template in ``odds/template.py``.
+
+The schematic of a slice is written apart from its stick diagram, from an hdl21
+module in ``odds/netlists.py``, so that LVS compares two independent
+descriptions of the cell.
+
+An example
+----------
+
+``cells/odds_delay_1.stick`` is the whole delay stage::
+
+   cell odds_delay_1
+   sites 5
+   nets A Y mid
+
+   column first 0.62
+   column second 1.64
+
+   pmos first  1.12u VDD A mid
+   nmos first  0.74u VSS A mid
+   pmos second 1.12u VDD mid Y
+   nmos second 0.74u VSS mid Y
+
+   contact first A 0.47 1.89 h
+   via1 A 0.47 1.89
+   strap Metal1 A 0.325 1.62 0.615 1.995
+
+   contact second mid 1.49 1.60
+   strap Metal1 mid 0.795 1.47 1.57 1.73
+
+   via1 Y 1.895 1.89
+
+   pin A Metal2 4 left 0.72
+   pin Y Metal2 4 1.68 right
+
+Each column holds at most one PMOS and one NMOS, centred on the column's x.
+A device line gives the width and the nets of the left diffusion, the gate and
+the right diffusion. The compiler then does the routine wiring on its own:
+
+* a diffusion on VSS (NMOS) or VDD (PMOS) gets a Metal1 strap into its rail;
+* the NMOS and PMOS of one column whose left (or right) diffusions carry the
+  same signal are joined by a vertical Metal1 strap between the rows;
+* the two gates of a column on the same net are joined in poly.
+
+What is left, the gate contacts, the straps between columns, the vias and the
+pins, is written out in the diagram. All coordinates are in um, from the
+slice's lower-left corner.
+
+Statements
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Statement
+     - Meaning
+   * - ``cell NAME``
+     - name of the slice and of its GDS top cell
+   * - ``sites N`` or ``width UM``
+     - width, a whole number of 0.48 um sites
+   * - ``nets NAME ...``
+     - signal nets; VDD and VSS always exist
+   * - ``column NAME X``
+     - a gate column at x
+   * - ``pmos COLUMN W LEFT GATE RIGHT``, ``nmos ...``
+     - a transistor; ``W`` as the PCell takes it, such as ``0.74u``
+   * - ``contact COLUMN NET X Y [h|v]``
+     - a poly contact joined to that column's gate; ``h`` puts the Metal1
+       endcaps along x, ``v`` (the default) along y
+   * - ``strap LAYER NET X1 Y1 X2 Y2``
+     - a rectangle on GatPoly, Metal1, Metal2 or Metal3
+   * - ``via1 NET X Y``, ``via2 NET X Y``
+     - a via with its metal enclosures; the centre is snapped to the 5 nm grid
+   * - ``pin NAME LAYER TRACK X1 X2``
+     - a Metal2 pin on a track; ``left`` and ``right`` stand for the sides
+
+A ``#`` starts a comment.
+
+Rows and tracks
+---------------
+
+The NMOS Activ starts at y = 0.50 um, where the poly end cap still clears the
+substrate tap's pSD by the 0.30 um of pSD.j. The PMOS Activ ends at
+y = 3.30 um, because the PCell's own pSD reaches 0.30 um past it and the
+template's pSD stops at 3.60 um. A device that leaves its row is refused.
+
+Pins lie on the Metal2 tracks of the template, centred at y = 0.21 + 0.42k um.
+The line track k = 4 is the middle of the slice, so a slice flipped into a
+mirrored row keeps its line on the same track. A line pin touches its side of
+the slice, and two slices that abut join their line in one Metal2 run. Any other
+Metal2 on a track keeps 0.21 um from the side.
+
+Errors
+------
+
+The parser and the compiler stop at the first error and name the file, line and
+column, for example::
+
+   cells/odds_delay_1.stick:9:22: unknown net 'B' (declare it on the nets line)
+
+They refuse an unknown statement, net, column or layer, a line with a value
+missing, a width under the PCell's Wmin of 0.15u, a width under 0.30u that is
+off the 10 nm raster (the PCell draws such a finger without contacts), a pin
+off the track grid or shorter than 0.72 um, Metal2 ending between 0 and
+0.21 um from a side, a width that is not a whole number of sites, a device that
+leaves its row, and a PCell library that did not load (``create_cell``
+returning None). A PCell variant that comes back without contacts is refused
+too. Nothing is written for a cell that failed: the GDS is written to a
+temporary file and moved into place only when the whole cell was drawn.
+
+Design rules are left to the kit's DRC deck, which signoff runs on every build.
+
+In the GDS
+----------
+
+``make`` writes ``build/gds/CELL.gds``. The PCell variants are turned into
+plain cells named after the slice (``odds_delay_1_nmos_0p74``), so that two
+slices can be read into one layout without a clash of names. The same drawing
+code serves the KLayout PCell library ODDS (``odds/library.py``), which keeps
+the transistors as live SG13_dev PCells.

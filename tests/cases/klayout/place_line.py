@@ -1,0 +1,8 @@
+# Run inside the KLayout application: place a line from the ODDS library and print what came out.
+import pya
+
+library = pya.Library.library_by_name("ODDS")
+print("cells:", " ".join(sorted(library.layout().pcell_names())) if library else "none")
+layout = pya.Layout()
+line = layout.create_cell("odds_line", "ODDS", {"stages": 2})
+print("line:", line.bbox().width() if line else "none")

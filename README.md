@@ -1,0 +1,78 @@
+# ODDS
+
+ODDS is a library of KLayout PCells for IHP SG13G2. It draws digital
+primitives and delay-line slices on the kit's CoreSite, so that the slices of a
+line abut left to right and pass the line's signal on one Metal2 track. The
+target is the droop detector of the IHP test chip and the T-flip-flop phase
+divider beside it.
+
+Release 1 is under way. Two slices are drawn and pass the layout checks:
+
+| Cell | Function | Size | Pins |
+|---|---|---|---|
+| odds_delay_1 | two-inverter delay stage, inverters sized as sg13g2_inv_1 | 5 sites, 2.40 x 3.78 um | A (Metal2 track 4, left side), Y (track 4, right side) |
+| odds_endtap | end and tap slice: rails, taps and wells, no device | 2 sites, 0.96 x 3.78 um | none |
+
+What is not built yet is listed, with its reason, in `signoff/pending`.
+
+## Building and checking
+
+On a fresh machine, from the repository's root:
+
+    make          # builds the library: GDS under build/gds and the committed views (lef/, cells/*.spice)
+    make check    # runs the tests and the whole sign-off
+
+`make check` builds into build/ only and never touches the committed views, so
+the sign-off compares them with what was just built. CI runs `make check`
+(`.ci/run`).
+
+The build needs:
+
+- the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`);
+- Python 3.10 or newer with `venv`; the Makefile installs the klayout module and
+  pytest in `build/venv`, and hdl21 7.0.0 with ihp-hdl21 7.0.0 in a venv of
+  their own, `build/hdl21`;
+- `signoff`, the sign-off command of this machine. It is the project's
+  sign-off: `signoff run signoff/odds.toml` judges what `make` built. Only a
+  run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+  every failing item stands on `signoff/pending`.
+
+The specification, `signoff/odds.limits.toml`, is locked and is never edited
+here. The cell list, the views and the rebuilt views are in
+`signoff/odds.toml`.
+
+## Placing the cells in KLayout
+
+The same drawing code is registered as the KLayout PCell library ODDS. Start
+KLayout with the kit's folder and ours on `KLAYOUT_PATH`:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/klayout klayout -e
+
+The macro `klayout/pymacros/odds.lym` registers the library when KLayout
+starts, after the kit's own macro has registered SG13_dev. The library browser
+then lists ODDS with `odds_delay_1`, `odds_endtap` (parameter: width in sites)
+and `odds_line` (an end slice, N delay stages and an end slice; parameter:
+stages). `tests/test_klayout_macro.py` starts the KLayout application in this
+way (`klayout -zz`) and places a line from the library.
+
+From Python, headless:
+
+    import klayout.db as db
+    from odds import kit, library
+
+    kit.load_pcells()
+    library.load()
+    layout = db.Layout()
+    line = layout.create_cell("odds_line", "ODDS", {"stages": 8})
+
+## Where things are
+
+| Path | Holds |
+|---|---|
+| odds/ | template, primitives, stick parser and compiler, PCell library, LEF writer, hdl21 netlists |
+| cells/ | one stick diagram (`.stick`) and one schematic (`.spice`, written by `odds/netlists.py`) per cell |
+| lef/ | LEF abstracts, written by `odds/lef.py` from the drawn layout |
+| klayout/ | the autorun macro of the PCell library |
+| signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
+| tests/ | pytest; `cases/` holds inputs we write |
+| doc/ | design notes (`stick.rst` on the stick format) and the design review table |
