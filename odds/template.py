@@ -62,7 +62,7 @@ class Layer:
     datatype: int
 
 
-# layer numbers from the kit's layer map (sg13g2.map)
+# layer numbers of the kit (its layer properties, sg13g2.lyp)
 LAYERS = {
     "Activ": Layer("Activ", 1, 0),
     "GatPoly": Layer("GatPoly", 5, 0),

@@ -1,3 +1,7 @@
+import os
+from pathlib import Path
+from xml.etree import ElementTree
+
 import pytest
 
 from odds import template
@@ -36,3 +40,15 @@ def test_line_track_is_middle_of_slice():
 
 def test_tap_contacts():
     assert template.tap_contact_xs(2.40) == pytest.approx([0.16, 0.64, 1.12, 1.60, 2.08])
+
+
+def test_layer_numbers_follow_the_kit():
+    properties = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    sources = {}
+    for entry in ElementTree.parse(properties).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source:
+            sources[name] = source
+    for name, layer in template.LAYERS.items():
+        kit_name = name if "." in name else f"{name}.boundary" if name == "prBoundary" else f"{name}.drawing"
+        assert sources.get(kit_name) == f"{layer.layer}/{layer.datatype}", name
