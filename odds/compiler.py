@@ -157,10 +157,7 @@ class Compiler:
         for strap in self.stick.straps:
             self.canvas.rect(strap.layer, *strap.box)
         for via in self.stick.vias:
-            if via.level == 1:
-                p.via1(self.canvas, via.x, via.y)
-            else:
-                p.via2(self.canvas, via.x, via.y)
+            p.via(self.canvas, via.level, via.x, via.y)
 
     def pins(self):
         for pin in self.stick.pins:

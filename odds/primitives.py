@@ -65,30 +65,22 @@ def contact(canvas, x, y, on="GatPoly", endcaps="v"):
     return (x - half_x, y - half_y, x + half_x, y + half_y)
 
 
-def via1(canvas, x, y, metal1=True, metal2=True):
-    """Via1 with its enclosures; the centre is snapped to the drawing grid (V1.a and the off-grid rule)."""
-    x, y = t.snap(x), t.snap(y)
-    canvas.square("Via1", x, y, VIA)
-    half = VIA / 2
-    if metal1:
-        canvas.rect("Metal1", x - half - VIA_ENDCAP, y - half - VIA_M1_ENCLOSURE,
-                    x + half + VIA_ENDCAP, y + half + VIA_M1_ENCLOSURE)
-    if metal2:
-        canvas.rect("Metal2", x - half - VIA_ENDCAP, y - half - VIA2_ENCLOSURE,
-                    x + half + VIA_ENDCAP, y + half + VIA2_ENCLOSURE)
-    return x, y
+# cut, lower metal and its side enclosure, upper metal and its side enclosure
+VIAS = {
+    1: ("Via1", "Metal1", VIA_M1_ENCLOSURE, "Metal2", VIA2_ENCLOSURE),
+    2: ("Via2", "Metal2", VIA2_ENCLOSURE, "Metal3", VIA2_ENCLOSURE),
+}
 
 
-def via2(canvas, x, y, metal2=True, metal3=True):
+def via(canvas, level, x, y, lower=True, upper=True):
+    """A via with endcaps along x; the centre is snapped to the drawing grid (V1.a and the off-grid rule)."""
+    cut, below, below_side, above, above_side = VIAS[level]
     x, y = t.snap(x), t.snap(y)
-    canvas.square("Via2", x, y, VIA)
+    canvas.square(cut, x, y, VIA)
     half = VIA / 2
-    if metal2:
-        canvas.rect("Metal2", x - half - VIA_ENDCAP, y - half - VIA2_ENCLOSURE,
-                    x + half + VIA_ENDCAP, y + half + VIA2_ENCLOSURE)
-    if metal3:
-        canvas.rect("Metal3", x - half - VIA_ENDCAP, y - half - VIA2_ENCLOSURE,
-                    x + half + VIA_ENDCAP, y + half + VIA2_ENCLOSURE)
+    for wanted, metal, side in ((lower, below, below_side), (upper, above, above_side)):
+        if wanted:
+            canvas.rect(metal, x - half - VIA_ENDCAP, y - half - side, x + half + VIA_ENDCAP, y + half + side)
     return x, y
 
 

@@ -139,10 +139,11 @@ def test_abutted_copies_join_line(delay):
         assert wiring.interacting(area(x - 0.001, -1, x + 0.001, 5)).is_empty()
 
 
-def test_failed_cell_writes_nothing(tmp_path):
+@pytest.mark.parametrize("case, words", [("unknown_net", "unknown net"), ("nmos_too_wide", "above the NMOS row")])
+def test_failed_cell_writes_nothing(tmp_path, case, words):
     out = tmp_path / "odds_case.gds"
-    with pytest.raises(StickError, match="unknown net"):
-        compiler.write_gds(str(CASES / "unknown_net.stick"), str(out))
+    with pytest.raises(StickError, match=words):
+        compiler.write_gds(str(CASES / f"{case}.stick"), str(out))
     assert not out.exists()
     assert list(tmp_path.iterdir()) == []
 
