@@ -256,7 +256,10 @@ def source_label(path):
 
 def write_lef(gds_path, cell_name, out_path, directions=None, macro_class="CORE"):
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{cell_name}: cannot read {source_label(gds_path)}: {error}") from error
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{cell_name}: no such cell in {source_label(gds_path)}")

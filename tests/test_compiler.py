@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from odds import compiler, template
+from odds import compiler, stick, template
 from odds.stick import StickError
 from odds.template import LAYERS
 
@@ -175,3 +175,12 @@ def test_endtap(endtap):
                                                    db.DBox(0, 3.63, width, 3.93)]
     assert dbox(region(layout, cell, "NWell").bbox()) == db.DBox(-0.24, 1.75, width + 0.24, 4.17)
     assert covers(region(layout, cell, "pSD"), 0, -0.18, width, 0.18)
+
+
+def test_pcell_without_contacts_is_refused():
+    # past the parser's own width rule, so that the compiler's look at the PCell is what fails
+    uncontacted = stick.parse_text("cell odds_case\nsites 3\nnets A Y\ncolumn first 0.72\n"
+                                   "nmos first 0.30u VSS A Y\n", "odds_case.stick")
+    uncontacted.devices[0].width = 0.295
+    with pytest.raises(StickError, match=r"odds_case\.stick:5:1: the PCell drew nmos 0.295u without contacts"):
+        compiler.compile_stick(uncontacted)

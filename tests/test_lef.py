@@ -170,3 +170,13 @@ def test_welltap_class():
     layout, cell = slice_cell()
     with pytest.raises(lef.LefError, match="has signal pins: A"):
         lef.lef_text(layout, cell, {"A": "INPUT"}, macro_class="CORE WELLTAP")
+
+
+def test_missing_or_garbled_layout(tmp_path):
+    with pytest.raises(lef.LefError, match="cannot read"):
+        lef.write_lef(tmp_path / "absent.gds", "odds_case", tmp_path / "absent.lef", {"A": "INPUT"})
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout\n")
+    with pytest.raises(lef.LefError, match="cannot read"):
+        lef.write_lef(garbled, "odds_case", tmp_path / "garbled.lef", {"A": "INPUT"})
+    assert not (tmp_path / "absent.lef").exists() and not (tmp_path / "garbled.lef").exists()
