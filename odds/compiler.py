@@ -189,19 +189,17 @@ class Compiler:
 
 def make_static(layout, cell):
     """Turn the PCell variants into plain cells named after the slice, so that slices share a GDS safely."""
+    statics = {}
     for instance in list(cell.each_inst()):
         child = layout.cell(instance.cell_index)
-        if not child.is_proxy():
-            continue
-        name = child.basic_name()
-        width = child.pcell_parameters_by_name().get("w", "")
-        static = layout.convert_cell_to_static(child.cell_index())
-        static_name = f"{cell.name}_{name}_{str(width).replace('.', 'p')}"
-        if layout.cell(static_name) is not None and layout.cell(static_name).cell_index() != static:
-            static = layout.cell(static_name).cell_index()
-        else:
-            layout.cell(static).name = static_name
-        instance.cell_index = static
+        if child.cell_index() not in statics:
+            if not child.is_proxy():
+                continue
+            width = str(child.pcell_parameters_by_name().get("w", "")).replace(".", "p")
+            static = layout.convert_cell_to_static(child.cell_index())
+            layout.cell(static).name = f"{cell.name}_{child.basic_name()}_{width}"
+            statics[child.cell_index()] = static
+        instance.cell_index = statics[child.cell_index()]
     layout.cleanup()
 
 
