@@ -1,5 +1,6 @@
 """The KLayout PCell library ODDS: every stick diagram in cells/ as a PCell, plus a delay line."""
 
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -34,8 +35,7 @@ class Slice(db.PCellDeclarationHelper):
         self.width = t.width_for_sites(self.sites)
 
     def produce_impl(self):
-        stick = s.parse(str(self.path))
-        stick.width = t.width_for_sites(self.sites)
+        stick = replace(self.stick, width=t.width_for_sites(self.sites))
         compiler.Compiler(stick, self.layout, self.cell).build()
 
 
@@ -53,12 +53,12 @@ class Line(db.PCellDeclarationHelper):
         self.stages = max(1, self.stages)
 
     def produce_impl(self):
-        x = 0.0
+        boundary = self.layout.layer(t.LAYERS["prBoundary"].layer, t.LAYERS["prBoundary"].datatype)
+        x = 0
         for name in ["odds_endtap"] + ["odds_delay_1"] * self.stages + ["odds_endtap"]:
-            stick = s.parse(str(CELLS / f"{name}.stick"))
             slice_cell = self.layout.create_cell(name, {})
-            self.cell.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(int(round(x / t.DBU)), 0)))
-            x += stick.width
+            self.cell.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(x, 0)))
+            x += slice_cell.bbox_per_layer(boundary).width()
 
 
 class Library(db.Library):

@@ -5,7 +5,6 @@ import klayout.db as db
 from . import template as t
 
 # rule values of the kit used by the primitives
-CONT_ACTIV_ENCLOSURE = 0.07     # Cnt.c
 CONT_POLY_ENCLOSURE = 0.07      # Cnt.d
 M1_CONT_ENDCAP = 0.05           # M1.c1
 VIA = 0.19                      # V1.a, V2.a
@@ -46,23 +45,18 @@ class Canvas:
     def text(self, name, label, x, y):
         self.cell.shapes(self.layer(name)).insert(db.Text(label, db.Trans(um(x), um(y))))
 
-    def shapes(self, name):
-        return self.cell.shapes(self.layer(name))
 
-
-def contact(canvas, x, y, on="GatPoly", endcaps="v"):
-    """Cont on poly or diffusion with the Metal1 over it, its endcaps along x (h) or y (v)."""
+def contact(canvas, x, y, endcaps="v"):
+    """Cont on a poly pad with the Metal1 over it, its endcaps along x (h) or y (v)."""
     x, y = t.snap(x), t.snap(y)
     canvas.square("Cont", x, y, t.CONT)
-    if on == "GatPoly":
-        canvas.square("GatPoly", x, y, t.CONT + 2 * CONT_POLY_ENCLOSURE)
+    canvas.square("GatPoly", x, y, t.CONT + 2 * CONT_POLY_ENCLOSURE)
     half_x = half_y = t.CONT / 2
     if endcaps == "h":
         half_x += M1_CONT_ENDCAP
     else:
         half_y += M1_CONT_ENDCAP
     canvas.rect("Metal1", x - half_x, y - half_y, x + half_x, y + half_y)
-    return (x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 # cut, lower metal and its side enclosure, upper metal and its side enclosure
@@ -72,15 +66,14 @@ VIAS = {
 }
 
 
-def via(canvas, level, x, y, lower=True, upper=True):
+def via(canvas, level, x, y):
     """A via with endcaps along x; the centre is snapped to the drawing grid (V1.a and the off-grid rule)."""
     cut, below, below_side, above, above_side = VIAS[level]
     x, y = t.snap(x), t.snap(y)
     canvas.square(cut, x, y, VIA)
     half = VIA / 2
-    for wanted, metal, side in ((lower, below, below_side), (upper, above, above_side)):
-        if wanted:
-            canvas.rect(metal, x - half - VIA_ENDCAP, y - half - side, x + half + VIA_ENDCAP, y + half + side)
+    for metal, side in ((below, below_side), (above, above_side)):
+        canvas.rect(metal, x - half - VIA_ENDCAP, y - half - side, x + half + VIA_ENDCAP, y + half + side)
     return x, y
 
 
