@@ -15,7 +15,7 @@ SOURCES := $(wildcard odds/*.py)
 
 all: build views
 
-build: build/gds/.done build/cells/.done
+build: build/gds/.done build/cells/.done build/lib/.done
 
 # Python environments
 $(VENV)/.done: pyproject.toml
@@ -39,15 +39,37 @@ build/cells/.done: $(HDL21)/.done odds/netlists.py
 	$(HDL21)/bin/python -m odds.netlists --out build/cells
 	touch $@
 
+# extraction and characterisation; the characteriser uses every core that nproc gives
+build/extracted/.done: build/gds/.done build/cells/.done
+	signoff extract signoff/odds.toml $(CELLS)
+	touch $@
+
+build/lib/.done: build/extracted/.done $(SOURCES)
+	$(PY) -m odds.characterise --netlists build/extracted --lef build/lef --out build/lib $(CELLS)
+	touch $@
+
+# Verilog and datasheets are written from the committed Liberty and LEF
+build/verilog/.done: $(VENV)/.done $(wildcard lib/*.lib) odds/verilog.py odds/liberty.py odds/cells.py
+	$(PY) -m odds.verilog --liberty lib/odds_tt_1p20V_25C.lib --out build/verilog $(CELLS)
+	touch $@
+
+build/datasheets/.done: $(VENV)/.done $(wildcard lib/*.lib lef/*.lef) odds/datasheet.py odds/liberty.py odds/cells.py
+	$(PY) -m odds.datasheet --lef lef --out build/datasheets $(CELLS)
+	touch $@
+
 # committed views, copied from what was just built
 views: build
 	cp build/lef/*.lef lef/
 	cp build/cells/*.spice cells/
+	cp build/lib/*.lib lib/
+	$(MAKE) build/verilog/.done build/datasheets/.done
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.rst doc/datasheets/
 
-test: $(VENV)/.done build
+test: $(VENV)/.done build build/verilog/.done build/datasheets/.done
 	$(PY) -m pytest -q
 
-signoff: build
+signoff: build build/verilog/.done build/datasheets/.done
 	signoff run signoff/odds.toml
 
 check: test signoff

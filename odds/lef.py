@@ -276,6 +276,44 @@ def parse_pin(argument):
     return name, direction
 
 
+
+# reading back
+def read_macro(path, cell):
+    """Size and pins of one macro: {"size": (w, h), "pins": {name: {"direction", "use", "rects"}}}."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LefError(f"{path}: {error}") from error
+    match = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\b", text, re.DOTALL | re.MULTILINE)
+    if not match:
+        raise LefError(f"{path}: no MACRO {cell}")
+    body = match.group(1)
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body)
+    if not size:
+        raise LefError(f"{path}: {cell} has no SIZE")
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\b", body, re.DOTALL | re.MULTILINE):
+        fields = pin.group(2)
+        direction = re.search(r"DIRECTION (\w+)", fields)
+        use = re.search(r"USE (\w+)", fields)
+        rects, layer = [], None
+        for line in fields.splitlines():
+            words = line.replace(";", " ").split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"]:
+                try:
+                    rects.append((layer, tuple(float(value) for value in words[1:5])))
+                except ValueError:
+                    raise LefError(f"{path}: unreadable RECT in pin {pin.group(1)}") from None
+        if not direction or not rects:
+            raise LefError(f"{path}: pin {pin.group(1)} has no direction or no shape")
+        pins[pin.group(1)] = {"direction": direction.group(1), "use": use.group(1) if use else "SIGNAL",
+                              "rects": rects}
+    return {"size": (float(size.group(1)), float(size.group(2))), "pins": pins}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m odds.lef",
                                      description="Write the LEF abstract of one cell of a GDS file.")

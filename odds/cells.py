@@ -1,0 +1,45 @@
+"""What each cell of the library does, for the characteriser and the view writers."""
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    pin: str
+    sense: str
+
+
+@dataclass(frozen=True)
+class CellInfo:
+    name: str
+    description: str
+    inputs: tuple = ()
+    outputs: dict = field(default_factory=dict)
+    arcs: tuple = ()
+    kit_equivalent: str = ""
+    endcap: bool = False
+
+
+CATALOG = {
+    "odds_delay_1": CellInfo(
+        name="odds_delay_1",
+        description="Delay stage: two inverters in series, each sized as sg13g2_inv_1, on the core supply.",
+        inputs=("A",),
+        outputs={"Y": "A"},
+        arcs=(Arc("A", "Y", "positive_unate"),),
+        kit_equivalent="sg13g2_buf_1",
+    ),
+    "odds_endtap": CellInfo(
+        name="odds_endtap",
+        description="End and tap slice: substrate and well taps and the well continuation at the ends of a line.",
+        kit_equivalent="sg13g2_fill_2",
+        endcap=True,
+    ),
+}
+
+
+def info(name):
+    if name not in CATALOG:
+        raise KeyError(f"{name} is not a cell of the library")
+    return CATALOG[name]

@@ -1,0 +1,320 @@
+"""Liberty views: the tables we characterise, written out and read back."""
+
+import math
+from dataclasses import dataclass, field
+
+# index grids and thresholds of the kit's sg13g2_stdcell libraries, so that
+# our tables and the kit's can be compared point by point
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+DELAY_THRESHOLD_PCT = 50
+SLEW_LOWER_PCT = 20
+SLEW_UPPER_PCT = 80
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+class LibertyError(Exception):
+    pass
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{what}: {value!r} is not a finite number")
+    return float(value)
+
+
+@dataclass
+class Table:
+    index_1: tuple
+    index_2: tuple
+    values: tuple
+
+    def check(self, what):
+        if not self.index_1 or not self.index_2:
+            raise LibertyError(f"{what}: empty index")
+        for index in (self.index_1, self.index_2):
+            numbers = [_number(value, what) for value in index]
+            if numbers != sorted(set(numbers)):
+                raise LibertyError(f"{what}: index {index} does not rise strictly")
+        if len(self.values) != len(self.index_1):
+            raise LibertyError(f"{what}: {len(self.values)} rows for {len(self.index_1)} index_1 points")
+        for row in self.values:
+            if len(row) != len(self.index_2):
+                raise LibertyError(f"{what}: a row of {len(row)} values for {len(self.index_2)} index_2 points")
+            for value in row:
+                _number(value, what)
+
+    def at(self, slew, load):
+        """Bilinear interpolation inside the grid, as an STA tool reads the table."""
+        if not (self.index_1[0] <= slew <= self.index_1[-1] and self.index_2[0] <= load <= self.index_2[-1]):
+            raise LibertyError(f"({slew}, {load}) lies outside the table")
+        i = _segment(self.index_1, slew)
+        j = _segment(self.index_2, load)
+        x = (slew - self.index_1[i]) / (self.index_1[i + 1] - self.index_1[i])
+        y = (load - self.index_2[j]) / (self.index_2[j + 1] - self.index_2[j])
+        v = self.values
+        return ((1 - x) * (1 - y) * v[i][j] + x * (1 - y) * v[i + 1][j]
+                + (1 - x) * y * v[i][j + 1] + x * y * v[i + 1][j + 1])
+
+
+def _segment(index, value):
+    for k in range(len(index) - 1):
+        if value <= index[k + 1]:
+            return k
+    return len(index) - 2
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    tables: dict
+    kind: str = "combinational"
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    capacitance: float = None
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    function: str = None
+    max_capacitance: float = None
+    max_transition: float = None
+    related_power: str = "VDD"
+    related_ground: str = "VSS"
+    timings: list = field(default_factory=list)
+    power: dict = field(default_factory=dict)
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    pins: list = field(default_factory=list)
+    leakage: list = field(default_factory=list)
+    power_pins: tuple = ()
+
+
+@dataclass
+class Library:
+    name: str
+    process: str
+    voltage: float
+    temperature: float
+    cells: list = field(default_factory=list)
+    generator: str = ""
+
+
+def corner_name(corner):
+    volts = f"{corner['vdd']:.2f}".replace(".", "p")
+    temp = f"{corner['temp']:g}".replace("-", "m")
+    return f"odds_{corner['name']}_{volts}V_{temp}C"
+
+
+# writing
+def _format(value):
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return '"' + ", ".join(_format(v) for v in values) + '"'
+
+
+def _table(lines, indent, name, template, table, what):
+    table.check(what)
+    pad = " " * indent
+    lines.append(f"{pad}{name} ({template}) {{")
+    lines.append(f"{pad}  index_1 ({_index(table.index_1)});")
+    lines.append(f"{pad}  index_2 ({_index(table.index_2)});")
+    rows = [f'{pad}    {_index(row)}' for row in table.values]
+    lines.append(f"{pad}  values ( \\")
+    lines.append(", \\\n".join(rows) + " \\")
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+
+
+def _header(library):
+    lines = [
+        f"library ({library.name}) {{",
+        f'  comment : "{library.generator}";' if library.generator else None,
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  leakage_power_unit : \"1pW\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  capacitive_load_unit (1,pf);",
+        f"  input_threshold_pct_rise : {DELAY_THRESHOLD_PCT};",
+        f"  input_threshold_pct_fall : {DELAY_THRESHOLD_PCT};",
+        f"  output_threshold_pct_rise : {DELAY_THRESHOLD_PCT};",
+        f"  output_threshold_pct_fall : {DELAY_THRESHOLD_PCT};",
+        f"  slew_lower_threshold_pct_rise : {SLEW_LOWER_PCT};",
+        f"  slew_lower_threshold_pct_fall : {SLEW_LOWER_PCT};",
+        f"  slew_upper_threshold_pct_rise : {SLEW_UPPER_PCT};",
+        f"  slew_upper_threshold_pct_fall : {SLEW_UPPER_PCT};",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_voltage : {_format(library.voltage)};",
+        f"  nom_temperature : {_format(library.temperature)};",
+        f"  default_max_transition : {_format(SLEWS_NS[-1])};",
+        f"  default_max_capacitance : {_format(LOADS_PF[-1])};",
+        f"  operating_conditions ({library.name}) {{",
+        "    process : 1;",
+        f"    voltage : {_format(library.voltage)};",
+        f"    temperature : {_format(library.temperature)};",
+        "  }",
+        f"  default_operating_conditions : {library.name};",
+        f"  voltage_map (VDD, {_format(library.voltage)});",
+        "  voltage_map (VSS, 0);",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_index(SLEWS_NS)});",
+        f"    index_2 ({_index(LOADS_PF)});",
+        "  }",
+        f"  power_lut_template ({POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_index(SLEWS_NS)});",
+        f"    index_2 ({_index(LOADS_PF)});",
+        "  }",
+    ]
+    return [line for line in lines if line is not None]
+
+
+def _cell(lines, cell):
+    what = cell.name
+    lines.append(f"  cell ({cell.name}) {{")
+    lines.append(f"    area : {_format(_number(cell.area, what + ' area'))};")
+    if cell.leakage:
+        values = [_number(value, f"{what} leakage {when}") for when, value in cell.leakage]
+        lines.append(f"    cell_leakage_power : {_format(sum(values) / len(values))};")
+        for when, value in cell.leakage:
+            lines.append("    leakage_power () {")
+            lines.append(f"      value : {_format(value)};")
+            lines.append(f'      when : "{when}";')
+            lines.append("    }")
+    for name, kind in cell.power_pins:
+        lines.append(f"    pg_pin ({name}) {{")
+        lines.append(f"      voltage_name : {name};")
+        lines.append(f"      pg_type : {kind};")
+        lines.append("    }")
+    for pin in cell.pins:
+        _pin(lines, cell, pin)
+    lines.append("  }")
+
+
+def _pin(lines, cell, pin):
+    what = f"{cell.name}/{pin.name}"
+    lines.append(f"    pin ({pin.name}) {{")
+    lines.append(f'      direction : "{pin.direction}";')
+    if cell.power_pins:
+        lines.append(f'      related_power_pin : "{pin.related_power}";')
+        lines.append(f'      related_ground_pin : "{pin.related_ground}";')
+    if pin.direction == "input":
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = getattr(pin, key)
+            if value is None:
+                raise LibertyError(f"{what}: input without {key}")
+            lines.append(f"      {key} : {_format(_number(value, f'{what} {key}'))};")
+        if pin.max_transition is not None:
+            lines.append(f"      max_transition : {_format(pin.max_transition)};")
+    if pin.function is not None:
+        lines.append(f'      function : "{pin.function}";')
+    if pin.max_capacitance is not None:
+        lines.append(f"      max_capacitance : {_format(pin.max_capacitance)};")
+    for timing in pin.timings:
+        lines.append("      timing () {")
+        lines.append(f'        related_pin : "{timing.related_pin}";')
+        lines.append(f"        timing_sense : {timing.sense};")
+        lines.append(f"        timing_type : {timing.kind};")
+        for name in TIMING_TABLES:
+            if name not in timing.tables:
+                raise LibertyError(f"{what}: arc from {timing.related_pin} has no {name} table")
+            _table(lines, 8, name, DELAY_TEMPLATE, timing.tables[name], f"{what} {name}")
+        lines.append("      }")
+    for related, tables in pin.power.items():
+        lines.append("      internal_power () {")
+        lines.append(f'        related_pin : "{related}";')
+        for name in POWER_TABLES:
+            if name not in tables:
+                raise LibertyError(f"{what}: internal power from {related} has no {name} table")
+            _table(lines, 8, name, POWER_TEMPLATE, tables[name], f"{what} {name}")
+        lines.append("      }")
+    lines.append("    }")
+
+
+def write_liberty(library, path):
+    """Write the whole library, or nothing if any part of it is incomplete."""
+    lines = _header(library)
+    for cell in library.cells:
+        _cell(lines, cell)
+    lines.append("}")
+    text = "\n".join(lines) + "\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+# reading
+def read_liberty(path):
+    """Parse a Liberty file with liberty-parser; a file it cannot read is an error."""
+    from liberty.parser import parse_liberty
+
+    try:
+        with open(path) as handle:
+            return parse_liberty(handle.read())
+    except OSError as error:
+        raise LibertyError(f"{path}: {error}") from error
+    except Exception as error:
+        raise LibertyError(f"{path}: not a Liberty file ({error})") from error
+
+
+def find_group(group, kind, name=None):
+    found = [g for g in group.get_groups(kind) if name is None or (g.args and str(g.args[0]).strip('"') == name)]
+    if not found:
+        raise LibertyError(f"no {kind}({name or ''}) in {group.group_name}({', '.join(map(str, group.args))})")
+    return found[0]
+
+
+def cells(library):
+    return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+
+
+def attribute(group, name):
+    if name not in group:
+        raise LibertyError(f"{group.group_name}({', '.join(map(str, group.args))}) has no {name}")
+    value = group[name]
+    return str(value).strip('"') if not isinstance(value, (int, float)) else value
+
+
+def number(group, name):
+    value = attribute(group, name)
+    try:
+        return _number(float(value), name)
+    except ValueError as error:
+        raise LibertyError(f"{name}: {value!r} is not a number") from error
+
+
+def read_table(cell, pin, related, name):
+    """One table of an arc, as a Table, from a parsed library's cell group."""
+    pin_group = find_group(cell, "pin", pin)
+    arcs = [g for g in pin_group.get_groups("timing") if attribute(g, "related_pin") == related]
+    groups = [arcs[0].get_groups(name)] if arcs else []
+    if not groups or not groups[0]:
+        raise LibertyError(f"{pin} has no {name} from {related}")
+    group = groups[0][0]
+    try:
+        index_1 = tuple(float(v) for v in group.get_array("index_1")[0])
+        index_2 = tuple(float(v) for v in group.get_array("index_2")[0])
+        values = tuple(tuple(float(v) for v in row) for row in group.get_array("values"))
+    except (KeyError, ValueError, TypeError, IndexError) as error:
+        raise LibertyError(f"{pin} {name} from {related}: unreadable table ({error})") from error
+    table = Table(index_1, index_2, values)
+    table.check(f"{pin} {name} from {related}")
+    return table

@@ -1,0 +1,92 @@
+"""Running ngspice on the kit's models, and reading what it measured."""
+
+import os
+import re
+import subprocess
+
+KIT = "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+_MEASURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)")
+_FAILED = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def kit_root(pdk_root=None):
+    root = os.path.join(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), KIT)
+    if not os.path.isdir(root):
+        raise SimulationError(f"no {KIT} kit under {os.path.dirname(root)}")
+    return os.path.abspath(root)
+
+
+def spiceinit(pdk_root=None):
+    """The run folder's own .spiceinit: every model by absolute path, one thread."""
+    osdi = os.path.join(kit_root(pdk_root), "libs.tech", "ngspice", "osdi")
+    lines = ["* written by odds/ngspice.py for this run folder", "set ngbehavior=hsa", "set num_threads=1"]
+    for name in OSDI:
+        path = os.path.join(osdi, name)
+        if not os.path.isfile(path):
+            raise SimulationError(f"missing model {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def model_lines(process, pdk_root=None):
+    models = os.path.join(kit_root(pdk_root), "libs.tech", "ngspice", "models")
+    return [f".lib '{os.path.join(models, 'cornerMOSlv.lib')}' mos_{process}"]
+
+
+def prepare(folder, pdk_root=None):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit(pdk_root))
+
+
+def run(deck, folder):
+    """Run one deck in batch mode inside its folder and return the log text.
+
+    HOME points at the folder, so a .spiceinit in the caller's home is never read.
+    """
+    env = {key: value for key, value in os.environ.items() if key not in ("PDK", "SPICE_LIB_DIR")}
+    env.update(HOME=os.path.abspath(folder), OMP_NUM_THREADS="1")
+    name = os.path.basename(deck)
+    log = os.path.join(folder, os.path.splitext(name)[0] + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    return text
+
+
+def measures(text, names, source="log"):
+    """Every named measurement of a log, as floats.
+
+    A measurement that ngspice reports failed, one that is missing, a value that is no
+    number, and any error line are all refused.
+    """
+    found = {}
+    for line in text.splitlines():
+        if line.lstrip().lower().startswith("error"):
+            raise SimulationError(f"{source}: {line.strip()}")
+        failed = _FAILED.match(line)
+        if failed:
+            raise SimulationError(f"{source}: measurement {failed.group(1)} failed")
+        match = _MEASURE.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{source}: {match.group(1)} reads {match.group(2)!r}") from None
+            if value != value or value in (float("inf"), float("-inf")):
+                raise SimulationError(f"{source}: {match.group(1)} is {value}")
+            found[match.group(1).lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{source}: no value for {', '.join(missing)}")
+    return found

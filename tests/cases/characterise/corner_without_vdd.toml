@@ -1,0 +1,13 @@
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+temp = 125

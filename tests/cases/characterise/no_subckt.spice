@@ -1,0 +1,3 @@
+* odds_endtap, extracted by Magic
+.subckt odds_endtap VDD VSS
+.ends odds_endtap

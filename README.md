@@ -6,7 +6,8 @@ line abut left to right and pass the line's signal on one Metal2 track. The
 target is the droop detector of the IHP test chip and the T-flip-flop phase
 divider beside it.
 
-Release 1 is under way. Two slices are drawn and pass the layout checks:
+Release 1 is under way. Two slices are drawn, characterised and signed off
+except for the items on `signoff/pending`:
 
 | Cell | Function | Size | Pins |
 |---|---|---|---|
@@ -19,19 +20,25 @@ What is not built yet is listed, with its reason, in `signoff/pending`.
 
 On a fresh machine, from the repository's root:
 
-    make          # builds the library: GDS under build/gds and the committed views (lef/, cells/*.spice)
-    make check    # runs the tests and the whole sign-off
+    make          # builds the library: GDS under build/gds and the committed views
+    make check    # runs the tests, the routed block and the whole sign-off
 
-`make check` builds into build/ only and never touches the committed views, so
-the sign-off compares them with what was just built. CI runs `make check`
-(`.ci/run`).
+`make` draws the GDS, extracts it (`signoff extract`), characterises it in
+ngspice at tt and ss, and copies LEF, schematics and Liberty into the
+committed views. It then writes the Verilog models and the datasheets from the
+committed Liberty and LEF. `make check` builds into build/ only and never
+touches the committed views, so the sign-off compares them with what was just
+built. CI runs `make check` (`.ci/run`). The characteriser uses every core that
+`nproc` gives; doc/characterisation.rst describes it.
 
 The build needs:
 
 - the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`);
-- Python 3.10 or newer with `venv`; the Makefile installs the klayout module and
-  pytest in `build/venv`, and hdl21 7.0.0 with ihp-hdl21 7.0.0 in a venv of
-  their own, `build/hdl21`;
+- Python 3.11 or newer with `venv`; the Makefile installs the klayout module,
+  liberty-parser and pytest in `build/venv`, and hdl21 7.0.0 with ihp-hdl21
+  7.0.0 in a venv of their own, `build/hdl21`;
+- ngspice (45 here) for the characteriser, and OpenROAD-flow-scripts under
+  `$FLOW_HOME` (default `/opt/orfs/flow`) for the routed block;
 - `signoff`, the sign-off command of this machine. It is the project's
   sign-off: `signoff run signoff/odds.toml` judges what `make` built. Only a
   run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -69,10 +76,13 @@ From Python, headless:
 
 | Path | Holds |
 |---|---|
-| odds/ | template, primitives, stick parser and compiler, PCell library, LEF writer, hdl21 netlists |
+| odds/ | template, primitives, stick parser and compiler, PCell library, LEF writer, hdl21 netlists, characteriser, Liberty, Verilog and datasheet writers |
 | cells/ | one stick diagram (`.stick`) and one schematic (`.spice`, written by `odds/netlists.py`) per cell |
 | lef/ | LEF abstracts, written by `odds/lef.py` from the drawn layout |
+| lib/ | Liberty at tt and ss, written by `odds/characterise.py` |
+| verilog/ | Verilog models with specify delays, written by `odds/verilog.py` from the tt Liberty |
+| block/ | the OpenROAD-flow-scripts block that signoff's routed check reads |
 | klayout/ | the autorun macro of the PCell library |
 | signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
 | tests/ | pytest; `cases/` holds inputs we write |
-| doc/ | design notes (`stick.rst` on the stick format) and the design review table |
+| doc/ | design notes (`stick.rst`, `characterisation.rst`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |
