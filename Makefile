@@ -66,13 +66,16 @@ views: build
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/*.rst doc/datasheets/
 
-test: $(VENV)/.done build build/verilog/.done build/datasheets/.done
+test: $(VENV)/.done build build/verilog/.done build/datasheets/.done build/block/6_final.odb
 	$(PY) -m pytest -q
 
-signoff: build build/verilog/.done build/datasheets/.done
+signoff: build build/verilog/.done build/datasheets/.done build/block/6_final.odb build/block/6_final.gds
 	signoff run signoff/odds.toml
 
 check: test signoff
 
 clean:
 	rm -rf build
+
+# the routed block; after `all`, so that `all` stays the default goal
+include block/block.mk

@@ -56,21 +56,31 @@ part it needs stands on ``signoff/pending``.
        odds_delay_1 (a buffer to the resizer).
      - PRE_FLOORPLAN_TCL runs global_connect and sets every non-clocked ODDS
        instance dont_touch; clocked cells drive block ports.
-     - Issue 3 (signoff's routed check, and a block test that the placed
-       instances hold every row cell).
+     - signoff's routed check on ``block/`` in every CI run, and
+       ``tests/test_block.py``, which reads the routed ODB and finds every row
+       cell of ``signoff/odds.toml`` placed. On this machine the deletion came
+       one step later than the case says: without the hook the floorplan kept
+       every instance, and global placement's remove_buffers deleted all four
+       odds_delay_1. The hook covers both steps.
    * - DR6
      - Datasheets built by ``make`` from signoff's figures cannot be made on
        a fresh clone, before ``signoff run`` has run.
      - Datasheets are written from the committed Liberty and LEF only and name
        the run that made them.
-     - Issue 3 (``make`` on a fresh clone in CI).
+     - ``odds/datasheet.py`` reads only ``lib/`` and ``lef/`` (and the kit's
+       Liberty for the comparison), and ``make check`` writes the pages on a
+       fresh clone in every CI run before signoff's rebuilt check compares them
+       with ``doc/datasheets/``. ``tests/test_datasheet.py`` checks one delay of
+       each page against the Liberty and the kit's table.
    * - DR7
      - The characteriser loads no transistor model: the kit's .spiceinit
        resolves $PDK_ROOT/$PDK, and PDK names another kit here; with an empty
        HOME there is no .spiceinit at all.
      - Every run folder gets its own .spiceinit with absolute OSDI paths under
        $PDK_ROOT/ihp-sg13g2; nothing reads PDK or HOME.
-     - Issue 3 (a characteriser test with an empty HOME and PDK=nokit).
+     - ``tests/test_characterise.py`` runs one grid point and both leakage
+       states with an empty HOME and PDK=nokit and matches the committed
+       Liberty within 0.5 %. CI itself runs with an empty HOME.
    * - DR8
      - Bisected setup, hold, recovery and removal at two corners take about
        2,560 transients, 166 core-minutes, which is 83 minutes on two cores
@@ -78,8 +88,10 @@ part it needs stands on ``signoff/pending``.
      - Budgets are kept in core-minutes. A constraint search starts from one
        transient that steps the offset every cycle and refines it in two or
        three runs; sweeps stop at the first change of both outputs.
-     - Issues 3 to 5 (CI timed on this machine and under ``taskset -c 0,1``
-       at every release). Issue 2 reports its CI time in its closing note.
+     - CI timed on this machine and under ``taskset -c 0,1``, with the
+       core-minutes of characterisation, block and ``signoff run``, in the
+       closing notes of issues 2 and 3. Constraint searches arrive with the
+       flip-flops (issues 4 and 5).
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
@@ -87,8 +99,9 @@ part it needs stands on ``signoff/pending``.
      - The block has its own track file: horizontal tracks every 0.42 um from
        0.21 um (3.78 um is 9 x 0.42, so mirrored rows match), vertical every
        0.48 um.
-     - Issue 3 (the track file) and Release 3 (the pin-access report: every
-       slice pin has an access point).
+     - ``block/tracks.tcl`` (MAKE_TRACKS) in the routed block, which routes to
+       zero violations in CI. The pin-access report that shows an access point
+       on every slice pin is Release 3 (``plan:report:pin_access``).
    * - DR10
      - The flip-flop widths were below the kit's equivalents, which are drawn
        on Metal1 alone and give no tracks to buses.

@@ -1,0 +1,26 @@
+# Routed test block, included from the top Makefile; runs OpenROAD-flow-scripts into build/block.
+BLOCK_FLOW ?= $(or $(FLOW_HOME),/opt/orfs/flow)
+BLOCK_THREADS ?= 4
+BLOCK_TYP_LIB ?= lib/odds_tt_1p20V_25C.lib
+BLOCK_SLOW_LIB ?= lib/odds_ss_1p08V_125C.lib
+BLOCK_WORK := build/block/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/odds_block/base
+BLOCK_SOURCES := block/config.mk block/odds_block.v block/constraint.sdc $(wildcard block/*.tcl)
+
+.PHONY: block
+
+block: build/block/6_final.odb build/block/6_final.gds
+
+# ORFS does not track our hook scripts, so every run starts from an empty work folder to avoid stale stages
+build/block/6_final.odb build/block/6_final.gds &: build/gds/.done $(BLOCK_TYP_LIB) $(BLOCK_SLOW_LIB) $(BLOCK_SOURCES) $(wildcard lef/*.lef)
+	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
+	$(MAKE) -C $(BLOCK_FLOW) --no-print-directory \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+		ODDS_HOME=$(CURDIR) \
+		ODDS_TYP_LIB=$(abspath $(BLOCK_TYP_LIB)) \
+		ODDS_SLOW_LIB=$(abspath $(BLOCK_SLOW_LIB)) \
+		NUM_CORES=$(BLOCK_THREADS) \
+		finish
+	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
+	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
