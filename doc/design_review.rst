@@ -99,8 +99,9 @@ part it needs stands on ``signoff/pending``.
      - The block has its own track file: horizontal tracks every 0.42 um from
        0.21 um (3.78 um is 9 x 0.42, so mirrored rows match), vertical every
        0.48 um.
-     - ``block/tracks.tcl`` (MAKE_TRACKS) in the routed block, which routes to
-       zero violations in CI. The pin-access report that shows an access point
+     - ``block/tracks.tcl`` (MAKE_TRACKS) in the routed block. The detailed
+       router ended with zero violations in the clean-clone CI run of issue 3,
+       and signoff's routed check passes DRC and LVS on the result. The pin-access report that shows an access point
        on every slice pin is Release 3 (``plan:report:pin_access``).
    * - DR10
      - The flip-flop widths were below the kit's equivalents, which are drawn

@@ -164,8 +164,8 @@ def _delays(cell, groups, pdk_root):
             tables = {kind: lib.read_table(groups[corner], arc.pin, arc.related, kind) for kind in lib.TIMING_TABLES}
             kit_tables = {}
             if kit:
-                kit_pin = _kit_output(kit[corner])
-                kit_tables = {kind: lib.read_table(kit[corner], kit_pin, _kit_input(kit[corner]), kind)
+                kit_pin, kit_related = _kit_pin(kit[corner], "output"), _kit_pin(kit[corner], "input")
+                kit_tables = {kind: lib.read_table(kit[corner], kit_pin, kit_related, kind)
                               for kind in ("cell_rise", "cell_fall")}
             for j in LOAD_INDICES:
                 load = lib.LOADS_PF[j]
@@ -181,20 +181,13 @@ def _delays(cell, groups, pdk_root):
     return lines
 
 
-def _kit_output(group):
-    outputs = [str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
-               if lib.attribute(pin, "direction") == "output"]
-    if len(outputs) != 1:
-        raise DatasheetError(f"kit cell has {len(outputs)} outputs")
-    return outputs[0]
-
-
-def _kit_input(group):
-    inputs = [str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
-              if lib.attribute(pin, "direction") == "input"]
-    if len(inputs) != 1:
-        raise DatasheetError(f"kit cell has {len(inputs)} inputs")
-    return inputs[0]
+def _kit_pin(group, direction):
+    """The one pin of a kit cell in this direction."""
+    pins = [str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
+            if lib.attribute(pin, "direction") == direction]
+    if len(pins) != 1:
+        raise DatasheetError(f"kit cell has {len(pins)} {direction} pins")
+    return pins[0]
 
 
 def _leakage(cell, groups):
