@@ -44,7 +44,7 @@ build/extracted/.done: build/gds/.done build/cells/.done
 	signoff extract signoff/odds.toml $(CELLS)
 	touch $@
 
-build/lib/.done: build/extracted/.done $(SOURCES)
+build/lib/.done: build/extracted/.done odds/characterise.py odds/ngspice.py odds/liberty.py odds/cells.py odds/lef.py odds/kit.py
 	$(PY) -m odds.characterise --netlists build/extracted --lef build/lef --out build/lib $(CELLS)
 	touch $@
 

@@ -76,10 +76,10 @@ def transient_deck(job):
     window = window_ns(slew, load)
     rise, fall = START_NS, START_NS + window
     stop = START_NS + 2 * window
-    rising_out = 1 if arc.sense == "positive_unate" else 2
-    out_rise_from = rise if rising_out == 1 else fall
-    out_fall_from = fall if rising_out == 1 else rise
-    out_edge = {"rise": "rise" if rising_out == 1 else "fall", "fall": "fall" if rising_out == 1 else "rise"}
+    # the input rises first; a positive-unate output rises with it, a negative-unate one falls
+    follows = arc.sense == "positive_unate"
+    out_rise_from, out_fall_from = (rise, fall) if follows else (fall, rise)
+    input_edge = {"rise": "rise" if follows else "fall", "fall": "fall" if follows else "rise"}
     nodes = {port: port.lower() for port in job["ports"]}
     nodes.update(VDD="vdd", VSS="vss")
     a, y = nodes[arc.related], nodes[arc.pin]
@@ -94,8 +94,8 @@ def transient_deck(job):
         f"xdut {' '.join(nodes[port] for port in job['ports'])} {cell.name}",
         f"cload {y} 0 {load}p",
         f".tran {STEP_PS}p {stop:.6g}n",
-        f".meas tran cell_rise trig v({a}) val={vdd * MID} {out_edge['rise']}=1 targ v({y}) val={vdd * MID} rise=1",
-        f".meas tran cell_fall trig v({a}) val={vdd * MID} {out_edge['fall']}=1 targ v({y}) val={vdd * MID} fall=1",
+        f".meas tran cell_rise trig v({a}) val={vdd * MID} {input_edge['rise']}=1 targ v({y}) val={vdd * MID} rise=1",
+        f".meas tran cell_fall trig v({a}) val={vdd * MID} {input_edge['fall']}=1 targ v({y}) val={vdd * MID} fall=1",
         f".meas tran rise_transition trig v({y}) val={vdd * LOW} rise=1 targ v({y}) val={vdd * HIGH} rise=1",
         f".meas tran fall_transition trig v({y}) val={vdd * HIGH} fall=1 targ v({y}) val={vdd * LOW} fall=1",
         f".meas tran supply_rise integ i(vdd) from={out_rise_from}n to={out_rise_from + window:.6g}n",
@@ -137,6 +137,11 @@ def leakage_deck(job):
     return "\n".join(lines) + "\n"
 
 
+def input_states(cell):
+    """Every level of the inputs, as ((pin, level), ...)."""
+    return [tuple(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
 def state_when(state):
     return "&".join(pin if level else "!" + pin for pin, level in state)
 
@@ -176,7 +181,7 @@ def run_jobs(jobs, workers, work):
 
     def worker(number, share):
         folder = os.path.join(work, f"worker{number}")
-        ngspice.prepare(folder, share[0]["pdk_root"] if share else None)
+        ngspice.prepare(folder, share[0]["pdk_root"])
         results = []
         for job in share:
             deck = os.path.join(folder, job["deck"])
@@ -191,48 +196,50 @@ def run_jobs(jobs, workers, work):
 
 
 def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
-    libraries = []
+    prepared = {}
+    for name in cells:
+        cell = info(name)
+        if len(cell.inputs) > 1:
+            raise CharacteriseError(f"{name}: cells with more than one input are not characterised yet")
+        netlist = os.path.abspath(os.path.join(netlists, name + ".spice"))
+        prepared[name] = dict(cell=cell, netlist=netlist, ports=ports(netlist, name), pdk_root=pdk_root)
+
+    # every run of every corner goes into one pool
+    jobs = []
     for corner in corner_list:
-        leak_jobs, cell_ports = [], {}
-        for name in cells:
-            cell = info(name)
-            netlist = os.path.abspath(os.path.join(netlists, name + ".spice"))
-            cell_ports[name] = ports(netlist, name)
-            if len(cell.inputs) > 1:
-                raise CharacteriseError(f"{name}: cells with more than one input are not characterised yet")
-            for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-                state = tuple(zip(cell.inputs, levels))
-                job = dict(cell=cell, corner=corner, state=state, netlist=netlist, ports=cell_ports[name],
-                           pdk_root=pdk_root, deck=f"{name}_{corner['name']}_leak_{''.join(map(str, levels))}.sp")
+        for name, base in prepared.items():
+            for state in input_states(base["cell"]):
+                levels = "".join(str(level) for _, level in state)
+                job = dict(base, corner=corner, state=state, deck=f"{name}_{corner['name']}_leak_{levels}.sp")
                 job["text"] = leakage_deck(job)
-                leak_jobs.append(job)
-
-        leakage = {}
-        for job, text in run_jobs(leak_jobs, workers, work):
-            leakage[(job["cell"].name, job["state"])] = leakage_figures(text, job["deck"])
-
-        tran_jobs = []
-        for name in cells:
-            cell = info(name)
-            netlist = os.path.abspath(os.path.join(netlists, name + ".spice"))
-            for arc in cell.arcs:
-                high = leakage[(name, ((arc.related, 1),))]["supply"]
-                low = leakage[(name, ((arc.related, 0),))]["supply"]
+                jobs.append(job)
+            for arc in base["cell"].arcs:
                 for (i, slew), (j, load) in itertools.product(enumerate(lib.SLEWS_NS), enumerate(lib.LOADS_PF)):
-                    job = dict(cell=cell, arc=arc, corner=corner, slew=slew, load=load, i=i, j=j,
-                               netlist=netlist, ports=cell_ports[name], pdk_root=pdk_root,
-                               leak_after_rise=high, leak_after_fall=low,
+                    job = dict(base, corner=corner, arc=arc, slew=slew, load=load, i=i, j=j,
                                deck=f"{name}_{corner['name']}_{arc.related}_{arc.pin}_{i}{j}.sp")
                     job["text"] = transient_deck(job)
-                    tran_jobs.append(job)
+                    jobs.append(job)
 
-        points = {}
-        for job, text in run_jobs(tran_jobs, workers, work):
-            values = ngspice.measures(text, TRANSIENT_MEASURES, job["deck"])
-            points[(job["cell"].name, job["arc"], job["i"], job["j"])] = transient_figures(values, job)
+    leakage, measured = {}, []
+    for job, text in run_jobs(jobs, workers, work):
+        if "state" in job:
+            leakage[(job["corner"]["name"], job["cell"].name, job["state"])] = leakage_figures(text, job["deck"])
+        else:
+            measured.append((job, ngspice.measures(text, TRANSIENT_MEASURES, job["deck"])))
 
+    # energy needs the VDD leakage of the state each window ends in
+    points = {}
+    for job, values in measured:
+        corner, name, arc = job["corner"]["name"], job["cell"].name, job["arc"]
+        job.update(leak_after_rise=leakage[(corner, name, ((arc.related, 1),))]["supply"],
+                   leak_after_fall=leakage[(corner, name, ((arc.related, 0),))]["supply"])
+        points[(corner, name, arc, job["i"], job["j"])] = transient_figures(values, job)
+
+    version = ngspice_version()
+    libraries = []
+    for corner in corner_list:
         library = lib.Library(lib.corner_name(corner), corner["process"], corner["vdd"], corner["temp"],
-                              generator=f"Generated by {GENERATOR} with {ngspice_version()} on the extracted "
+                              generator=f"Generated by {GENERATOR} with {version} on the extracted "
                                         f"netlists, corner {corner['name']}; do not edit.")
         for name in cells:
             library.cells.append(liberty_cell(name, corner, lefs, leakage, points))
@@ -246,12 +253,11 @@ def liberty_cell(name, corner, lefs, leakage, points):
     if cell.endcap:
         return lib.Cell(name, area)
     result = lib.Cell(name, area, power_pins=(("VDD", "primary_power"), ("VSS", "primary_ground")))
-    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-        state = tuple(zip(cell.inputs, levels))
-        result.leakage.append((state_when(state), leakage[(name, state)]["leakage"] * 1e12))
+    for state in input_states(cell):
+        result.leakage.append((state_when(state), leakage[(corner["name"], name, state)]["leakage"] * 1e12))
     grid = list(itertools.product(range(len(lib.SLEWS_NS)), range(len(lib.LOADS_PF))))
     for pin in cell.inputs:
-        figures = [points[(name, arc, i, j)] for arc in cell.arcs if arc.related == pin for i, j in grid]
+        figures = [points[(corner["name"], name, arc, i, j)] for arc in cell.arcs if arc.related == pin for i, j in grid]
         rise = sum(f["rise_capacitance"] for f in figures) / len(figures)
         fall = sum(f["fall_capacitance"] for f in figures) / len(figures)
         result.pins.append(lib.Pin(pin, "input", (rise + fall) / 2, rise, fall, max_transition=lib.SLEWS_NS[-1]))
@@ -259,8 +265,8 @@ def liberty_cell(name, corner, lefs, leakage, points):
         output = lib.Pin(pin, "output", function=function, max_capacitance=lib.LOADS_PF[-1])
         for arc in (arc for arc in cell.arcs if arc.pin == pin):
             def table(kind):
-                values = tuple(tuple(points[(name, arc, i, j)][kind] for j in range(len(lib.LOADS_PF)))
-                               for i in range(len(lib.SLEWS_NS)))
+                values = tuple(tuple(points[(corner["name"], name, arc, i, j)][kind]
+                                     for j in range(len(lib.LOADS_PF))) for i in range(len(lib.SLEWS_NS)))
                 return lib.Table(lib.SLEWS_NS, lib.LOADS_PF, values)
             output.timings.append(lib.Timing(arc.related, arc.sense, {kind: table(kind) for kind in lib.TIMING_TABLES}))
             output.power[arc.related] = {kind: table(kind) for kind in lib.POWER_TABLES}

@@ -5,13 +5,13 @@ import os
 import re
 import sys
 
-from . import lef
+from . import kit, lef
 from . import liberty as lib
 from . import template
 from .cells import info
 
 GENERATOR = "odds/datasheet.py"
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 KIT_CORNERS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
 
 # the slew and the three loads of the delay table: grid points of the kit's tables
@@ -44,7 +44,7 @@ def placement(rects, width):
 # kit cells
 def kit_cell(pdk_root, corner, cell):
     """One cell of the kit's Liberty, parsed on its own, because the whole file is slow to parse."""
-    path = os.path.join(pdk_root, KIT_LIBERTY.format(corner=KIT_CORNERS[corner]))
+    path = os.path.join(pdk_root, kit.KIT, KIT_LIBERTY.format(corner=KIT_CORNERS[corner]))
     try:
         with open(path) as handle:
             text = handle.read()
@@ -64,8 +64,7 @@ def kit_cell(pdk_root, corner, cell):
                 break
     if end is None:
         raise DatasheetError(f"{path}: cell {cell} is not closed")
-    from liberty.parser import parse_liberty
-    return lib.find_group(parse_liberty("library (kit) {\n" + text[start:end] + "\n}\n"), "cell", cell)
+    return lib.find_group(lib.parse("library (kit) {\n" + text[start:end] + "\n}\n", path), "cell", cell)
 
 
 # page
@@ -183,7 +182,7 @@ def _delays(cell, groups, pdk_root):
 
 def _kit_pin(group, direction):
     """The one pin of a kit cell in this direction."""
-    pins = [str(pin.args[0]).strip('"') for pin in group.get_groups("pin")
+    pins = [lib.group_name(pin) for pin in group.get_groups("pin")
             if lib.attribute(pin, "direction") == direction]
     if len(pins) != 1:
         raise DatasheetError(f"kit cell has {len(pins)} {direction} pins")

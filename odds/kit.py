@@ -11,14 +11,14 @@ class KitError(RuntimeError):
     pass
 
 
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
+def kit_root(pdk_root=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set, so the kit's PCells cannot be found")
+        raise KitError("PDK_ROOT is not set, so the kit cannot be found")
     root = os.path.join(pdk_root, KIT)
     if not os.path.isdir(root):
         raise KitError(f"no {KIT} under PDK_ROOT ({pdk_root})")
-    return root
+    return os.path.abspath(root)
 
 
 def load_pcells():

@@ -262,28 +262,38 @@ def write_liberty(library, path):
 
 
 # reading
-def read_liberty(path):
-    """Parse a Liberty file with liberty-parser; a file it cannot read is an error."""
+def parse(text, source):
+    """Parse Liberty text with liberty-parser; text it cannot read is an error."""
     from liberty.parser import parse_liberty
 
     try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{source}: not a Liberty file ({error})") from error
+
+
+def read_liberty(path):
+    try:
         with open(path) as handle:
-            return parse_liberty(handle.read())
+            text = handle.read()
     except OSError as error:
         raise LibertyError(f"{path}: {error}") from error
-    except Exception as error:
-        raise LibertyError(f"{path}: not a Liberty file ({error})") from error
+    return parse(text, path)
+
+
+def group_name(group):
+    return str(group.args[0]).strip('"') if group.args else ""
 
 
 def find_group(group, kind, name=None):
-    found = [g for g in group.get_groups(kind) if name is None or (g.args and str(g.args[0]).strip('"') == name)]
+    found = [g for g in group.get_groups(kind) if name is None or group_name(g) == name]
     if not found:
         raise LibertyError(f"no {kind}({name or ''}) in {group.group_name}({', '.join(map(str, group.args))})")
     return found[0]
 
 
 def cells(library):
-    return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+    return [group_name(group) for group in library.get_groups("cell")]
 
 
 def attribute(group, name):

@@ -4,7 +4,8 @@ import os
 import re
 import subprocess
 
-KIT = "ihp-sg13g2"
+from . import kit
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 _MEASURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)")
@@ -16,10 +17,10 @@ class SimulationError(Exception):
 
 
 def kit_root(pdk_root=None):
-    root = os.path.join(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), KIT)
-    if not os.path.isdir(root):
-        raise SimulationError(f"no {KIT} kit under {os.path.dirname(root)}")
-    return os.path.abspath(root)
+    try:
+        return kit.kit_root(pdk_root)
+    except kit.KitError as error:
+        raise SimulationError(str(error)) from error
 
 
 def spiceinit(pdk_root=None):
