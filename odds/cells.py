@@ -30,6 +30,23 @@ CATALOG = {
         arcs=(Arc("A", "Y", "positive_unate"),),
         kit_equivalent="sg13g2_buf_1",
     ),
+    "odds_tdelay_1": CellInfo(
+        name="odds_tdelay_1",
+        description="Delay stage on the test supply: odds_delay_1 with its PMOS sources on VDDT, "
+                    "its NWell and well tap on VDD.",
+        inputs=("A",),
+        outputs={"Y": "A"},
+        arcs=(Arc("A", "Y", "positive_unate"),),
+        kit_equivalent="sg13g2_buf_1",
+    ),
+    "odds_sample_1": CellInfo(
+        name="odds_sample_1",
+        description="Sampling flip-flop: rising-edge master-slave with transmission gates, no reset.",
+        inputs=("CLK", "D"),
+        outputs={"Q": "IQ", "QN": "IQN"},
+        arcs=(Arc("CLK", "Q", "non_unate"), Arc("CLK", "QN", "non_unate")),
+        kit_equivalent="sg13g2_dfrbp_1",
+    ),
     "odds_endtap": CellInfo(
         name="odds_endtap",
         description="End and tap slice: substrate and well taps and the well continuation at the ends of a line.",

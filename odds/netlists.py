@@ -14,9 +14,22 @@ HEADER = (
     "* Rebuild with: build/hdl21/bin/python -m odds.netlists",
 )
 
+
+def nmos(width):
+    return LV_NMOS(IhpMosParams(w=width * MICRO, l=0.13 * MICRO, ng=1))
+
+
+def pmos(width):
+    return LV_PMOS(IhpMosParams(w=width * MICRO, l=0.13 * MICRO, ng=1))
+
+
 # devices, sized as sg13g2_inv_1
-NMOS = LV_NMOS(IhpMosParams(w=0.74 * MICRO, l=0.13 * MICRO, ng=1))
-PMOS = LV_PMOS(IhpMosParams(w=1.12 * MICRO, l=0.13 * MICRO, ng=1))
+NMOS = nmos(0.74)
+PMOS = pmos(1.12)
+
+# keepers of the flip-flop latches; the transmission gates switch them off while a latch is open
+NMOS_KEEP = nmos(0.50)
+PMOS_KEEP = pmos(0.74)
 
 
 # hdl21 names each subcircuit after its class, so the classes carry the cell names
@@ -36,6 +49,68 @@ class odds_delay_1:
     p2 = PMOS(d=Y, g=mid, s=VDD, b=VDD)
 
 
+# PMOS sources on the test supply; the bodies stay on VDD with the NWell
+@h.module
+class odds_tdelay_1:
+    A = h.Input()
+    Y = h.Output()
+    VDD, VSS, VDDT = h.Inouts(3)
+    mid = h.Signal()
+
+    # inverter 1: A to mid
+    n1 = NMOS(d=mid, g=A, s=VSS, b=VSS)
+    p1 = PMOS(d=mid, g=A, s=VDDT, b=VDD)
+
+    # inverter 2: mid to Y
+    n2 = NMOS(d=Y, g=mid, s=VSS, b=VSS)
+    p2 = PMOS(d=Y, g=mid, s=VDDT, b=VDD)
+
+
+# Rising-edge master-slave flip-flop with transmission gates and no reset. The master is open
+# while CLK is low and the slave while CLK is high; each latch's keeper loop is closed by a
+# transmission gate only while its input gate is off, so no write ever fights a keeper.
+@h.module
+class odds_sample_1:
+    CLK, D = h.Inputs(2)
+    Q, QN = h.Outputs(2)
+    VDD, VSS = h.Inouts(2)
+    clkb, clkp = h.Signals(2)
+    m1, m2, mf = h.Signals(3)
+    s1, s2, sf = h.Signals(3)
+
+    # local clock phases
+    nc1 = NMOS(d=clkb, g=CLK, s=VSS, b=VSS)
+    pc1 = PMOS(d=clkb, g=CLK, s=VDD, b=VDD)
+    nc2 = NMOS(d=clkp, g=clkb, s=VSS, b=VSS)
+    pc2 = PMOS(d=clkp, g=clkb, s=VDD, b=VDD)
+
+    # master: input gate, inverter, keeper
+    nmi = NMOS(d=m1, g=clkb, s=D, b=VSS)
+    pmi = PMOS(d=m1, g=clkp, s=D, b=VDD)
+    nm = NMOS(d=m2, g=m1, s=VSS, b=VSS)
+    pm = PMOS(d=m2, g=m1, s=VDD, b=VDD)
+    nmk = NMOS_KEEP(d=mf, g=m2, s=VSS, b=VSS)
+    pmk = PMOS_KEEP(d=mf, g=m2, s=VDD, b=VDD)
+    nmf = NMOS_KEEP(d=m1, g=clkp, s=mf, b=VSS)
+    pmf = PMOS_KEEP(d=m1, g=clkb, s=mf, b=VDD)
+
+    # slave: input gate, inverter, keeper
+    nsi = NMOS(d=s1, g=clkp, s=m2, b=VSS)
+    psi = PMOS(d=s1, g=clkb, s=m2, b=VDD)
+    ns = NMOS(d=s2, g=s1, s=VSS, b=VSS)
+    ps = PMOS(d=s2, g=s1, s=VDD, b=VDD)
+    nsk = NMOS_KEEP(d=sf, g=s2, s=VSS, b=VSS)
+    psk = PMOS_KEEP(d=sf, g=s2, s=VDD, b=VDD)
+    nsf = NMOS_KEEP(d=s1, g=clkb, s=sf, b=VSS)
+    psf = PMOS_KEEP(d=s1, g=clkp, s=sf, b=VDD)
+
+    # outputs: Q follows D, QN its complement
+    nq = NMOS(d=Q, g=s1, s=VSS, b=VSS)
+    pq = PMOS(d=Q, g=s1, s=VDD, b=VDD)
+    nqn = NMOS(d=QN, g=s2, s=VSS, b=VSS)
+    pqn = PMOS(d=QN, g=s2, s=VDD, b=VDD)
+
+
 @h.module
 class odds_endtap:
     VDD, VSS = h.Inouts(2)
@@ -43,6 +118,8 @@ class odds_endtap:
 
 CELLS = {
     "odds_delay_1": odds_delay_1,
+    "odds_tdelay_1": odds_tdelay_1,
+    "odds_sample_1": odds_sample_1,
     "odds_endtap": odds_endtap,
 }
 
