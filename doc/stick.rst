@@ -83,8 +83,22 @@ Statements
      - a via with its metal enclosures; the centre is snapped to the 5 nm grid
    * - ``pin NAME LAYER TRACK X1 X2``
      - a Metal2 pin on a track; ``left`` and ``right`` stand for the sides
+   * - ``vddt``
+     - the test supply: declares the net VDDT and draws its Metal3 strap,
+       labelled as the VDDT pin, across the whole width
 
 A ``#`` starts a comment.
+
+The test supply
+---------------
+
+A test-supply slice such as ``cells/odds_tdelay_1.stick`` has a ``vddt``
+line after its sites line. Only PMOS diffusions may name VDDT, and the compiler
+does not wire them on its own, because VDDT has no rail. Each source is taken up
+through a Via1 and a Via2 to the strap at y = 2.51 to 2.95 um, with a short
+Metal2 piece on track 6 joining the vias so that it meets the Metal2 minimum
+area. The NWell and the well tap stay on VDD, so the PMOS bodies are on VDD and
+not on VDDT. In a block the power grid drops vias onto the strap from above.
 
 Rows and tracks
 ---------------

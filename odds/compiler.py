@@ -172,6 +172,8 @@ class Compiler:
         p.pin(self.canvas, "VDD", "Metal1", 0, t.VDD_RAIL[0], width, t.VDD_RAIL[1])
         p.ptap1(self.canvas, width)
         p.ntap1(self.canvas, width)
+        if self.stick.vddt:
+            p.pin(self.canvas, s.TEST_SUPPLY, "Metal3", 0, t.VDDT_STRAP_Y[0], width, t.VDDT_STRAP_Y[1])
         self.canvas.rect("NWell", -t.NWELL_OVERHANG, t.NWELL_Y[0], width + t.NWELL_OVERHANG, t.NWELL_Y[1])
         for band in (t.PSD_TAP_Y, t.PSD_PMOS_Y):
             self.canvas.rect("pSD", -t.PSD_OVERHANG, band[0], width + t.PSD_OVERHANG, band[1])

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from . import template as t
 
 RAILS = ("VDD", "VSS")
+TEST_SUPPLY = "VDDT"
 PCELL_WMIN = 0.15        # the PCell's Wmin
 CONTACTED_WIDTH = 0.30   # below this the PCell contacts a finger only on a 10 nm raster
 NUMBER = re.compile(r"^-?\d+(\.\d+)?$")
@@ -86,6 +87,7 @@ class Stick:
     straps: list = field(default_factory=list)
     vias: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    vddt: bool = False
 
     @property
     def sites(self):
@@ -164,6 +166,10 @@ class Parser:
             raise StickError(self.path, 1, 1, "no sites or width line")
         return stick
 
+    def test_supply(self, token):
+        if token.text == TEST_SUPPLY and not self.stick.vddt:
+            self.fail(token, f"{TEST_SUPPLY} needs the vddt line first, which draws its Metal3 strap")
+
     def statement(self, words):
         keyword = words[0].text
         handler = getattr(self, "do_" + keyword, None)
@@ -195,7 +201,18 @@ class Parser:
         for word in words[1:]:
             if word.text in RAILS or word.text in self.stick.nets:
                 self.fail(word, f"net '{word.text}' is declared twice or is a rail")
+            if word.text == TEST_SUPPLY:
+                self.fail(word, f"{TEST_SUPPLY} is declared by the vddt line, not on the nets line")
             self.stick.nets.append(word.text)
+
+    def do_vddt(self, words):
+        self.expect(words, 1, "vddt")
+        if not self.stick.width:
+            self.fail(words[0], "the vddt strap comes after the sites line")
+        if self.stick.vddt:
+            self.fail(words[0], "the vddt strap is drawn twice")
+        self.stick.vddt = True
+        self.stick.nets.append(TEST_SUPPLY)
 
     def do_column(self, words):
         self.expect(words, 3, "column NAME X")
@@ -220,8 +237,11 @@ class Parser:
         for word in (words[3], words[5]):
             if word.text == other:
                 self.fail(word, f"an {kind} diffusion cannot reach the {other} rail, only {rail}")
-        if words[4].text in RAILS:
-            self.fail(words[4], "a gate on a rail belongs in a tie cell, not in a slice")
+            if word.text == TEST_SUPPLY and kind == "nmos":
+                self.fail(word, f"only PMOS sources go to {TEST_SUPPLY}")
+            self.test_supply(word)
+        if words[4].text in RAILS or words[4].text == TEST_SUPPLY:
+            self.fail(words[4], "a gate on a supply belongs in a tie cell, not in a slice")
         self.stick.devices.append(Device(
             kind, column, self.width(words[2]),
             self.net(words[3]), self.net(words[4]), self.net(words[5]), words[0]))
@@ -274,6 +294,8 @@ class Parser:
     def do_pin(self, words):
         self.expect(words, 6, "pin NAME LAYER TRACK X1 X2 (X as um, left, right)")
         name = self.net(words[1], rails=False)
+        if name == TEST_SUPPLY:
+            self.fail(words[1], f"the {TEST_SUPPLY} pin is its Metal3 strap, drawn by the vddt line")
         layer = self.layer(words[2], ("Metal2",))
         if not NUMBER.match(words[3].text):
             self.fail(words[3], f"track '{words[3].text}' is not a number")

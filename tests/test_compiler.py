@@ -184,3 +184,16 @@ def test_pcell_without_contacts_is_refused():
     uncontacted.devices[0].width = 0.295
     with pytest.raises(StickError, match=r"odds_case\.stick:5:1: the PCell drew nmos 0.295u without contacts"):
         compiler.compile_stick(uncontacted)
+
+
+def test_test_supply_strap():
+    layout, cell = compiler.compile_stick(str(CELLS / "odds_tdelay_1.stick"))
+    assert boxes(region(layout, cell, "Metal3")) == [db.DBox(0, 2.51, WIDTH, 2.95)]
+    assert boxes(region(layout, cell, "Metal3.pin")) == [db.DBox(0, 2.51, WIDTH, 2.95)]
+    assert [text.string for text in labels(layout, cell, "Metal3.text")] == ["VDDT"]
+
+    # the PMOS sources reach the strap, never the VDD rail
+    metal1 = region(layout, cell, "Metal1").merged()
+    rail = [polygon for polygon in metal1.each() if polygon.bbox().top == 4000]
+    assert len(rail) == 1
+    assert dbox(rail[0].bbox()).bottom >= 3.56 - 1e-9

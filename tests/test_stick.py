@@ -27,6 +27,13 @@ def failure(name):
     ("width_off_sites", 2, 7, "not a whole number of 0.48 um sites"),
     ("pin_short", 5, 16, "under the template's 0.72 um"),
     ("pin_near_side", 5, 21, "must touch the side or stay 0.21 um"),
+    ("vddt_nmos", 6, 18, "only PMOS sources go to VDDT"),
+    ("vddt_without_strap", 5, 18, "VDDT needs the vddt line first"),
+    ("vddt_twice", 5, 1, "the vddt strap is drawn twice"),
+    ("vddt_pin", 5, 5, "the VDDT pin is its Metal3 strap"),
+    ("vddt_on_nets", 3, 10, "declared by the vddt line"),
+    ("vddt_before_sites", 2, 1, "comes after the sites line"),
+    ("vddt_gate", 6, 22, "a gate on a supply"),
 ])
 def test_failure_names_file_line_column(name, line, column, words):
     error = failure(name)
@@ -55,3 +62,10 @@ def test_delay_1():
     assert line_in.track == line_out.track == 4
     assert line_in.x1 == 0
     assert line_out.x2 == delay.width
+
+
+def test_tdelay_1():
+    stage = stick.parse(ROOT / "cells" / "odds_tdelay_1.stick")
+    assert stage.vddt
+    sources = {(device.kind, device.left) for device in stage.devices}
+    assert sources == {("pmos", "VDDT"), ("nmos", "VSS")}
