@@ -86,6 +86,51 @@ Statements
 
 A ``#`` starts a comment.
 
+Shared diffusions
+-----------------
+
+Two devices of one row can share the diffusion between them, as the keeper
+inverters and the output inverters of ``cells/odds_sample_1.stick`` do. Their
+columns are then placed so that the right contact strip of the left device lies
+on the left contact strip of the right one, which for the kit's PCells is
+0.51 um apart instead of the 1.02 um of two separate devices::
+
+   column mk 7.735
+   column sk 8.245
+   nmos mk 0.5u mf m2 VSS
+   nmos sk 0.5u VSS s2 sf
+
+Both PCells draw the shared strip and its contacts on the same spot, and the
+routine wiring of either device applies to it. The compiler checks every pair
+of neighbours in a row whose Activ meets: they must have the same width, their
+strips must line up exactly, and the net on the shared side must be the same.
+Anything else would merge two nets in one diffusion, so it is refused at the
+line of the right-hand device. A gap between two devices is not checked, and
+the 0.21 um of Act.b is left to the kit's DRC deck.
+
+Gates in a crowded channel
+--------------------------
+
+Between the rows every signal diffusion carries its vertical strap, so a gate
+contact seldom fits on its own column. The flip-flop shows three ways round
+this, all written with the statements above:
+
+* A contact may sit beside its column. The compiler runs the poly from the
+  gate to the pad at the pad's height, and that poly may pass under a strap.
+  The pad is best placed against a strap of its own net, where it needs no
+  other wiring (``contact mf clkb 0.95 1.96`` lands on the clkb strap of c1).
+* Gates on the same net are joined by a ``strap GatPoly`` between them, so the
+  two transmission gates of one clock phase need one contact between them.
+  The N and P gates of a transmission gate take opposite phases, so their bars
+  run at two heights, 1.31 to 1.46 um and 1.81 to 2.02 um.
+* The channel tracks 3 and 4 carry a gate net further, through a Via1 on the
+  pad.
+
+Metal1 that passes over the end of a rail strip must keep 0.18 um from it,
+which beside the 0.74u and 1.12u devices leaves the band from 1.42 to 2.00 um.
+A Via1 on track 4 fits in that band and one on track 3 does not, so the pads
+beside a rail strip are wired on track 4.
+
 Rows and tracks
 ---------------
 
@@ -113,7 +158,8 @@ missing, a width under the PCell's Wmin of 0.15u, a width under 0.30u that is
 off the 10 nm raster (the PCell draws such a finger without contacts), a pin
 off the track grid or shorter than 0.72 um, Metal2 ending between 0 and
 0.21 um from a side, a width that is not a whole number of sites, a device that
-leaves its row, and a PCell library that did not load (``create_cell``
+leaves its row, two devices of a row that meet without sharing a diffusion as
+described above, and a PCell library that did not load (``create_cell``
 returning None). A PCell variant that comes back without contacts is refused
 too. Nothing is written for a cell that failed: the GDS is written to a
 temporary file and moved into place only when the whole cell was drawn.

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import compiler, lef
+from . import cells, compiler, lef
 from . import stick as s
 
 # cells with no signal that the library places at the ends of a line
@@ -12,9 +12,21 @@ ENDCAPS = ("odds_endtap",)
 
 
 def directions(stick):
-    """A pin on a diffusion is driven by the slice; a pin that only reaches gates is an input."""
-    driven = {net for device in stick.devices for net in (device.left, device.right)}
-    return {pin.name: "OUTPUT" if pin.name in driven else "INPUT" for pin in stick.pins}
+    """Pin directions from the cell catalog; a slice outside it counts a pin on a diffusion as driven."""
+    try:
+        info = cells.info(stick.name)
+    except KeyError:
+        driven = {net for device in stick.devices for net in (device.left, device.right)}
+        return {pin.name: "OUTPUT" if pin.name in driven else "INPUT" for pin in stick.pins}
+
+    # a transmission gate puts an input on a diffusion, so the devices cannot tell
+    known = {name: "INPUT" for name in info.inputs}
+    known.update({name: "OUTPUT" for name in info.outputs})
+    for pin in stick.pins:
+        if pin.name not in known:
+            raise s.StickError(stick.path, pin.where.line, pin.where.column,
+                               f"pin {pin.name} is neither an input nor an output of {stick.name} in the catalog")
+    return {pin.name: known[pin.name] for pin in stick.pins}
 
 
 def build(path, gds_folder, lef_folder):

@@ -111,6 +111,26 @@ class Compiler:
                 "right": shift(footprint.right, x, y),
             })
 
+    # shared diffusions
+    def check_rows(self):
+        """Neighbours in a row whose Activ meets must share one diffusion: one contact strip, one width, one net."""
+        for kind in ("nmos", "pmos"):
+            row = sorted((placed for (_, placed_kind), placed in self.placed.items() if placed_kind == kind),
+                         key=lambda placed: placed[1]["activ"][0])
+            for (left, before), (right, after) in zip(row, row[1:]):
+                if after["activ"][0] > before["activ"][2] + 1e-9:
+                    continue
+                where = f"{kind} on column {right.column}"
+                if abs(left.width - right.width) > 1e-9:
+                    self.fail(right.where, f"{where} meets the one on column {left.column}, but {right.width:g}u "
+                                           f"and {left.width:g}u cannot share a diffusion")
+                if any(abs(a - b) > 1e-9 for a, b in zip(before["right"], after["left"])):
+                    self.fail(right.where, f"{where} meets the one on column {left.column} without sharing "
+                                           "a diffusion: their contacts do not line up")
+                if left.right != right.left:
+                    self.fail(right.where, f"{where} shares its left diffusion with column {left.column}, "
+                                           f"which is on {left.right}, not {right.left}")
+
     # rails, diffusion straps and gate joins
     def wire_columns(self):
         for (column, kind), (device, shapes) in self.placed.items():
@@ -179,6 +199,7 @@ class Compiler:
 
     def build(self):
         self.place()
+        self.check_rows()
         self.wire_columns()
         self.contacts()
         self.straps()

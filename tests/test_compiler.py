@@ -184,3 +184,99 @@ def test_pcell_without_contacts_is_refused():
     uncontacted.devices[0].width = 0.295
     with pytest.raises(StickError, match=r"odds_case\.stick:5:1: the PCell drew nmos 0.295u without contacts"):
         compiler.compile_stick(uncontacted)
+
+
+def row_activ(layout, cell, bottom, top):
+    activ = region(layout, cell, "Activ").merged()
+    return [box for box in boxes(activ) if box.bottom >= bottom and box.top <= top]
+
+
+def test_neighbours_share_a_diffusion():
+    layout, cell = compiler.compile_stick(str(CASES / "shared.stick"))
+    nmos = row_activ(layout, cell, 0.30, 1.75)
+    pmos = row_activ(layout, cell, 1.75, 3.60)
+    assert nmos == [db.DBox(0.215, 0.50, 1.535, 1.24)]
+    assert pmos == [db.DBox(0.215, 2.18, 1.535, 3.30)]
+    # the shared strip carries one column of contacts, drawn by both PCells on the same spot
+    strip = region(layout, cell, "Cont").merged() & area(0.80, 0.50, 0.96, 1.24)
+    assert len(boxes(strip)) == 2
+
+
+@pytest.mark.parametrize("case, words", [
+    ("shared_narrower", r"nmos on column second meets the one on column first, but 0.5u and 0.74u cannot share"),
+    ("shared_wider", r"nmos on column second meets the one on column first, but 0.74u and 0.5u cannot share"),
+    ("shared_other_net", r"shares its left diffusion with column first, which is on VSS, not Y"),
+    ("shared_offset", r"meets the one on column first without sharing a diffusion"),
+    ("activ_touching", r"meets the one on column first without sharing a diffusion"),
+])
+def test_bad_share_names_the_device(case, words):
+    with pytest.raises(StickError, match=rf"{case}\.stick:7:1: .*{words}"):
+        compiler.compile_stick(str(CASES / f"{case}.stick"))
+
+
+def test_activ_just_apart_is_left_to_drc():
+    layout, cell = compiler.compile_stick(str(CASES / "activ_apart.stick"))
+    assert len(row_activ(layout, cell, 0.30, 1.75)) == 2
+
+
+@pytest.fixture(scope="module")
+def sample():
+    return compiler.compile_stick(str(CELLS / "odds_sample_1.stick"))
+
+
+def track_band(track):
+    y = template.track_y(track)
+    return y - template.TRACK_WIDTH / 2, y + template.TRACK_WIDTH / 2
+
+
+def test_sample_pins(sample):
+    layout, cell = sample
+    width = template.width_for_sites(24)
+    pins = {text.string: text.position() for text in labels(layout, cell, "Metal2.text")}
+    assert sorted(pins) == ["CLK", "D", "Q", "QN"]
+    shapes = [dbox(polygon.bbox()) for polygon in region(layout, cell, "Metal2.pin").merged().each()]
+    found = {}
+    for name, point in pins.items():
+        found[name] = next(box for box in shapes if box.contains(point.to_dtype(template.DBU)))
+    for name, track in (("CLK", 4), ("Q", 4), ("D", 2), ("QN", 3)):
+        assert (found[name].bottom, found[name].top) == pytest.approx(track_band(track))
+        assert found[name].width() >= template.PIN_MIN_LENGTH - 1e-9
+    assert found["CLK"].left == 0
+    assert found["Q"].right == pytest.approx(width)
+    for name in ("D", "QN"):
+        assert found[name].left >= template.M2_SIDE_CLEARANCE - 1e-9
+        assert found[name].right <= width - template.M2_SIDE_CLEARANCE + 1e-9
+
+
+def test_sample_keeps_metal3_free_and_metal2_on_tracks(sample):
+    layout, cell = sample
+    width = template.width_for_sites(24)
+    assert region(layout, cell, "Metal3").is_empty()
+    assert region(layout, cell, "Via2").is_empty()
+    tracks = db.Region()
+    for track in template.TRACKS:
+        bottom, top = track_band(track)
+        tracks.insert(area(0, bottom, width, top))
+    metal2 = region(layout, cell, "Metal2").merged()
+    assert (metal2 - tracks).is_empty()
+    wiring = metal2 - region(layout, cell, "Metal2.pin")
+    clearance = template.M2_SIDE_CLEARANCE - 0.001
+    assert wiring.interacting(area(-1, -1, clearance, 5)).is_empty()
+    assert wiring.interacting(area(width - clearance, -1, width + 1, 5)).is_empty()
+
+
+def test_sample_metal1_keeps_off_the_sides(sample):
+    layout, cell = sample
+    width = template.width_for_sites(24)
+    inner = region(layout, cell, "Metal1") - area(-1, -0.22, width + 1, 0.22) - area(-1, 3.56, width + 1, 4.00)
+    clearance = template.M1_SIDE_CLEARANCE - 0.001
+    assert inner.interacting(area(-1, -1, clearance, 5)).is_empty()
+    assert inner.interacting(area(width - clearance, -1, width + 1, 5)).is_empty()
+
+
+def test_sample_shares_two_diffusions_per_row(sample):
+    layout, cell = sample
+    # twelve gates in ten islands: mk with sk and s with q share their rail diffusions
+    assert len(row_activ(*sample, 0.30, 1.75)) == 10
+    assert len(row_activ(*sample, 1.75, 3.60)) == 10
+    assert cell.child_instances() == 24

@@ -55,3 +55,12 @@ def test_delay_1():
     assert line_in.track == line_out.track == 4
     assert line_in.x1 == 0
     assert line_out.x2 == delay.width
+
+
+def test_sample_1():
+    sample = stick.parse(ROOT / "cells" / "odds_sample_1.stick")
+    assert sample.sites == 24
+    assert len(sample.devices) == 24
+    assert {pin.name: pin.track for pin in sample.pins} == {"CLK": 4, "D": 2, "QN": 3, "Q": 4}
+    assert sample.pin("CLK").x1 == 0
+    assert sample.pin("Q").x2 == sample.width
