@@ -69,3 +69,12 @@ def test_tdelay_1():
     assert stage.vddt
     sources = {(device.kind, device.left) for device in stage.devices}
     assert sources == {("pmos", "VDDT"), ("nmos", "VSS")}
+
+
+def test_sample_1():
+    sample = stick.parse(ROOT / "cells" / "odds_sample_1.stick")
+    assert sample.sites == 24
+    assert len(sample.devices) == 24
+    assert {pin.name: pin.track for pin in sample.pins} == {"CLK": 4, "D": 2, "QN": 3, "Q": 4}
+    assert sample.pin("CLK").x1 == 0
+    assert sample.pin("Q").x2 == sample.width
