@@ -81,8 +81,9 @@ From Python, headless:
 | lef/ | LEF abstracts, written by `odds/lef.py` from the drawn layout |
 | lib/ | Liberty at tt and ss, written by `odds/characterise.py` |
 | verilog/ | Verilog models with specify delays, written by `odds/verilog.py` from the tt Liberty |
+| benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1) and `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1) |
 | block/ | the OpenROAD-flow-scripts block that signoff's routed check reads |
 | klayout/ | the autorun macro of the PCell library |
 | signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
 | tests/ | pytest; `cases/` holds inputs we write |
-| doc/ | design notes (`stick.rst`, `characterisation.rst`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |
+| doc/ | design notes (`stick.rst`, `characterisation.rst`, `benches.rst`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |
