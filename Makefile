@@ -44,7 +44,8 @@ build/extracted/.done: build/gds/.done build/cells/.done
 	signoff extract signoff/odds.toml $(CELLS)
 	touch $@
 
-build/lib/.done: build/extracted/.done odds/characterise.py odds/ngspice.py odds/liberty.py odds/cells.py odds/lef.py odds/kit.py
+build/lib/.done: build/extracted/.done odds/characterise.py odds/sequential.py odds/constraint.py odds/ngspice.py \
+		odds/liberty.py odds/cells.py odds/lef.py odds/kit.py
 	$(PY) -m odds.characterise --netlists build/extracted --lef build/lef --out build/lib $(CELLS)
 	touch $@
 

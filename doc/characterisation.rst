@@ -25,7 +25,10 @@ Index grids and thresholds are the kit's own (``TIMING_DELAY_7x7ds1``):
 seven input slews from 18.6 ps to 2.507 ns, seven loads from 1 fF to 300 fF,
 delays at 50 % and slews from 20 % to 80 %. Our tables and those of
 sg13g2_stdcell can therefore be compared point by point, and the datasheets do
-so for the kit's nearest cell.
+so for the kit's nearest cell. Constraint tables use the kit's
+``CONSTRAINT_4x4`` index (18.6 ps, 516 ps, 1.263 ns and 2.507 ns, the
+constrained pin's slew first and the clock's second), and pulse widths its
+``mpw_CONSTRAINT_4x4`` index over the clock's slew.
 
 The runs
 --------
@@ -56,11 +59,144 @@ leakage is fed by the driver and not by VDD. Each state goes into Liberty with
 its ``when``, and the cell's figure is their mean. The capacitance of a pin is
 the mean over its grid, rise and fall given apart.
 
+The test-supply stage odds_tdelay_1 has its PMOS sources on VDDT. Every deck
+drives VDDT from a source of its own at the corner's VDD, the energy counts the
+charge of both VDD and VDDT, and leakage adds up all sources. Its Liberty cell
+has a third ``pg_pin`` (VDDT, ``primary_power``), and the library header maps
+VDDT to the corner's voltage. A and Y both name VDDT as their
+``related_power_pin``, as the kit's IO cells relate each pin to the supply of
+the stage that it drives or is driven by. signoff's configuration sets
+``bias = {VDDT = "vdd"}`` on the cell.
+
+Flip-flops
+----------
+
+odds_sample_1 is characterised like the kit's sg13g2_dfrbp_1: an ``ff (IQ,IQN)``
+group clocked on CLK with next state D, Q and QN as ``rising_edge`` arcs from
+CLK on the 7 by 7 grid, ``setup_rising`` and ``hold_rising`` on D as 4 by 4
+tables, and ``min_pulse_width`` of CLK high (``rise_constraint``) and low
+(``fall_constraint``). The benches are in ``odds/sequential.py`` and the search
+for a limit in ``odds/constraint.py``.
+
+Clock to output
+~~~~~~~~~~~~~~~
+
+One deck per grid point loads Q and QN alike and runs through twelve events,
+each in a slot of its own. A slot in which the outputs switch lasts the window
+of the combinational decks, the others the ramp and 1 ns. D uses the slew of
+CLK, so the same decks give the data pin's energy against its own slew.
+
+====  ===============================  ==========================================
+Slot  Event                            Gives
+====  ===============================  ==========================================
+0, 1  CLK rises and falls with D = 0   a known state
+2     D rises, CLK low                 D energy and charge, when ``!CLK``
+3     CLK rises                        Q rise and QN fall delay and slew, energy
+4     D falls, CLK high                D energy and charge, when ``CLK``
+5     CLK falls                        CLK energy with the master taking new D
+6     CLK rises                        Q fall and QN rise delay and slew, energy
+7     D rises, CLK high                D energy and charge, when ``CLK``
+8     CLK falls                        as slot 5
+9     D falls, CLK low                 D energy and charge, when ``!CLK``
+10    CLK rises with D equal to Q      CLK energy alone, rising
+11    CLK falls with D equal to Q      CLK energy alone, falling
+====  ===============================  ==========================================
+
+Both outputs switch on a capturing edge, so each carries half of its energy
+(less leakage, and less the C V^2 of the output that rises). The clock's own
+energy goes on CLK with ``when`` D equals Q. With D unlike Q a falling clock
+also lets the changed D into the master, and that energy goes in a second CLK
+group, whose rising table is zero because such a rising clock always switches
+the outputs. The capacitance of CLK and D is the mean over every edge of the
+grid.
+
+These decks run with ``reltol=1e-6`` and a 200 ps maximum step, in about a
+fifteenth of the time of a 1 ps maximum step. Against such runs this kept the
+output slew at 1 fF within 0.2 ps, where ``reltol=1e-4`` was 20 ps off.
+
+Leakage
+~~~~~~~
+
+A flip-flop holds its state in two latches, so an operating point alone may
+settle in either. One transient walks through all eight states of CLK, D and
+Q, holding each for 2 ns, and writes every net. Each state then gets an
+operating point with ``.nodeset`` on every net of the cell, taken from the end
+of its hold, and the deck is refused if Q is not at the level of the state.
+The ``when`` of a state names CLK, D, Q and QN, as the kit's does.
+
+Setup, hold and pulse width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Setup and hold are where clock-to-Q is pushed out by 10 % over its value far
+from the edge, with 1 fF on each output and the offset taken between the 50 %
+points of D and CLK. A test takes two clock cycles. The first restores the
+level opposite to the tested one with D settled 1 ns before the clock, so a
+test that failed leaves no trace in the next. The second moves D at the offset
+before the clock (setup) or moves it back at the offset after the clock
+(hold). One run steps the offset from test to test, and the four limits of a
+pair of slews (setup and hold, D rising and falling) take turns in the same
+runs.
+
+``constraint.find_all`` does the search. A first run brackets each limit with
+eight offsets from the safe end of its range, which also gives the reference
+clock-to-Q, to the other end. Up to three further runs divide the bracket into
+equal parts, with no more points than the rounds left need to reach 8 ps. The
+result is the least offset that passed with every offset above it passing, so
+a table entry is never more than 8 ps above the limit. signoff expects the
+cell to be disturbed 30 % short of an entry, and never less than a tenth of
+the fastest clock-to-Q short of it (13 ps at tt on this cell), so its short
+test lands below the greatest offset that failed here.
+The search stops with an error if the flip-flop fails even at the safe end,
+never fails, or fails within the first step below the safe end, where the
+reference itself would be pushed out. The ranges reach 0.6 of the mean ramp of
+D and CLK beyond 0.3 ns below and 0.8 ns above zero, which left every limit
+well inside on the schematic and on the first extracted netlist.
+
+The minimum pulse width is searched the same way with the width as the offset
+and no push-out, so a width passes when Q takes the new level at all. A narrow
+pulse is a triangle whose sides keep the ramp's slope, as signoff draws it.
+The table holds the larger of the widths for storing a 0 and a 1.
+
+The search module has no simulator in it, so the kit_compare bench can run it on
+sg13g2_dfrbp_1::
+
+    found = constraint.find_all(measure, {("setup", "rise"): (low, high)})
+    found[("setup", "rise")].value    # ns; also .failing, .reference, .delay, .runs
+
+``measure`` takes ``{key: [offset, ...]}``, runs once, and returns
+``{key: [delay or None, ...]}``. ``constraint.find(measure, low, high)`` does
+the same for one limit. ``sequential.Bench(...).measure(folder, stem,
+data_slew, clock_slew, load)`` is such a callable for any rising-edge
+flip-flop, with its ports named by ``clock``, ``data``, ``output`` and
+``inverted``, and other inputs held by ``ties`` (``{"RESET_B": 1}``).
+
+Constraint runs use ``reltol=1e-5``. At the edge of failure a hold limit moved
+by 10 ps with ``reltol=1e-4`` and by under 1 ps at ``1e-5`` against a 5 ps
+maximum step.
+
+Power-up
+~~~~~~~~
+
+The flip-flop has no reset. signoff's logic check starts it with
+``start = {s1 = "vdd"}``, which holds the slave's storage net high and so Q
+low. Liberty takes that as state 0, and the Verilog model sets ``IQ`` to 0 in
+an ``initial`` statement (the level is ``FlipFlop.power_up`` in
+``odds/cells.py``).
+
+Run time
+~~~~~~~~
+
+Both corners of odds_sample_1 took 8.9 core-minutes on the extracted netlist
+of its first layout and 9.2 on the schematic, as user and system time from
+``/usr/bin/time`` with four workers. Setup and hold take about 70 % of that,
+the pulse widths 12 % and the clock-to-output grid 15 %.
+
 Run folders
 -----------
 
 The decks are dealt out to one folder per worker under ``build/char``, and
-each worker runs its share one deck at a time. There are as many workers as
+each worker takes the next deck or search when it is free, the searches
+first, since they are the longest. There are as many workers as
 ``nproc`` gives, and every ngspice run uses a single thread. Each worker folder
 gets its own ``.spiceinit`` that loads the kit's OSDI models by absolute paths
 under ``$PDK_ROOT/ihp-sg13g2``. ngspice starts with ``HOME`` set to the
@@ -71,7 +207,9 @@ another kit on this machine, and because CI runs with an empty ``HOME``.
 A measurement that ngspice reports as failed, a value that is missing or is
 no number, any error line in a log and a non-zero exit all stop the run, and
 no Liberty file is written. A delay or a capacitance of zero or less is
-refused as well.
+refused as well, and so is a waveform file with a short row or a value that is
+no number, a search that finds no limit, and a test whose restoring cycle left
+the output at the wrong level.
 
 Checks of the characteriser
 ---------------------------
@@ -79,8 +217,24 @@ Checks of the characteriser
 ``tests/test_characterise.py`` holds our own checks: the log parsing on good
 and broken logs, one grid point run with an empty ``HOME`` and ``PDK=nokit``,
 and one delay of odds_delay_1 compared with a plain transient of two stages in
-series, which is a deck of its own and not the characteriser's. The Liberty
-writer is tested in ``tests/test_liberty.py``.
+series, which is a deck of its own and not the characteriser's. For
+odds_sample_1 it compares clock-to-Q at the largest slew and load, where rise
+and fall differ by 10 %, with a hand-written transient to 2 %, and it searches
+one setup limit and checks it with a hand-written transient, which must see at
+most 10 % push-out 12 ps above the limit and more 12 ps below it. Both run on
+the committed schematic. It also assembles a whole flip-flop cell from made-up
+results, to show that every table lands in its place.
+``tests/test_constraint.py`` tries the search on made-up flip-flops: limits
+inside the range and just inside and outside either end, passes below a
+failure, limits that share runs in both orders, and runs that return the wrong
+number of results or values that are no delay. ``tests/test_sequential.py``
+checks the stimulus (every edge at its offset), the reading of an output and
+of waveform files, and the energy split. The Liberty writer is tested in
+``tests/test_liberty.py``.
 
 The Verilog models (``odds/verilog.py``) take their specify delays from the tt
-Liberty at the kit's second slew and second load (96.6 ps and 23.4 fF).
+Liberty at the kit's second slew and second load (96.6 ps and 23.4 fF). The
+flip-flop's ``$setuphold`` and ``$width`` limits are read at the same slew,
+which lies between the first two points of the constraint index and is
+interpolated there. As in the kit's models, rising and falling D get a
+``$setuphold`` each.

@@ -90,8 +90,11 @@ part it needs stands on ``signoff/pending``.
        three runs; sweeps stop at the first change of both outputs.
      - CI timed on this machine and under ``taskset -c 0,1``, with the
        core-minutes of characterisation, block and ``signoff run``, in the
-       closing notes of issues 2 and 3. Constraint searches arrive with the
-       flip-flops (issues 4 and 5).
+       closing notes of issues 2 and 3. odds_sample_1's setup, hold and pulse
+       widths come from ``odds/constraint.py`` in one bracketing run and at
+       most three refining runs per pair of slews, and both corners of the
+       cell took 8.9 core-minutes on its first extracted netlist
+       (``tests/test_constraint.py``). odds_tff_1 follows in issue 5.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every

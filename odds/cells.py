@@ -8,6 +8,17 @@ class Arc:
     related: str
     pin: str
     sense: str
+    kind: str = "combinational"
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    clock: str = "CLK"
+    data: str = "D"
+    state: str = "IQ"
+    inverted: str = "IQN"
+    # Q at power-up; signoff's start must hold the slave's storage net to match
+    power_up: int = 0
 
 
 @dataclass(frozen=True)
@@ -19,6 +30,14 @@ class CellInfo:
     arcs: tuple = ()
     kit_equivalent: str = ""
     endcap: bool = False
+    # power ports, each at the corner's VDD; VSS is the only ground
+    supplies: tuple = ("VDD",)
+    # related power pin of each signal pin that is not on VDD
+    pin_power: dict = field(default_factory=dict)
+    flipflop: FlipFlop = None
+
+    def power_of(self, pin):
+        return self.pin_power.get(pin, "VDD")
 
 
 CATALOG = {
@@ -38,14 +57,18 @@ CATALOG = {
         outputs={"Y": "A"},
         arcs=(Arc("A", "Y", "positive_unate"),),
         kit_equivalent="sg13g2_buf_1",
+        supplies=("VDD", "VDDT"),
+        # the first inverter's PMOS sources are on VDDT, so A belongs to VDDT as well
+        pin_power={"A": "VDDT", "Y": "VDDT"},
     ),
     "odds_sample_1": CellInfo(
         name="odds_sample_1",
         description="Sampling flip-flop: rising-edge master-slave with transmission gates, no reset.",
         inputs=("CLK", "D"),
         outputs={"Q": "IQ", "QN": "IQN"},
-        arcs=(Arc("CLK", "Q", "non_unate"), Arc("CLK", "QN", "non_unate")),
+        arcs=(Arc("CLK", "Q", "non_unate", "rising_edge"), Arc("CLK", "QN", "non_unate", "rising_edge")),
         kit_equivalent="sg13g2_dfrbp_1",
+        flipflop=FlipFlop(),
     ),
     "odds_endtap": CellInfo(
         name="odds_endtap",

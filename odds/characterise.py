@@ -3,17 +3,21 @@
 import argparse
 import itertools
 import os
+import queue
 import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+from . import constraint
 from . import lef
 from . import liberty as lib
 from . import ngspice
+from . import sequential
 from .cells import info
 
 GENERATOR = "odds/characterise.py"
@@ -89,6 +93,7 @@ def transient_deck(job):
         f".include '{job['netlist']}'",
         f".temp {corner['temp']}",
         f"vdd vdd 0 {vdd}",
+        *(f"v{name.lower()} {name.lower()} 0 {vdd}" for name in cell.supplies[1:]),
         "vss vss 0 0",
         f"vin {a} 0 pwl(0 0 {rise}n 0 {rise + ramp:.6g}n {vdd} {fall}n {vdd} {fall + ramp:.6g}n 0)",
         f"xdut {' '.join(nodes[port] for port in job['ports'])} {cell.name}",
@@ -100,6 +105,8 @@ def transient_deck(job):
         f".meas tran fall_transition trig v({y}) val={vdd * HIGH} fall=1 targ v({y}) val={vdd * LOW} fall=1",
         f".meas tran supply_rise integ i(vdd) from={out_rise_from}n to={out_rise_from + window:.6g}n",
         f".meas tran supply_fall integ i(vdd) from={out_fall_from}n to={out_fall_from + window:.6g}n",
+        *(f".meas tran supply_{edge}_{name.lower()} integ i(v{name.lower()}) from={start}n to={start + window:.6g}n"
+          for name in cell.supplies[1:] for edge, start in (("rise", out_rise_from), ("fall", out_fall_from))),
         f".meas tran input_rise integ i(vin) from={rise}n to={fall}n",
         f".meas tran input_fall integ i(vin) from={fall}n to={stop:.6g}n",
         ".end",
@@ -109,6 +116,11 @@ def transient_deck(job):
 
 TRANSIENT_MEASURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                       "supply_rise", "supply_fall", "input_rise", "input_fall")
+
+
+def transient_measures(cell):
+    extra = tuple(f"supply_{edge}_{name.lower()}" for name in cell.supplies[1:] for edge in ("rise", "fall"))
+    return TRANSIENT_MEASURES + extra
 
 
 def leakage_deck(job):
@@ -121,6 +133,7 @@ def leakage_deck(job):
         f".include '{job['netlist']}'",
         f".temp {corner['temp']}",
         f"vdd vdd 0 {corner['vdd']}",
+        *(f"v{name.lower()} {name.lower()} 0 {corner['vdd']}" for name in cell.supplies[1:]),
         "vss vss 0 0",
         *(f"v{pin.lower()} {nodes[pin]} 0 {corner['vdd'] if level else 0}" for pin, level in state),
         f"xdut {' '.join(nodes[port] for port in job['ports'])} {cell.name}",
@@ -128,8 +141,10 @@ def leakage_deck(job):
         ".control",
         "run",
         f"let leakage = -i(vdd) * {corner['vdd']}"
+        + "".join(f" - i(v{name.lower()}) * {corner['vdd']}" for name in cell.supplies[1:])
         + "".join(f" - i(v{pin.lower()}) * {corner['vdd']}" for pin, level in state if level),
-        f"let supply = -i(vdd) * {corner['vdd']}",
+        f"let supply = -i(vdd) * {corner['vdd']}"
+        + "".join(f" - i(v{name.lower()}) * {corner['vdd']}" for name in cell.supplies[1:]),
         "print leakage supply",
         ".endc",
         ".end",
@@ -159,8 +174,10 @@ def transient_figures(values, job):
     for name in figures:
         if figures[name] <= 0:
             raise CharacteriseError(f"{job['deck']}: {name} is {figures[name]} ns")
-    figures["rise_power"] = (-values["supply_rise"] * vdd - leak_out_rise * window - load * 1e-12 * vdd**2) * 1e12
-    figures["fall_power"] = (-values["supply_fall"] * vdd - leak_out_fall * window) * 1e12
+    supply = {edge: sum(value for name, value in values.items() if name == f"supply_{edge}"
+                        or name.startswith(f"supply_{edge}_")) for edge in ("rise", "fall")}
+    figures["rise_power"] = (-supply["rise"] * vdd - leak_out_rise * window - load * 1e-12 * vdd**2) * 1e12
+    figures["fall_power"] = (-supply["fall"] * vdd - leak_out_fall * window) * 1e12
     figures["rise_capacitance"] = -values["input_rise"] / vdd * 1e12
     figures["fall_capacitance"] = values["input_fall"] / vdd * 1e12
     for name in ("rise_capacitance", "fall_capacitance"):
@@ -176,22 +193,43 @@ def leakage_figures(text, source):
 
 # running
 def run_jobs(jobs, workers, work):
-    """Deal the jobs out to one folder per worker; each worker runs its share in turn."""
-    shares = [jobs[k::workers] for k in range(workers)]
+    """Run every job in one folder per worker.
 
-    def worker(number, share):
+    A worker takes the next job as soon as it is free, the heaviest first. A job is a
+    deck (text), whose log comes back, or a task run in the worker's folder, whose
+    result comes back.
+    """
+    waiting = queue.SimpleQueue()
+    for job in sorted(jobs, key=lambda job: -job.get("weight", 1)):
+        waiting.put(job)
+    stop = threading.Event()
+
+    def worker(number):
         folder = os.path.join(work, f"worker{number}")
-        ngspice.prepare(folder, share[0]["pdk_root"])
+        ngspice.prepare(folder, jobs[0]["pdk_root"])
         results = []
-        for job in share:
-            deck = os.path.join(folder, job["deck"])
-            with open(deck, "w") as handle:
-                handle.write(job["text"])
-            results.append((job, ngspice.run(deck, folder)))
+        while not stop.is_set():
+            try:
+                job = waiting.get_nowait()
+            except queue.Empty:
+                break
+            try:
+                if "task" in job:
+                    results.append((job, job["task"](folder)))
+                    continue
+                deck = os.path.join(folder, job["deck"])
+                with open(deck, "w") as handle:
+                    handle.write(job["text"])
+                results.append((job, ngspice.run(deck, folder)))
+            except Exception:
+                stop.set()
+                raise
         return results
 
+    if not jobs:
+        return []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(worker, number, share) for number, share in enumerate(shares) if share]
+        futures = [pool.submit(worker, number) for number in range(min(workers, len(jobs)))]
         return [result for future in futures for result in future.result()]
 
 
@@ -199,7 +237,7 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
     prepared = {}
     for name in cells:
         cell = info(name)
-        if len(cell.inputs) > 1:
+        if len(cell.inputs) > 1 and not cell.flipflop:
             raise CharacteriseError(f"{name}: cells with more than one input are not characterised yet")
         netlist = os.path.abspath(os.path.join(netlists, name + ".spice"))
         prepared[name] = dict(cell=cell, netlist=netlist, ports=ports(netlist, name), pdk_root=pdk_root)
@@ -208,6 +246,9 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
     jobs = []
     for corner in corner_list:
         for name, base in prepared.items():
+            if base["cell"].flipflop:
+                jobs += flipflop_jobs(base, corner)
+                continue
             for state in input_states(base["cell"]):
                 levels = "".join(str(level) for _, level in state)
                 job = dict(base, corner=corner, state=state, deck=f"{name}_{corner['name']}_leak_{levels}.sp")
@@ -220,12 +261,15 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
                     job["text"] = transient_deck(job)
                     jobs.append(job)
 
-    leakage, measured = {}, []
-    for job, text in run_jobs(jobs, workers, work):
-        if "state" in job:
-            leakage[(job["corner"]["name"], job["cell"].name, job["state"])] = leakage_figures(text, job["deck"])
+    leakage, measured, flipflops = {}, [], {}
+    for job, result in run_jobs(jobs, workers, work):
+        if "part" in job:
+            flipflops[(job["corner"]["name"], job["cell"].name, job["part"])] = (job, result)
+        elif "state" in job:
+            leakage[(job["corner"]["name"], job["cell"].name, job["state"])] = leakage_figures(result, job["deck"])
         else:
-            measured.append((job, ngspice.measures(text, TRANSIENT_MEASURES, job["deck"])))
+            measures = transient_measures(job["cell"])
+            measured.append((job, ngspice.measures(result, measures, job["deck"])))
 
     # energy needs the VDD leakage of the state each window ends in
     points = {}
@@ -242,7 +286,10 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
                               generator=f"Generated by {GENERATOR} with {version} on the extracted "
                                         f"netlists, corner {corner['name']}; do not edit.")
         for name in cells:
-            library.cells.append(liberty_cell(name, corner, lefs, leakage, points))
+            if prepared[name]["cell"].flipflop:
+                library.cells.append(flipflop_cell(name, corner, lefs, flipflops))
+            else:
+                library.cells.append(liberty_cell(name, corner, lefs, leakage, points))
         libraries.append(library)
     return libraries
 
@@ -252,7 +299,7 @@ def liberty_cell(name, corner, lefs, leakage, points):
     area = lef_area(os.path.join(lefs, name + ".lef"), name)
     if cell.endcap:
         return lib.Cell(name, area)
-    result = lib.Cell(name, area, power_pins=(("VDD", "primary_power"), ("VSS", "primary_ground")))
+    result = lib.Cell(name, area, power_pins=power_pins(cell))
     for state in input_states(cell):
         result.leakage.append((state_when(state), leakage[(corner["name"], name, state)]["leakage"] * 1e12))
     grid = list(itertools.product(range(len(lib.SLEWS_NS)), range(len(lib.LOADS_PF))))
@@ -260,9 +307,11 @@ def liberty_cell(name, corner, lefs, leakage, points):
         figures = [points[(corner["name"], name, arc, i, j)] for arc in cell.arcs if arc.related == pin for i, j in grid]
         rise = sum(f["rise_capacitance"] for f in figures) / len(figures)
         fall = sum(f["fall_capacitance"] for f in figures) / len(figures)
-        result.pins.append(lib.Pin(pin, "input", (rise + fall) / 2, rise, fall, max_transition=lib.SLEWS_NS[-1]))
+        result.pins.append(lib.Pin(pin, "input", (rise + fall) / 2, rise, fall, max_transition=lib.SLEWS_NS[-1],
+                                   related_power=cell.power_of(pin)))
     for pin, function in cell.outputs.items():
-        output = lib.Pin(pin, "output", function=function, max_capacitance=lib.LOADS_PF[-1])
+        output = lib.Pin(pin, "output", function=function, max_capacitance=lib.LOADS_PF[-1],
+                         related_power=cell.power_of(pin))
         for arc in (arc for arc in cell.arcs if arc.pin == pin):
             def table(kind):
                 values = tuple(tuple(points[(corner["name"], name, arc, i, j)][kind]
@@ -272,6 +321,125 @@ def liberty_cell(name, corner, lefs, leakage, points):
             output.power[arc.related] = {kind: table(kind) for kind in lib.POWER_TABLES}
         result.pins.append(output)
     return result
+
+
+def power_pins(cell):
+    extra = tuple((name, "primary_power") for name in cell.supplies[1:])
+    return (("VDD", "primary_power"), ("VSS", "primary_ground")) + extra
+
+
+# flip-flops
+# under the tenth of clock-to-Q by which signoff steps short of a limit, so that
+# its step lands below the greatest offset that failed here
+RESOLUTION_NS = 0.008
+
+
+def flipflop_bench(base, corner):
+    cell = base["cell"]
+    register = cell.flipflop
+    outputs = {function: pin for pin, function in cell.outputs.items()}
+    if set(outputs) != {register.state, register.inverted}:
+        raise CharacteriseError(f"{cell.name}: outputs {cell.outputs} are not {register.state} and {register.inverted}")
+    return sequential.Bench(cell.name, base["netlist"], base["ports"], corner, base["pdk_root"], cell.supplies,
+                            register.clock, register.data, outputs[register.state], outputs[register.inverted])
+
+
+def flipflop_jobs(base, corner):
+    """The jobs of one flip-flop at one corner, each with a part naming what it measures."""
+    bench = flipflop_bench(base, corner)
+    stem = f"{base['cell'].name}_{corner['name']}"
+    common = dict(base, corner=corner, bench=bench)
+    jobs = [dict(common, part=("leakage",), weight=3, task=lambda folder: bench.leakage(folder, f"{stem}_leak"))]
+    for (i, slew), (j, load) in itertools.product(enumerate(lib.SLEWS_NS), enumerate(lib.LOADS_PF)):
+        jobs.append(dict(common, part=("grid", i, j), deck=f"{stem}_grid_{i}{j}.sp", text=bench.grid_deck(slew, load)))
+    light = lib.LOADS_PF[0]
+    for (i, data_slew), (j, clock_slew) in itertools.product(enumerate(lib.CONSTRAINT_SLEWS_NS), repeat=2):
+        def task(folder, data_slew=data_slew, clock_slew=clock_slew, name=f"{stem}_setup_{i}{j}"):
+            measure = bench.measure(folder, name, data_slew, clock_slew, light)
+            ranges = sequential.setup_ranges(data_slew, clock_slew)
+            return constraint.find_all(measure, ranges, resolution=RESOLUTION_NS)
+        jobs.append(dict(common, part=("setup", i, j), weight=20, task=task))
+    for j, clock_slew in enumerate(lib.CONSTRAINT_SLEWS_NS):
+        def task(folder, clock_slew=clock_slew, name=f"{stem}_pulse_{j}"):
+            measure = bench.measure(folder, name, lib.CONSTRAINT_SLEWS_NS[0], clock_slew, light)
+            return constraint.find_all(measure, sequential.pulse_ranges(clock_slew), pushout=None,
+                                       resolution=RESOLUTION_NS)
+        jobs.append(dict(common, part=("pulse", j), weight=15, task=task))
+    return jobs
+
+
+def pulse_width(found, kind):
+    """The width of a high or low clock pulse that stores either level."""
+    return max(found[(kind, level)].value for level in (0, 1))
+
+
+def flipflop_cell(name, corner, lefs, results):
+    cell = info(name)
+    area = lef_area(os.path.join(lefs, name + ".lef"), name)
+    register = cell.flipflop
+
+    def result(*part):
+        return results[(corner["name"], name, part)]
+
+    job, leakage = result("leakage")
+    bench = job["bench"]
+    supply = {state: figures["supply"] for state, figures in leakage.items()}
+    points = {}
+    for i, j in itertools.product(range(len(lib.SLEWS_NS)), range(len(lib.LOADS_PF))):
+        job, text = result("grid", i, j)
+        values = ngspice.measures(text, bench.grid_measures(), job["deck"])
+        points[(i, j)] = bench.grid_figures(values, lib.SLEWS_NS[i], lib.LOADS_PF[j], supply, job["deck"])
+
+    output = lib.Cell(name, area, power_pins=power_pins(cell),
+                      register=lib.Register(register.state, register.inverted, register.clock, register.data))
+    for state in sorted(leakage):
+        output.leakage.append((bench.when(state), leakage[state]["leakage"] * 1e12))
+
+    def grid(pin, kind):
+        values = tuple(tuple(points[(i, j)][(pin, kind)] for j in range(len(lib.LOADS_PF)))
+                       for i in range(len(lib.SLEWS_NS)))
+        return lib.Table(lib.SLEWS_NS, lib.LOADS_PF, values)
+
+    def passive(*key):
+        return lib.Table(lib.SLEWS_NS, None, (tuple(points[(i, 0)][key] for i in range(len(lib.SLEWS_NS))),))
+
+    def capacitance(pin):
+        rise = sum(figures[(pin, "rise_capacitance")] for figures in points.values()) / len(points)
+        fall = sum(figures[(pin, "fall_capacitance")] for figures in points.values()) / len(points)
+        return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
+
+    slews = range(len(lib.CONSTRAINT_SLEWS_NS))
+    widths = {edge: lib.Table(lib.CONSTRAINT_SLEWS_NS, None, (tuple(pulse_width(result("pulse", j)[1], kind)
+                                                                     for j in slews),))
+              for edge, kind in (("rise_constraint", "high"), ("fall_constraint", "low"))}
+    clock = lib.Pin(register.clock, "input", **capacitance(register.clock), max_transition=lib.SLEWS_NS[-1],
+                    related_power=cell.power_of(register.clock), clock=True,
+                    timings=[lib.Timing(register.clock, None, widths, "min_pulse_width")],
+                    passive=[lib.Power({kind: passive(register.clock, kind, when) for kind in lib.POWER_TABLES}, when)
+                             for when in bench.clock_whens()])
+
+    def limits(kind):
+        tables = {}
+        for edge in ("rise", "fall"):
+            values = tuple(tuple(result("setup", i, j)[1][(kind, edge)].value for j in slews) for i in slews)
+            tables[f"{edge}_constraint"] = lib.Table(lib.CONSTRAINT_SLEWS_NS, lib.CONSTRAINT_SLEWS_NS, values)
+        return tables
+
+    data = lib.Pin(register.data, "input", **capacitance(register.data), max_transition=lib.SLEWS_NS[-1],
+                   related_power=cell.power_of(register.data), nextstate_type="data",
+                   timings=[lib.Timing(register.clock, None, limits("hold"), "hold_rising"),
+                            lib.Timing(register.clock, None, limits("setup"), "setup_rising")],
+                   passive=[lib.Power({kind: passive(register.data, kind, when) for kind in lib.POWER_TABLES}, when)
+                            for when in (register.clock, "!" + register.clock)])
+    output.pins += [clock, data]
+    for pin in (bench.output, bench.inverted):
+        out = lib.Pin(pin, "output", function=cell.outputs[pin], max_capacitance=lib.LOADS_PF[-1],
+                      related_power=cell.power_of(pin))
+        tables = {kind: grid(pin, kind) for kind in lib.TIMING_TABLES}
+        out.timings.append(lib.Timing(register.clock, "non_unate", tables, "rising_edge"))
+        out.power[register.clock] = {kind: grid(pin, kind) for kind in lib.POWER_TABLES}
+        output.pins.append(out)
+    return output
 
 
 def ngspice_version():
@@ -303,7 +471,8 @@ def main(argv=None):
             path = os.path.join(args.out, library.name + ".lib")
             lib.write_liberty(library, path)
             print("wrote", path)
-    except (CharacteriseError, ngspice.SimulationError, lib.LibertyError) as error:
+    except (CharacteriseError, ngspice.SimulationError, lib.LibertyError, constraint.ConstraintError,
+            sequential.SequentialError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

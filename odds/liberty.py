@@ -9,6 +9,13 @@ SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+# constraints: the constrained pin's slew, then the clock's, as in the kit
+CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
+PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
+CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_THRESHOLD_PCT = 50
 SLEW_LOWER_PCT = 20
 SLEW_UPPER_PCT = 80
@@ -29,27 +36,36 @@ def _number(value, what):
 
 @dataclass
 class Table:
+    """A two-index table, or with index_2 None a one-index table whose values are a single row."""
+
     index_1: tuple
     index_2: tuple
     values: tuple
 
     def check(self, what):
-        if not self.index_1 or not self.index_2:
+        if not self.index_1 or (self.index_2 is not None and not self.index_2):
             raise LibertyError(f"{what}: empty index")
-        for index in (self.index_1, self.index_2):
+        for index in (self.index_1, self.index_2 or ()):
             numbers = [_number(value, what) for value in index]
             if numbers != sorted(set(numbers)):
                 raise LibertyError(f"{what}: index {index} does not rise strictly")
-        if len(self.values) != len(self.index_1):
-            raise LibertyError(f"{what}: {len(self.values)} rows for {len(self.index_1)} index_1 points")
+        rows, columns = (1, len(self.index_1)) if self.index_2 is None else (len(self.index_1), len(self.index_2))
+        if len(self.values) != rows:
+            raise LibertyError(f"{what}: {len(self.values)} rows where {rows} are due")
         for row in self.values:
-            if len(row) != len(self.index_2):
-                raise LibertyError(f"{what}: a row of {len(row)} values for {len(self.index_2)} index_2 points")
+            if len(row) != columns:
+                raise LibertyError(f"{what}: a row of {len(row)} values where {columns} are due")
             for value in row:
                 _number(value, what)
 
-    def at(self, slew, load):
+    def at(self, slew, load=None):
         """Bilinear interpolation inside the grid, as an STA tool reads the table."""
+        if self.index_2 is None:
+            if not self.index_1[0] <= slew <= self.index_1[-1]:
+                raise LibertyError(f"{slew} lies outside the table")
+            i = _segment(self.index_1, slew)
+            x = (slew - self.index_1[i]) / (self.index_1[i + 1] - self.index_1[i])
+            return (1 - x) * self.values[0][i] + x * self.values[0][i + 1]
         if not (self.index_1[0] <= slew <= self.index_1[-1] and self.index_2[0] <= load <= self.index_2[-1]):
             raise LibertyError(f"({slew}, {load}) lies outside the table")
         i = _segment(self.index_1, slew)
@@ -77,6 +93,22 @@ class Timing:
 
 
 @dataclass
+class Power:
+    """internal_power of an input that switches no output, by slew alone."""
+
+    tables: dict
+    when: str = None
+
+
+@dataclass
+class Register:
+    state: str
+    inverted: str
+    clocked_on: str
+    next_state: str
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -90,6 +122,9 @@ class Pin:
     related_ground: str = "VSS"
     timings: list = field(default_factory=list)
     power: dict = field(default_factory=dict)
+    passive: list = field(default_factory=list)
+    clock: bool = False
+    nextstate_type: str = None
 
 
 @dataclass
@@ -99,6 +134,7 @@ class Cell:
     pins: list = field(default_factory=list)
     leakage: list = field(default_factory=list)
     power_pins: tuple = ()
+    register: Register = None
 
 
 @dataclass
@@ -131,7 +167,8 @@ def _table(lines, indent, name, template, table, what):
     pad = " " * indent
     lines.append(f"{pad}{name} ({template}) {{")
     lines.append(f"{pad}  index_1 ({_index(table.index_1)});")
-    lines.append(f"{pad}  index_2 ({_index(table.index_2)});")
+    if table.index_2 is not None:
+        lines.append(f"{pad}  index_2 ({_index(table.index_2)});")
     rows = [f'{pad}    {_index(row)}' for row in table.values]
     lines.append(f"{pad}  values ( \\")
     lines.append(", \\\n".join(rows) + " \\")
@@ -185,7 +222,40 @@ def _header(library):
         f"    index_2 ({_index(LOADS_PF)});",
         "  }",
     ]
+    for name in _extra_supplies(library):
+        lines.insert(lines.index("  voltage_map (VSS, 0);") + 1, f"  voltage_map ({name}, {_format(library.voltage)});")
+    kinds = {timing.kind for cell in library.cells for pin in cell.pins for timing in pin.timings}
+    if kinds & {"setup_rising", "hold_rising"}:
+        lines += [
+            f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f"    index_1 ({_index(CONSTRAINT_SLEWS_NS)});",
+            f"    index_2 ({_index(CONSTRAINT_SLEWS_NS)});",
+            "  }",
+        ]
+    if "min_pulse_width" in kinds:
+        lines += [
+            f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f"    index_1 ({_index(CONSTRAINT_SLEWS_NS)});",
+            "  }",
+        ]
+    if any(pin.passive for cell in library.cells for pin in cell.pins):
+        lines += [
+            f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+            "    variable_1 : input_transition_time;",
+            f"    index_1 ({_index(SLEWS_NS)});",
+            "  }",
+        ]
     return [line for line in lines if line is not None]
+
+
+def _extra_supplies(library):
+    """Power pins other than VDD, each at the library's voltage, in the order the cells give them."""
+    names = [name for cell in library.cells for name, kind in cell.power_pins
+             if kind == "primary_power" and name != "VDD"]
+    return list(dict.fromkeys(names))
 
 
 def _cell(lines, cell):
@@ -207,13 +277,23 @@ def _cell(lines, cell):
         lines.append("    }")
     for pin in cell.pins:
         _pin(lines, cell, pin)
+    if cell.register:
+        register = cell.register
+        lines.append(f"    ff ({register.state},{register.inverted}) {{")
+        lines.append(f'      clocked_on : "{register.clocked_on}";')
+        lines.append(f'      next_state : "{register.next_state}";')
+        lines.append("    }")
     lines.append("  }")
 
 
 def _pin(lines, cell, pin):
     what = f"{cell.name}/{pin.name}"
     lines.append(f"    pin ({pin.name}) {{")
+    if pin.clock:
+        lines.append("      clock : true;")
     lines.append(f'      direction : "{pin.direction}";')
+    if pin.nextstate_type:
+        lines.append(f'      nextstate_type : "{pin.nextstate_type}";')
     if cell.power_pins:
         lines.append(f'      related_power_pin : "{pin.related_power}";')
         lines.append(f'      related_ground_pin : "{pin.related_ground}";')
@@ -230,6 +310,9 @@ def _pin(lines, cell, pin):
     if pin.max_capacitance is not None:
         lines.append(f"      max_capacitance : {_format(pin.max_capacitance)};")
     for timing in pin.timings:
+        if timing.kind in CONSTRAINT_KINDS:
+            _constraint(lines, what, timing)
+            continue
         lines.append("      timing () {")
         lines.append(f'        related_pin : "{timing.related_pin}";')
         lines.append(f"        timing_sense : {timing.sense};")
@@ -247,7 +330,29 @@ def _pin(lines, cell, pin):
                 raise LibertyError(f"{what}: internal power from {related} has no {name} table")
             _table(lines, 8, name, POWER_TEMPLATE, tables[name], f"{what} {name}")
         lines.append("      }")
+    for power in pin.passive:
+        lines.append("      internal_power () {")
+        if power.when:
+            lines.append(f'        when : "{power.when}";')
+        for name in POWER_TABLES:
+            if name not in power.tables:
+                raise LibertyError(f"{what}: internal power when {power.when or 'always'} has no {name} table")
+            _table(lines, 8, name, PASSIVE_TEMPLATE, power.tables[name], f"{what} {name}")
+        lines.append("      }")
     lines.append("    }")
+
+
+def _constraint(lines, what, timing):
+    template = PULSE_TEMPLATE if timing.kind == "min_pulse_width" else CONSTRAINT_TEMPLATE
+    lines.append("      timing () {")
+    lines.append(f'        related_pin : "{timing.related_pin}";')
+    lines.append(f"        timing_type : {timing.kind};")
+    if not timing.tables:
+        raise LibertyError(f"{what}: {timing.kind} from {timing.related_pin} has no table")
+    for name in CONSTRAINT_TABLES:
+        if name in timing.tables:
+            _table(lines, 8, name, template, timing.tables[name], f"{what} {timing.kind} {name}")
+    lines.append("      }")
 
 
 def write_liberty(library, path):
@@ -311,20 +416,46 @@ def number(group, name):
         raise LibertyError(f"{name}: {value!r} is not a number") from error
 
 
-def read_table(cell, pin, related, name):
-    """One table of an arc, as a Table, from a parsed library's cell group."""
+def read_table(cell, pin, related, name, kind=None):
+    """One table of an arc, as a Table, from a parsed library's cell group.
+
+    kind picks the arc by its timing_type, where a pin has more than one from related.
+    """
     pin_group = find_group(cell, "pin", pin)
-    arcs = [g for g in pin_group.get_groups("timing") if attribute(g, "related_pin") == related]
+    arcs = [g for g in pin_group.get_groups("timing") if attribute(g, "related_pin") == related
+            and (kind is None or attribute(g, "timing_type") == kind)]
     groups = [arcs[0].get_groups(name)] if arcs else []
     if not groups or not groups[0]:
-        raise LibertyError(f"{pin} has no {name} from {related}")
-    group = groups[0][0]
+        raise LibertyError(f"{pin} has no {name} from {related}" + (f" in its {kind}" if kind else ""))
+    return _read_values(groups[0][0], f"{pin} {name} from {related}")
+
+
+def read_power(pin_group, name, related=None, when=None):
+    """One table of the internal_power group of a pin with this related_pin and when."""
+    for group in pin_group.get_groups("internal_power"):
+        mine = (str(group["related_pin"]).strip('"') if "related_pin" in group else None,
+                str(group["when"]).strip('"') if "when" in group else None)
+        if mine == (related, when) and group.get_groups(name):
+            return _read_values(group.get_groups(name)[0], f"{name} from {related} when {when}")
+    raise LibertyError(f"no {name} from {related} when {when}")
+
+
+def register(cell):
+    """The ff group of a cell, as a Register."""
+    group = find_group(cell, "ff")
+    if len(group.args) != 2:
+        raise LibertyError(f"ff ({', '.join(map(str, group.args))}) does not name two variables")
+    state, inverted = (str(arg).strip('"') for arg in group.args)
+    return Register(state, inverted, attribute(group, "clocked_on"), attribute(group, "next_state"))
+
+
+def _read_values(group, what):
     try:
         index_1 = tuple(float(v) for v in group.get_array("index_1")[0])
-        index_2 = tuple(float(v) for v in group.get_array("index_2")[0])
+        index_2 = tuple(float(v) for v in group.get_array("index_2")[0]) if "index_2" in group else None
         values = tuple(tuple(float(v) for v in row) for row in group.get_array("values"))
     except (KeyError, ValueError, TypeError, IndexError) as error:
-        raise LibertyError(f"{pin} {name} from {related}: unreadable table ({error})") from error
+        raise LibertyError(f"{what}: unreadable table ({error})") from error
     table = Table(index_1, index_2, values)
-    table.check(f"{pin} {name} from {related}")
+    table.check(what)
     return table

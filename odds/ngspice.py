@@ -65,19 +65,25 @@ def run(deck, folder):
     return text
 
 
-def measures(text, names, source="log"):
-    """Every named measurement of a log, as floats.
-
-    A measurement that ngspice reports failed, one that is missing, a value that is no
-    number, and any error line are all refused.
-    """
-    found = {}
+def check(text, source="log"):
+    """Refuse a log with an error line or a failed measurement."""
     for line in text.splitlines():
         if line.lstrip().lower().startswith("error"):
             raise SimulationError(f"{source}: {line.strip()}")
         failed = _FAILED.match(line)
         if failed:
             raise SimulationError(f"{source}: measurement {failed.group(1)} failed")
+
+
+def measures(text, names, source="log"):
+    """Every named measurement of a log, as floats.
+
+    A measurement that ngspice reports failed, one that is missing, a value that is no
+    number, and any error line are all refused.
+    """
+    check(text, source)
+    found = {}
+    for line in text.splitlines():
         match = _MEASURE.match(line)
         if match and match.group(1).lower() in names:
             try:
@@ -91,3 +97,43 @@ def measures(text, names, source="log"):
     if missing:
         raise SimulationError(f"{source}: no value for {', '.join(missing)}")
     return found
+
+
+def waves(path, names=None):
+    """Columns of a file that wrdata wrote with wr_singlescale and wr_vecnames, as lists of floats.
+
+    names picks the columns; None takes the scale and every column whose name is given
+    once. With `wrdata all` the scale comes again as a vector of its own, which is
+    passed over. A row of the wrong length, a value that is no number and a missing
+    column are refused.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error}") from error
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no data")
+    header = [name.lower() for name in lines[0].split()]
+    counts = {name: header.count(name) for name in header}
+    counts[header[0]] = 1
+    wanted = [name for name in header if counts[name] == 1] if names is None else [name.lower() for name in names]
+    wanted = list(dict.fromkeys(wanted))
+    for name in wanted:
+        if counts.get(name) != 1:
+            raise SimulationError(f"{path}: {'no' if name not in counts else 'more than one'} column {name}")
+    columns = {name: [] for name in wanted}
+    places = [(name, header.index(name)) for name in wanted]
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise SimulationError(f"{path}: line {number} has {len(fields)} values for {len(header)} columns")
+        for name, place in places:
+            try:
+                value = float(fields[place])
+            except ValueError:
+                raise SimulationError(f"{path}: line {number} reads {fields[place]!r} for {name}") from None
+            if value != value or value in (float("inf"), float("-inf")):
+                raise SimulationError(f"{path}: line {number} has {value} for {name}")
+            columns[name].append(value)
+    return columns

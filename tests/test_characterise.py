@@ -1,9 +1,11 @@
+import itertools
 import os
 from pathlib import Path
 
 import pytest
 
 from odds import characterise as char
+from odds import constraint, sequential
 from odds import liberty as lib
 from odds import ngspice
 from odds.cells import Arc, info
@@ -233,3 +235,236 @@ def test_transient_figures(sense, leak_rise, leak_fall):
 def test_transient_figures_refuse(name, value):
     with pytest.raises(char.CharacteriseError):
         char.transient_figures(dict(VALUES, **{name: value}), figure_job("positive_unate"))
+
+
+# the test-supply stage: VDDT is a supply of its own, in every deck and every sum
+def tdelay_job(**extra):
+    cell = info("odds_tdelay_1")
+    return dict(cell=cell, arc=cell.arcs[0], corner=tt_corner(), netlist="cells/odds_tdelay_1.spice",
+                ports=["A", "Y", "VDD", "VSS", "VDDT"], pdk_root=PDK_ROOT, slew=0.0966, load=0.0234, **extra)
+
+
+def test_second_supply_in_decks():
+    deck = char.transient_deck(tdelay_job()).splitlines()
+    assert "vvddt vddt 0 1.2" in deck
+    assert any(line.startswith("xdut a y vdd vss vddt ") for line in deck)
+    measured = [line.split()[2] for line in deck if line.startswith(".meas")]
+    assert sorted(measured) == sorted(char.transient_measures(info("odds_tdelay_1")))
+    leakage = char.leakage_deck(tdelay_job(state=(("A", 1),))).splitlines()
+    assert "vvddt vddt 0 1.2" in leakage
+    assert next(line for line in leakage if line.startswith("let supply")) == \
+        "let supply = -i(vdd) * 1.2 - i(vvddt) * 1.2"
+    assert "i(vvddt)" in next(line for line in leakage if line.startswith("let leakage"))
+    # a cell on VDD alone keeps its decks as they were
+    plain = dict(tdelay_job(), cell=info("odds_delay_1"), ports=["A", "Y", "VDD", "VSS"])
+    assert "vddt" not in char.transient_deck(plain) and char.transient_measures(info("odds_delay_1")) == \
+        char.TRANSIENT_MEASURES
+
+
+def test_second_supply_energy():
+    both = dict(VALUES, supply_rise_vddt=-2e-14, supply_fall_vddt=-3e-14)
+    alone = char.transient_figures(VALUES, figure_job("positive_unate"))
+    figures = char.transient_figures(both, figure_job("positive_unate"))
+    assert figures["rise_power"] - alone["rise_power"] == pytest.approx(2e-14 * 1.2 * 1e12)
+    assert figures["fall_power"] - alone["fall_power"] == pytest.approx(3e-14 * 1.2 * 1e12)
+
+
+def test_second_supply_liberty_pins():
+    assert char.power_pins(info("odds_tdelay_1")) == (("VDD", "primary_power"), ("VSS", "primary_ground"),
+                                                      ("VDDT", "primary_power"))
+    assert char.power_pins(info("odds_delay_1")) == (("VDD", "primary_power"), ("VSS", "primary_ground"))
+    assert [info("odds_tdelay_1").power_of(pin) for pin in ("A", "Y")] == ["VDDT", "VDDT"]
+
+
+# flip-flops
+@pytest.mark.parametrize("widths", [(0.08, 0.11), (0.11, 0.08)])
+def test_pulse_width_stores_either_level(widths):
+    found = {("high", level): constraint.Limit(width, width - 0.005, 0.13, 0.14, 3)
+             for level, width in enumerate(widths)}
+    found.update({("low", level): constraint.Limit(0.05, 0.045, 0.13, 0.14, 3) for level in (0, 1)})
+    assert char.pulse_width(found, "high") == 0.11
+    assert char.pulse_width(found, "low") == 0.05
+
+
+def test_jobs_and_tasks(tmp_path):
+    def fail(folder):
+        raise char.CharacteriseError("a task that fails")
+
+    jobs = [dict(pdk_root=PDK_ROOT, name=k, weight=k, task=lambda folder, k=k: (k, os.path.basename(folder)))
+            for k in range(5)]
+    results = char.run_jobs(jobs, 2, str(tmp_path))
+    assert sorted(result[0] for _, result in results) == list(range(5))
+    assert {result[1] for _, result in results} <= {"worker0", "worker1"}
+    with pytest.raises(char.CharacteriseError, match="fails"):
+        char.run_jobs(jobs + [dict(pdk_root=PDK_ROOT, weight=9, task=fail)], 2, str(tmp_path))
+
+
+def test_flipflop_bench_ports():
+    base = dict(cell=info("odds_sample_1"), netlist=str(SAMPLE), ports=char.ports(SAMPLE, "odds_sample_1"),
+                pdk_root=PDK_ROOT)
+    bench = char.flipflop_bench(base, tt_corner())
+    assert (bench.clock, bench.data, bench.output, bench.inverted) == ("CLK", "D", "Q", "QN")
+    jobs = char.flipflop_jobs(base, tt_corner())
+    parts = [job["part"][0] for job in jobs]
+    assert parts.count("grid") == 49 and parts.count("setup") == 16 and parts.count("pulse") == 4
+    assert parts.count("leakage") == 1
+
+
+# One figure of each kind that signoff only checks roughly or not at all, against a bench of
+# its own: clock-to-Q of a grid point, and setup at one pair of slews, each by a hand-written
+# transient of the committed schematic.
+SAMPLE = ROOT / "cells" / "odds_sample_1.spice"
+HAND_TOLERANCE = 0.02
+
+
+def hand_deck(corner, clock_edges, data_edges, load, clock_ramp, data_ramp, stop, step_ps):
+    """CLK and D from lists of (50 % time in ns, new level), Q and QN both loaded."""
+    vdd = corner["vdd"]
+
+    def pwl(edges, ramp):
+        points, level = ["0 0"], 0
+        for time, new in edges:
+            points += [f"{time - ramp / 2:.6g}n {level * vdd}", f"{time + ramp / 2:.6g}n {new * vdd}"]
+            level = new
+        return "pwl(" + " ".join(points) + ")"
+
+    order = char.ports(SAMPLE, "odds_sample_1")
+    nodes = {"CLK": "clk", "D": "d", "Q": "q", "QN": "qn", "VDD": "vdd", "VSS": "0"}
+    return [
+        "* odds_sample_1 by hand",
+        *ngspice.model_lines(corner["process"], PDK_ROOT),
+        f".include '{SAMPLE}'",
+        f".temp {corner['temp']}",
+        f"vdd vdd 0 {vdd}",
+        f"vclk clk 0 {pwl(clock_edges, clock_ramp)}",
+        f"vd d 0 {pwl(data_edges, data_ramp)}",
+        f"x1 {' '.join(nodes[port] for port in order)} odds_sample_1",
+        f"cq q 0 {load}p",
+        f"cqn qn 0 {load}p",
+        f".tran 1p {stop}n 0 {step_ps}p",
+    ]
+
+
+def hand_values(text, names):
+    """name = value lines of a log, None for a measurement that failed."""
+    found = {}
+    for name in names:
+        for line in text.splitlines():
+            words = line.lower().split()
+            if words[:1] == [name]:
+                found[name] = float(line.split("=")[1].split()[0])
+            elif words[:3] == [".meas", "tran", name] and words[-1] == "failed!":
+                found[name] = None
+    assert set(found) == set(names), text[-2000:]
+    return found
+
+
+def sample_bench(corner):
+    base = dict(cell=info("odds_sample_1"), netlist=str(SAMPLE), ports=char.ports(SAMPLE, "odds_sample_1"),
+                pdk_root=PDK_ROOT)
+    return char.flipflop_bench(base, corner)
+
+
+def test_clock_to_q_against_hand_transient(tmp_path):
+    corner, i, j = tt_corner(), 6, 6
+    slew, load = lib.SLEWS_NS[i], lib.LOADS_PF[j]
+    bench = sample_bench(corner)
+    folder = tmp_path / "run"
+    ngspice.prepare(str(folder), PDK_ROOT)
+    text = bench.run(str(folder), "grid", bench.grid_deck(slew, load))
+    leakage = {(c, d, q): 0.0 for c in (0, 1) for d in (0, 1) for q in (0, 1)}
+    figures = bench.grid_figures(ngspice.measures(text, bench.grid_measures(), "grid"), slew, load, leakage, "grid")
+
+    # Q takes 0, then 1 on the second rising clock, then 0 on the third
+    vdd, ramp = corner["vdd"], slew / 0.6
+    lines = hand_deck(corner, [(5, 1), (12, 0), (19, 1), (26, 0), (33, 1)], [(14.5, 1), (28.5, 0)], load,
+                      ramp, ramp, 39, 10)
+    lines += [f".meas tran q_rise trig v(clk) val={vdd / 2} rise=2 targ v(q) val={vdd / 2} rise=1 td=15n",
+              f".meas tran q_fall trig v(clk) val={vdd / 2} rise=3 targ v(q) val={vdd / 2} fall=1 td=29n", ".end"]
+    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
+    values = hand_values(ngspice.run(str(folder / "hand.sp"), str(folder)), ("q_rise", "q_fall"))
+    rise, fall = figures[("Q", "cell_rise")], figures[("Q", "cell_fall")]
+    # the edges differ by more than the tolerance twice over, so an exchanged pair shows
+    assert abs(rise - fall) / rise > 2 * HAND_TOLERANCE
+    assert values["q_rise"] * 1e9 == pytest.approx(rise, rel=HAND_TOLERANCE)
+    assert values["q_fall"] * 1e9 == pytest.approx(fall, rel=HAND_TOLERANCE)
+
+
+def test_setup_against_hand_transient(tmp_path):
+    corner, data_slew, clock_slew = tt_corner(), lib.CONSTRAINT_SLEWS_NS[1], lib.CONSTRAINT_SLEWS_NS[0]
+    bench = sample_bench(corner)
+    folder = tmp_path / "run"
+    ngspice.prepare(str(folder), PDK_ROOT)
+    key = ("setup", "rise")
+    ranges = {key: sequential.setup_ranges(data_slew, clock_slew)[key]}
+    measure = bench.measure(str(folder), "setup", data_slew, clock_slew, lib.LOADS_PF[0])
+    setup = constraint.find_all(measure, ranges, resolution=char.RESOLUTION_NS)[key].value
+    assert setup > 0.05
+
+    # three times: a clock takes 0, D rises offset before the next clock, and falls after it
+    margin, vdd = 0.012, corner["vdd"]
+    clock, data = [], []
+    for k, offset in enumerate((1.0, setup + margin, setup - margin)):
+        start = 4 * k
+        clock += [(start + 1, 1), (start + 1.5, 0), (start + 3, 1), (start + 3.5, 0)]
+        data += [(start + 3 - offset, 1), (start + 3.8, 0)]
+    lines = hand_deck(corner, clock, data, lib.LOADS_PF[0], clock_slew / 0.6, data_slew / 0.6, 13, 2)
+    lines += [f".meas tran d{k} trig v(clk) val={vdd / 2} rise={2 * k + 2} "
+              f"targ v(q) val={vdd / 2} rise=1 td={4 * k + 2}n" for k in range(3)]
+    lines.append(".end")
+    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
+    values = hand_values(ngspice.run(str(folder / "hand.sp"), str(folder)), ("d0", "d1", "d2"))
+    assert values["d0"] and values["d1"] <= 1.1 * values["d0"]
+    # short of setup, the flip-flop is pushed out by more than a tenth, or never takes the 1
+    assert values["d2"] is None or values["d2"] > 1.1 * values["d0"]
+
+
+def synthetic_results(corner):
+    """Every job result of odds_sample_1 at one corner, made up, with a value for each place."""
+    bench = sample_bench(corner)
+    job = dict(bench=bench)
+    states = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    results = {("leakage",): (job, {state: {"leakage": 5e-10 + 1e-11 * k, "supply": 4e-10} for k, state in
+                                    enumerate(states)})}
+    for i, j in itertools.product(range(7), repeat=2):
+        values = {name: 1e-10 + 1e-11 * i + 1e-12 * j for name in bench.grid_measures() if "_" in name
+                  and not name.startswith(("supply", "input"))}
+        for slot in range(2, len(sequential.GRID_EVENTS)):
+            values[f"supply{slot}_vdd"] = -1e-14 * slot
+            values[f"input{slot}"] = -3e-15 if sequential.GRID_EVENTS[slot][1] else 3e-15
+        results[("grid", i, j)] = (dict(deck=f"grid_{i}{j}"), "\n".join(f"{k} = {v}" for k, v in values.items()))
+    codes = {key: 0.001 * k for k, key in enumerate(sequential.SETUP_KEYS)}
+    for i, j in itertools.product(range(4), repeat=2):
+        results[("setup", i, j)] = (job, {key: constraint.Limit(0.1 * i + 0.01 * j + code, 0, 0.13, 0.14, 3)
+                                          for key, code in codes.items()})
+    for j in range(4):
+        results[("pulse", j)] = (job, {(kind, level): constraint.Limit(0.1 + 0.01 * j + 0.003 * level + (kind == "low")
+                                                                       * 0.05, 0, 0.13, 0.14, 3)
+                                       for kind, level in sequential.PULSE_KEYS})
+    return {(corner["name"], "odds_sample_1", part): result for part, result in results.items()}
+
+
+def test_flipflop_cell_assembly(tmp_path):
+    corner = tt_corner()
+    cell = char.flipflop_cell("odds_sample_1", corner, CASES, synthetic_results(corner))
+    path = tmp_path / "odds_test.lib"
+    lib.write_liberty(lib.Library("odds_test", "tt", 1.2, 25, cells=[cell]), path)
+    group = lib.find_group(lib.read_liberty(path), "cell", "odds_sample_1")
+    assert lib.number(group, "area") == 54.432
+    assert lib.register(group) == lib.Register("IQ", "IQN", "CLK", "D")
+    # the data's slew is index_1 and the clock's index_2, in every constraint table
+    for kind, key in (("setup_rising", ("setup", "rise")), ("hold_rising", ("hold", "fall"))):
+        code = 0.001 * sequential.SETUP_KEYS.index(key)
+        table = lib.read_table(group, "D", "CLK", f"{key[1]}_constraint", kind)
+        assert table.values[2][1] == pytest.approx(0.21 + code) and table.values[1][2] == pytest.approx(0.12 + code)
+    high = lib.read_table(group, "CLK", "CLK", "rise_constraint", "min_pulse_width")
+    low = lib.read_table(group, "CLK", "CLK", "fall_constraint", "min_pulse_width")
+    assert high.values[0] == pytest.approx((0.103, 0.113, 0.123, 0.133))
+    assert low.values[0] == pytest.approx((0.153, 0.163, 0.173, 0.183))
+    q = lib.read_table(group, "Q", "CLK", "cell_rise")
+    assert q.values[3][5] == pytest.approx(0.1 + 0.03 + 0.005)
+    leakage = {lib.attribute(g, "when"): lib.number(g, "value") for g in group.get_groups("leakage_power")}
+    assert leakage["!CLK&!D&!Q&QN"] == pytest.approx(500) and leakage["CLK&D&Q&!QN"] == pytest.approx(570)
+    same, differ = sample_bench(corner).clock_whens()
+    assert lib.read_power(lib.find_group(group, "pin", "CLK"), "rise_power", when=differ).values[0] == (0,) * 7
+    assert lib.read_power(lib.find_group(group, "pin", "CLK"), "fall_power", when=same).values[0][0] > 0

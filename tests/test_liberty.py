@@ -144,3 +144,136 @@ def test_corner_names():
     names = [lib.corner_name(corner) for corner in corners(ROOT / "signoff" / "odds.limits.toml")]
     assert names == ["odds_tt_1p20V_25C", "odds_ss_1p08V_125C"]
     assert lib.corner_name({"name": "ff", "vdd": 1.32, "temp": -40}) == "odds_ff_1p32V_m40C"
+
+
+# flip-flop and second supply
+CONSTRAINTS = lib.CONSTRAINT_SLEWS_NS
+
+
+def square(offset):
+    # distinct in every place, so that exchanged axes or edges cannot read back equal
+    return lib.Table(CONSTRAINTS, CONSTRAINTS, tuple(tuple(offset + 0.01 * i + 0.001 * j for j in range(4))
+                                                     for i in range(4)))
+
+
+def line(offset):
+    return lib.Table(CONSTRAINTS, None, (tuple(offset + 0.01 * i for i in range(4)),))
+
+
+def passive(offset):
+    return lib.Table(lib.SLEWS_NS, None, (tuple(offset + 0.001 * i for i in range(7)),))
+
+
+def flipflop_library():
+    seven = lib.Table(lib.SLEWS_NS, lib.LOADS_PF, tuple(tuple(0.1 + 0.01 * i + 0.001 * j for j in range(7))
+                                                        for i in range(7)))
+    clock = lib.Pin("CLK", "input", 0.0037, 0.0036, 0.0038, max_transition=2.5074, clock=True,
+                    timings=[lib.Timing("CLK", None, {"rise_constraint": line(0.1), "fall_constraint": line(0.07)},
+                                        "min_pulse_width")],
+                    passive=[lib.Power({"rise_power": passive(0.009), "fall_power": passive(0.014)}, "(D&Q)|(!D&!Q)")])
+    data = lib.Pin("D", "input", 0.005, 0.0049, 0.0051, max_transition=2.5074, nextstate_type="data",
+                   timings=[lib.Timing("CLK", None, {"rise_constraint": square(0.03), "fall_constraint": square(0.004)},
+                                       "hold_rising"),
+                            lib.Timing("CLK", None, {"rise_constraint": square(0.001),
+                                                     "fall_constraint": square(0.021)}, "setup_rising")],
+                   passive=[lib.Power({"rise_power": passive(-0.001), "fall_power": passive(0.001)}, "CLK"),
+                            lib.Power({"rise_power": passive(0.0), "fall_power": passive(0.012)}, "!CLK")])
+    outputs = [lib.Pin(pin, "output", function=state, max_capacitance=0.3,
+                       timings=[lib.Timing("CLK", "non_unate", {name: seven for name in lib.TIMING_TABLES},
+                                           "rising_edge")],
+                       power={"CLK": {name: seven for name in lib.POWER_TABLES}})
+               for pin, state in (("Q", "IQ"), ("QN", "IQN"))]
+    flop = lib.Cell("odds_sample_1", 54.432, pins=[clock, data, *outputs], leakage=[("!CLK&!D&!Q&QN", 480.0)],
+                    power_pins=(("VDD", "primary_power"), ("VSS", "primary_ground")),
+                    register=lib.Register("IQ", "IQN", "CLK", "D"))
+    stage = buffer_library().cells[0]
+    stage.name = "odds_tdelay_1"
+    stage.power_pins += (("VDDT", "primary_power"),)
+    for pin in stage.pins:
+        pin.related_power = "VDDT"
+    return lib.Library("odds_test", "tt", 1.2, 25, cells=[stage, flop], generator="test")
+
+
+def test_flipflop_round_trip(tmp_path):
+    path = tmp_path / "odds_test.lib"
+    lib.write_liberty(flipflop_library(), path)
+    parsed = lib.read_liberty(path)
+    cell = lib.find_group(parsed, "cell", "odds_sample_1")
+
+    assert lib.register(cell) == lib.Register("IQ", "IQN", "CLK", "D")
+    assert lib.attribute(lib.find_group(cell, "pin", "QN"), "function") == "IQN"
+    assert str(lib.find_group(cell, "pin", "CLK")["clock"]) == "true"
+    assert lib.attribute(lib.find_group(cell, "pin", "D"), "nextstate_type") == "data"
+    for kind, edge, offset in [("setup_rising", "rise_constraint", 0.001), ("setup_rising", "fall_constraint", 0.021),
+                               ("hold_rising", "rise_constraint", 0.03), ("hold_rising", "fall_constraint", 0.004)]:
+        table = lib.read_table(cell, "D", "CLK", edge, kind)
+        assert table.index_1 == CONSTRAINTS and table.index_2 == CONSTRAINTS
+        assert table.values == tuple(tuple(written(v) for v in row) for row in square(offset).values), (kind, edge)
+    width = lib.read_table(cell, "CLK", "CLK", "fall_constraint", "min_pulse_width")
+    assert width.index_2 is None and width.values == tuple(tuple(written(v) for v in row) for row in line(0.07).values)
+    assert width.at(0.0186) == pytest.approx(0.07) and width.at(2.5074) == pytest.approx(0.1)
+    clock_power = lib.read_power(lib.find_group(cell, "pin", "CLK"), "fall_power", when="(D&Q)|(!D&!Q)")
+    assert clock_power.values[0][0] == written(0.014)
+    data_power = lib.read_power(lib.find_group(cell, "pin", "D"), "rise_power", when="CLK")
+    assert data_power.values[0][0] == written(-0.001)
+    timing = [group for group in lib.find_group(cell, "pin", "Q").get_groups("timing")][0]
+    assert lib.attribute(timing, "timing_type") == "rising_edge"
+    assert lib.attribute(timing, "timing_sense") == "non_unate"
+    with pytest.raises(lib.LibertyError):
+        lib.read_power(lib.find_group(cell, "pin", "D"), "rise_power", when="!D")
+
+
+def test_second_supply(tmp_path):
+    path = tmp_path / "odds_test.lib"
+    lib.write_liberty(flipflop_library(), path)
+    text = path.read_text()
+    assert "voltage_map (VDDT, 1.2);" in text
+    parsed = lib.read_liberty(path)
+    stage = lib.find_group(parsed, "cell", "odds_tdelay_1")
+    supply = lib.find_group(stage, "pg_pin", "VDDT")
+    assert lib.attribute(supply, "pg_type") == "primary_power" and lib.attribute(supply, "voltage_name") == "VDDT"
+    for pin in ("A", "Y"):
+        assert lib.attribute(lib.find_group(stage, "pin", pin), "related_power_pin") == "VDDT"
+    flop = lib.find_group(parsed, "cell", "odds_sample_1")
+    assert [lib.group_name(group) for group in flop.get_groups("pg_pin")] == ["VDD", "VSS"]
+
+
+def test_plain_library_keeps_its_header(tmp_path):
+    # a library of combinational cells on VDD alone gets none of the new templates or maps
+    path = tmp_path / "odds_test.lib"
+    lib.write_liberty(buffer_library(), path)
+    text = path.read_text()
+    for word in ("VDDT", lib.CONSTRAINT_TEMPLATE, lib.PULSE_TEMPLATE, lib.PASSIVE_TEMPLATE, "ff ("):
+        assert word not in text
+
+
+@pytest.mark.parametrize("table", [
+    lib.Table(CONSTRAINTS, None, ((0.1, 0.2, 0.3),)),
+    lib.Table(CONSTRAINTS, None, ((0.1, 0.2, 0.3, 0.4), (0.1, 0.2, 0.3, 0.4))),
+    lib.Table(CONSTRAINTS, None, ((0.1, math.nan, 0.3, 0.4),)),
+    lib.Table((0.5, 0.1, 1.0, 2.0), None, ((0.1, 0.2, 0.3, 0.4),)),
+], ids=["short", "two_rows", "nan", "index_not_rising"])
+def test_garbled_pulse_width_writes_nothing(tmp_path, table):
+    library = flipflop_library()
+    library.cells[1].pins[0].timings[0].tables["rise_constraint"] = table
+    path = tmp_path / "odds_test.lib"
+    with pytest.raises(lib.LibertyError):
+        lib.write_liberty(library, path)
+    assert not path.exists()
+
+
+def test_constraint_without_tables_writes_nothing(tmp_path):
+    library = flipflop_library()
+    library.cells[1].pins[1].timings[0].tables = {}
+    with pytest.raises(lib.LibertyError, match="hold_rising"):
+        lib.write_liberty(library, tmp_path / "odds_test.lib")
+
+
+def test_constraint_grid_matches_kit():
+    text = KIT_LIB.read_text()
+    for name in (lib.CONSTRAINT_TEMPLATE, lib.PULSE_TEMPLATE):
+        template = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", text, re.DOTALL)
+        assert template, name
+        found = re.search(r"index_1\s*\(\s*\"([^\"]*)\"\s*\)", template.group(1))
+        assert tuple(float(value) for value in found.group(1).split(",")) == lib.CONSTRAINT_SLEWS_NS
+    assert re.search(rf"power_lut_template\s*\(\s*{lib.PASSIVE_TEMPLATE}\s*\)", text)

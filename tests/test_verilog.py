@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -70,3 +71,107 @@ def test_cell_missing_from_liberty(tmp_path, name):
     lib.write_liberty(lib.Library("odds_empty", "tt", 1.2, 25), path)
     with pytest.raises(lib.LibertyError):
         verilog.model(lib.read_liberty(path), str(path), name)
+
+
+# flip-flop
+SEVEN = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+
+def delays(offset):
+    return lib.Table(SEVEN, LOADS, tuple(tuple(offset + 0.01 * i + 0.001 * j for j in range(7)) for i in range(7)))
+
+
+def constraint(offset):
+    index = lib.CONSTRAINT_SLEWS_NS
+    return lib.Table(index, index, tuple(tuple(offset + 0.1 * i + 0.01 * j for j in range(4)) for i in range(4)))
+
+
+def flipflop_liberty(path, register=lib.Register("IQ", "IQN", "CLK", "D")):
+    index = lib.CONSTRAINT_SLEWS_NS
+    widths = {"rise_constraint": lib.Table(index, None, ((0.1, 0.3, 0.5, 0.7),)),
+              "fall_constraint": lib.Table(index, None, ((0.07, 0.27, 0.47, 0.67),))}
+    clock = lib.Pin("CLK", "input", 0.0037, 0.0036, 0.0038, clock=True,
+                    timings=[lib.Timing("CLK", None, widths, "min_pulse_width")])
+    data = lib.Pin("D", "input", 0.005, 0.0049, 0.0051, timings=[
+        lib.Timing("CLK", None, {"rise_constraint": constraint(0.03), "fall_constraint": constraint(0.004)},
+                   "hold_rising"),
+        lib.Timing("CLK", None, {"rise_constraint": constraint(0.001), "fall_constraint": constraint(0.021)},
+                   "setup_rising")])
+    outputs = []
+    for pin, state, offset in (("Q", "IQ", 0.2), ("QN", "IQN", 0.25)):
+        tables = {"cell_rise": delays(offset), "cell_fall": delays(offset + 0.02),
+                  "rise_transition": delays(0.05), "fall_transition": delays(0.04)}
+        timing = lib.Timing("CLK", "non_unate", tables, "rising_edge")
+        outputs.append(lib.Pin(pin, "output", function=state, timings=[timing]))
+    cell = lib.Cell("odds_sample_1", 54.432, pins=[clock, data, *outputs], register=register,
+                    power_pins=(("VDD", "primary_power"), ("VSS", "primary_ground")))
+    lib.write_liberty(lib.Library("odds_test", "tt", 1.2, 25, cells=[cell]), path)
+    return lib.read_liberty(path)
+
+
+def test_flipflop_model(tmp_path):
+    library = flipflop_liberty(tmp_path / "flop.lib")
+    text = verilog.model(library, "flop.lib", "odds_sample_1")
+    assert "module odds_sample_1 (Q, QN, CLK, D);" in text
+    assert "  initial IQ = 1'b0;" in text.splitlines()
+    assert "  always @(posedge CLK) IQ <= D;" in text.splitlines()
+    assert "  assign QN = ~IQ;" in text.splitlines() and "  assign Q = IQ;" in text.splitlines()
+
+    # the delays sit at the kit's second slew and load, rise and fall apart
+    i, j = verilog.SPECIFY_SLEW_INDEX, verilog.SPECIFY_LOAD_INDEX
+    q_rise, q_fall = 0.2 + 0.01 * i + 0.001 * j, 0.22 + 0.01 * i + 0.001 * j
+    assert f"    (posedge CLK => (Q : D)) = ({q_rise:.3f}, {q_fall:.3f});" in text.splitlines()
+    assert f"    (posedge CLK => (QN : D)) = ({q_rise + 0.05:.3f}, {q_fall + 0.05:.3f});" in text.splitlines()
+
+    # the limits are read at that slew on both axes of the constraint tables
+    slew = SEVEN[i]
+    share = (slew - lib.CONSTRAINT_SLEWS_NS[0]) / (lib.CONSTRAINT_SLEWS_NS[1] - lib.CONSTRAINT_SLEWS_NS[0])
+    step = 0.1 * share + 0.01 * share
+    found = re.findall(r"^\s*\$setuphold\(posedge CLK, (posedge|negedge) D, ([-\d.]+), ([-\d.]+)\);$", text,
+                       re.MULTILINE)
+    assert found == [("posedge", f"{0.001 + step:.3f}", f"{0.03 + step:.3f}"),
+                     ("negedge", f"{0.021 + step:.3f}", f"{0.004 + step:.3f}")]
+    widths = re.findall(r"^\s*\$width\((posedge|negedge) CLK, ([\d.]+)\);$", text, re.MULTILINE)
+    assert widths == [("posedge", f"{0.1 + 0.2 * share:.3f}"), ("negedge", f"{0.07 + 0.2 * share:.3f}")]
+
+
+def test_flipflop_model_simulates(tmp_path):
+    library = flipflop_liberty(tmp_path / "flop.lib")
+    (tmp_path / "odds_sample_1.v").write_text(verilog.model(library, "flop.lib", "odds_sample_1"))
+    (tmp_path / "bench.v").write_text("\n".join([
+        "`timescale 1ns/1ps",
+        "module bench;",
+        "  reg CLK = 0, D = 0;",
+        "  wire Q, QN;",
+        "  odds_sample_1 dut (.Q(Q), .QN(QN), .CLK(CLK), .D(D));",
+        "  initial begin",
+        '    #1 $display("%b%b", Q, QN);',
+        '    D = 1; #5 $display("%b%b", Q, QN);',
+        '    CLK = 1; #5 $display("%b%b", Q, QN);',
+        '    D = 0; #5 $display("%b%b", Q, QN);',
+        '    CLK = 0; #5 $display("%b%b", Q, QN);',
+        '    CLK = 1; #5 $display("%b%b", Q, QN);',
+        "    $finish;",
+        "  end",
+        "endmodule",
+    ]) + "\n")
+    compiled = subprocess.run(["iverilog", "-o", "bench.vvp", "bench.v", "odds_sample_1.v"], cwd=tmp_path,
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    # power-up 0; D alone changes nothing; the rising clock takes D; the falling one nothing
+    assert re.findall(r"^[01x]{2}$", run.stdout, re.MULTILINE) == ["01", "01", "10", "10", "10", "01"]
+
+
+def test_flipflop_model_against_catalog(tmp_path):
+    library = flipflop_liberty(tmp_path / "flop.lib", lib.Register("IQ", "IQN", "CLK", "!D"))
+    with pytest.raises(verilog.VerilogError, match="next state"):
+        verilog.model(library, "flop.lib", "odds_sample_1")
+
+
+def test_flipflop_without_ff_group(tmp_path):
+    library = flipflop_liberty(tmp_path / "flop.lib", None)
+    with pytest.raises(lib.LibertyError):
+        verilog.model(library, "flop.lib", "odds_sample_1")

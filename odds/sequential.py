@@ -1,0 +1,533 @@
+"""ngspice benches of a rising-edge D flip-flop: clock-to-output grid points, constraint runs and leakage states."""
+
+import itertools
+import os
+import re
+from dataclasses import dataclass, field
+
+from . import liberty as lib
+from . import ngspice
+
+LOW = lib.SLEW_LOWER_PCT / 100
+HIGH = lib.SLEW_UPPER_PCT / 100
+MID = lib.DELAY_THRESHOLD_PCT / 100
+
+# quiet time after an edge before the next one starts
+MARGIN_NS = 0.5
+# data settled this long before a clock edge that must take it cleanly
+SAFE_NS = 1.0
+# clock level held past its ramp for the outputs to settle
+SETTLE_NS = 1.5
+# an output counts as settled within this share of the swing of its rail
+SETTLED = 0.1
+START_NS = 0.2
+
+# A coarse maximum step with a tight reltol instead of a fine fixed step. Against runs
+# with a 1 ps maximum step, the grid's options kept an output slew of about 25 ps at
+# 1 fF within 0.2 ps (reltol=1e-4 was 20 ps off), and the runs' options moved a hold
+# limit at the edge of failure by under 1 ps, where reltol=1e-4 moved it by 10 ps.
+GRID_OPTIONS = ".option reltol=1e-6"
+RUN_OPTIONS = ".option reltol=1e-5"
+PRINT_STEP_PS = 10
+MAX_STEP_PS = 200
+
+SETUP_KEYS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+PULSE_KEYS = (("high", 0), ("high", 1), ("low", 0), ("low", 1))
+
+
+class SequentialError(Exception):
+    pass
+
+
+def ramp(slew):
+    """The whole straight ramp whose 20 % to 80 % time is slew."""
+    return slew / (HIGH - LOW)
+
+
+# stimulus
+class Stimulus:
+    """Piecewise-linear waveforms of the inputs, as shares of VDD, built edge by edge in time order."""
+
+    def __init__(self, pins):
+        self.points = {pin: [(0.0, 0.0)] for pin in pins}
+
+    def level(self, pin):
+        return self.points[pin][-1][1]
+
+    def _add(self, pin, time, value):
+        last = self.points[pin][-1]
+        if time < last[0] - 1e-9:
+            raise SequentialError(f"{pin}: an edge at {time:.4f} ns comes before {last[0]:.4f} ns")
+        if time > last[0] + 1e-9:
+            self.points[pin].append((time, value))
+        elif value != last[1]:
+            raise SequentialError(f"{pin}: two levels at {time:.4f} ns")
+
+    def edge(self, pin, start, length, level):
+        old = self.level(pin)
+        self._add(pin, start, old)
+        self._add(pin, start + length, float(level))
+        return start + length
+
+    def pulse(self, pin, middle, width, length, level):
+        """To level and back, crossing half way at middle and at middle + width.
+
+        A pulse narrower than its ramps is a triangle whose sides keep the ramps' slope.
+        """
+        if width <= 0:
+            raise SequentialError(f"{pin}: a pulse of {width} ns")
+        old = self.level(pin)
+        self._add(pin, middle - length / 2, old)
+        if width >= length:
+            self._add(pin, middle + length / 2, float(level))
+            self._add(pin, middle + width - length / 2, float(level))
+        else:
+            share = (1 + width / length) / 2
+            self._add(pin, middle + width / 2, old + (level - old) * share)
+        self._add(pin, middle + width + length / 2, old)
+        return middle + width + length / 2
+
+    def pwl(self, pin, vdd):
+        return "pwl(" + " ".join(f"{time:.6g}n {value * vdd:.6g}" for time, value in self.points[pin]) + ")"
+
+
+@dataclass
+class Record:
+    key: tuple
+    offset: float
+    level: int       # the level the output must take at the capturing clock edge
+    capture: float   # that edge's 50 % time, ns
+    watch: float     # the output still stands at the other level here
+    judge: float     # and has settled here
+
+
+def schedule(tests, data_slew, clock_slew, clock="CLK", data="D"):
+    """(stimulus, records, end in ns) for tests, each (key, offset), in the order given.
+
+    Every test starts with a restoring cycle that takes the level opposite to the
+    tested one, with the data settled long before, so that a failed test leaves no
+    trace in the next. A test ends with the clock low.
+    """
+    rise_d, rise_c = ramp(data_slew), ramp(clock_slew)
+    stimulus = Stimulus((clock, data))
+    records = []
+    now = START_NS
+    for key, offset in tests:
+        kind, which = key
+        if kind == "setup":
+            level = 1 if which == "rise" else 0
+        elif kind == "hold":
+            level = 0 if which == "rise" else 1
+        elif kind in ("high", "low"):
+            level = which
+        else:
+            raise SequentialError(f"unknown test {key}")
+        base = 1 - level
+
+        # restoring cycle
+        if stimulus.level(data) != base:
+            now = stimulus.edge(data, now, rise_d, base)
+        start = now + SAFE_NS
+        stimulus.edge(clock, start, rise_c, 1)
+        if kind == "low":
+            settled = stimulus.edge(data, start + rise_c + MARGIN_NS, rise_d, level)
+            first = settled + SAFE_NS + rise_c / 2
+            capture = first + offset
+            stimulus.pulse(clock, first, offset, rise_c, 0)
+            now = stimulus.edge(clock, capture + rise_c / 2 + SETTLE_NS, rise_c, 0) + MARGIN_NS
+            records.append(Record(key, offset, level, capture, first - rise_c / 2, now))
+            continue
+        fallen = stimulus.edge(clock, start + rise_c + SETTLE_NS, rise_c, 0)
+
+        # tested cycle
+        if kind == "setup":
+            capture = max(fallen + MARGIN_NS + rise_d / 2 + offset, fallen + MARGIN_NS + rise_c / 2)
+            stimulus.edge(data, capture - offset - rise_d / 2, rise_d, level)
+            stimulus.edge(clock, capture - rise_c / 2, rise_c, 1)
+            fall = max(capture + rise_c / 2 + SETTLE_NS, capture - offset + rise_d / 2 + MARGIN_NS)
+        elif kind == "hold":
+            settled = stimulus.edge(data, fallen + MARGIN_NS, rise_d, level)
+            capture = settled + max(SAFE_NS + rise_c / 2, rise_d / 2 - offset)
+            stimulus.edge(clock, capture - rise_c / 2, rise_c, 1)
+            stimulus.edge(data, capture + offset - rise_d / 2, rise_d, base)
+            fall = max(capture + rise_c / 2 + SETTLE_NS, capture + offset + rise_d / 2 + MARGIN_NS)
+        else:
+            settled = stimulus.edge(data, fallen + MARGIN_NS, rise_d, level)
+            capture = settled + SAFE_NS + rise_c / 2
+            fall = stimulus.pulse(clock, capture, offset, rise_c, 1) + SETTLE_NS
+            records.append(Record(key, offset, level, capture, capture - rise_c / 2, fall))
+            now = fall
+            continue
+        now = stimulus.edge(clock, fall, rise_c, 0) + MARGIN_NS
+        records.append(Record(key, offset, level, capture, capture - rise_c / 2, now))
+    return stimulus, records, now
+
+
+def _at(times, values, when):
+    for k in range(1, len(times)):
+        if times[k] >= when:
+            span = times[k] - times[k - 1]
+            share = (when - times[k - 1]) / span if span > 0 else 1.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise SequentialError(f"the run ends at {times[-1] * 1e9:.4f} ns, before {when:.4f} ns")
+
+
+def outcome(times, values, record, vdd):
+    """The output's delay from the capturing edge in ns, to its last crossing of half
+    way, or None where it has not settled at the new level. times in s, values in V."""
+    start, finish = record.watch * 1e-9, record.judge * 1e-9
+    before, after = _at(times, values, start), _at(times, values, finish)
+    rail = vdd * record.level
+    if abs(before - vdd * (1 - record.level)) > SETTLED * vdd:
+        raise SequentialError(f"{record.key} at offset {record.offset:g} ns: the output stands at {before:.3f} V "
+                              f"before the edge, where the restoring cycle should have left it at {vdd - rail:g} V")
+    if abs(after - rail) > SETTLED * vdd:
+        return None
+    middle, last = vdd * MID, None
+    for k in range(1, len(times)):
+        if times[k] < start or times[k - 1] > finish:
+            continue
+        low, high = values[k - 1], values[k]
+        crossed = low < middle <= high if record.level else low > middle >= high
+        if crossed:
+            last = times[k - 1] + (middle - low) / (high - low) * (times[k] - times[k - 1])
+    return last * 1e9 - record.capture
+
+
+def setup_ranges(data_slew, clock_slew):
+    """Where setup and hold are sought.
+
+    On the schematic every limit lay within 0.4 of the mean ramp from 0.3 ns, so the
+    range reaches 0.6 of it, and a limit outside stops the search with an error.
+    """
+    edges = 0.6 * (ramp(data_slew) + ramp(clock_slew)) / 2
+    span = (-edges - 0.3, edges + 0.8)
+    return {key: span for key in SETUP_KEYS}
+
+
+def pulse_ranges(clock_slew):
+    return {key: (0.005, ramp(clock_slew) / 2 + 0.6) for key in PULSE_KEYS}
+
+
+# benches
+@dataclass
+class Bench:
+    """One flip-flop at one corner, its ports named by clock, data, output and inverted.
+    ties holds any other input at a level, 0 or 1 (a reset pin, say)."""
+
+    cell: str
+    netlist: str
+    ports: list
+    corner: dict
+    pdk_root: str = None
+    supplies: tuple = ("VDD",)
+    clock: str = "CLK"
+    data: str = "D"
+    output: str = "Q"
+    inverted: str = "QN"
+    ties: dict = field(default_factory=dict)
+
+    @property
+    def vdd(self):
+        return self.corner["vdd"]
+
+    def node(self, port):
+        return "vss" if port == "VSS" else port.lower()
+
+    def header(self, title):
+        lines = [
+            f"* {self.cell} {title}, {self.corner['name']}",
+            *ngspice.model_lines(self.corner["process"], self.pdk_root),
+            f".include '{self.netlist}'",
+            f".temp {self.corner['temp']}",
+            *(f"v{self.node(name)} {self.node(name)} 0 {self.vdd}" for name in self.supplies),
+            "vss vss 0 0",
+            *(f"v{self.node(port)} {self.node(port)} 0 {self.vdd if level else 0}"
+              for port, level in self.ties.items()),
+        ]
+        wanted = (*self.supplies, "VSS", *self.ties, self.clock, self.data, self.output, self.inverted)
+        missing = [port for port in wanted if port not in self.ports]
+        if missing:
+            raise SequentialError(f"{self.netlist}: {self.cell} has no port {', '.join(missing)}")
+        return lines
+
+    def instance(self):
+        return f"xdut {' '.join(self.node(port) for port in self.ports)} {self.cell}"
+
+    def run(self, folder, stem, text):
+        deck = os.path.join(folder, stem + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        log = ngspice.run(deck, folder)
+        ngspice.check(log, deck)
+        return log
+
+    # constraint runs
+    def constraint_deck(self, title, stimulus, stop, load, stem):
+        clock, data = self.node(self.clock), self.node(self.data)
+        lines = self.header(title) + [
+            RUN_OPTIONS,
+            f"v{clock} {clock} 0 {stimulus.pwl(self.clock, self.vdd)}",
+            f"v{data} {data} 0 {stimulus.pwl(self.data, self.vdd)}",
+            self.instance(),
+            f"cout {self.node(self.output)} 0 {load}p",
+            f"coutn {self.node(self.inverted)} 0 {load}p",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {PRINT_STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p",
+            f"wrdata {stem}.dat v({self.node(self.output)})",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def measure(self, folder, stem, data_slew, clock_slew, load):
+        """A callable for constraint.find_all: each call is one run of every asked offset."""
+        runs = itertools.count()
+
+        def measure(asked):
+            # the keys take turns, so that most tests find the data already at their base level
+            rows = [[(key, offset) for offset in offsets] for key, offsets in asked.items()]
+            tests = [test for turn in itertools.zip_longest(*rows) for test in turn if test]
+            stimulus, records, stop = schedule(tests, data_slew, clock_slew, self.clock, self.data)
+            name = f"{stem}_{next(runs)}"
+            title = f"constraint run, data slew {data_slew} ns, clock slew {clock_slew} ns, load {load} pF"
+            self.run(folder, name, self.constraint_deck(title, stimulus, stop + MARGIN_NS, load, name))
+            columns = ngspice.waves(os.path.join(folder, name + ".dat"), ("time", f"v({self.node(self.output)})"))
+            times, values = columns["time"], columns[f"v({self.node(self.output)})"]
+            found = {key: [] for key in asked}
+            for record in records:
+                found[record.key].append(outcome(times, values, record, self.vdd))
+            return found
+
+        return measure
+
+    # clock-to-output grid points
+    def grid_slots(self, slew, load):
+        """[(start, length, pin, level, state after)] for one grid point; see GRID_EVENTS."""
+        edge = ramp(slew)
+        slots, now, clock, data, stored = [], START_NS, 0, 0, 0
+        for role, level, switching in GRID_EVENTS:
+            length = edge + 1.0 + (40.0 * load if switching else 0.0)
+            if role == "CLK":
+                stored = data if level and not clock else stored
+                clock = level
+            else:
+                data = level
+            slots.append((now, length, self.clock if role == "CLK" else self.data, level, (clock, data, stored)))
+            now += length
+        return slots
+
+    def grid_deck(self, slew, load):
+        edge = ramp(slew)
+        slots = self.grid_slots(slew, load)
+        stimulus = Stimulus((self.clock, self.data))
+        for start, _, pin, level, _ in slots:
+            stimulus.edge(pin, start, edge, level)
+        stop = slots[-1][0] + slots[-1][1]
+        clock, data = self.node(self.clock), self.node(self.data)
+        out, outn = self.node(self.output), self.node(self.inverted)
+        vdd = self.vdd
+        lines = self.header(f"clock to output, slew {slew} ns, load {load} pF") + [
+            GRID_OPTIONS,
+            f"v{clock} {clock} 0 {stimulus.pwl(self.clock, vdd)}",
+            f"v{data} {data} 0 {stimulus.pwl(self.data, vdd)}",
+            self.instance(),
+            f"cout {out} 0 {load}p",
+            f"coutn {outn} 0 {load}p",
+            f".tran {PRINT_STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p",
+        ]
+        for name, node, slot, edge_name in (("q", out, 3, "rise"), ("q", out, 6, "fall"),
+                                            ("qn", outn, 3, "fall"), ("qn", outn, 6, "rise")):
+            at = f"td={slots[slot][0]:.6g}n"
+            first, second = (LOW, HIGH) if edge_name == "rise" else (HIGH, LOW)
+            lines += [
+                f".meas tran {name}_cell_{edge_name} trig v({clock}) val={vdd * MID} rise=1 {at} "
+                f"targ v({node}) val={vdd * MID} {edge_name}=1 {at}",
+                f".meas tran {name}_{edge_name}_transition trig v({node}) val={vdd * first} {edge_name}=1 {at} "
+                f"targ v({node}) val={vdd * second} {edge_name}=1 {at}",
+            ]
+        for slot, (start, length, pin, _, _) in enumerate(slots):
+            if slot < 2:
+                continue
+            window = f"from={start:.6g}n to={start + length:.6g}n"
+            lines += [f".meas tran supply{slot}_{self.node(name)} integ i(v{self.node(name)}) {window}"
+                      for name in self.supplies]
+            lines.append(f".meas tran input{slot} integ i(v{self.node(pin)}) {window}")
+        return "\n".join(lines + [".end"]) + "\n"
+
+    def grid_measures(self):
+        names = [f"{name}_cell_{edge}" for name in ("q", "qn") for edge in ("rise", "fall")]
+        names += [f"{name}_{edge}_transition" for name in ("q", "qn") for edge in ("rise", "fall")]
+        for slot in range(2, len(GRID_EVENTS)):
+            names += [f"supply{slot}_{self.node(name)}" for name in self.supplies] + [f"input{slot}"]
+        return tuple(names)
+
+    def grid_figures(self, values, slew, load, leakage, source):
+        """Liberty figures of one grid point (ns, pF, pJ), keyed (pin, table) or (pin, table, when).
+
+        leakage gives the supplies' static power in W for each state (CLK, D, Q).
+        """
+        vdd, slots = self.vdd, self.grid_slots(slew, load)
+        figures = {}
+        for role, pin in (("q", self.output), ("qn", self.inverted)):
+            for table in lib.TIMING_TABLES:
+                value = values[f"{role}_{table}"] * 1e9
+                if value <= 0:
+                    raise SequentialError(f"{source}: {pin} {table} is {value} ns")
+                figures[(pin, table)] = value
+
+        energy = {}
+        for slot, (_, length, pin, level, state) in enumerate(slots):
+            if slot < 2:
+                continue
+            charge = sum(values[f"supply{slot}_{self.node(name)}"] for name in self.supplies)
+            energy[slot] = -charge * vdd - leakage[state] * length * 1e-9
+            if GRID_EVENTS[slot][2]:
+                energy[slot] -= load * 1e-12 * vdd**2
+            moved = values[f"input{slot}"]
+            key = (pin, "rise_capacitance" if level else "fall_capacitance")
+            figures.setdefault(key, []).append((-moved if level else moved) / vdd * 1e12)
+        for key in [key for key in figures if key[1].endswith("capacitance")]:
+            if min(figures[key]) <= 0:
+                raise SequentialError(f"{source}: {key[0]} {key[1]} is {min(figures[key])} pF")
+            figures[key] = sum(figures[key]) / len(figures[key])
+
+        # both outputs switch on a capturing edge, so each carries half of its energy
+        picojoules = {slot: value * 1e12 for slot, value in energy.items()}
+        figures[(self.output, "rise_power")] = picojoules[3] / 2
+        figures[(self.output, "fall_power")] = picojoules[6] / 2
+        figures[(self.inverted, "rise_power")] = picojoules[6] / 2
+        figures[(self.inverted, "fall_power")] = picojoules[3] / 2
+        same, differ = self.clock_whens()
+        figures[(self.clock, "rise_power", same)] = picojoules[10]
+        figures[(self.clock, "fall_power", same)] = picojoules[11]
+        # a rising clock with D unlike Q always switches the outputs, whose tables hold its energy
+        figures[(self.clock, "rise_power", differ)] = 0.0
+        figures[(self.clock, "fall_power", differ)] = (picojoules[5] + picojoules[8]) / 2
+        figures[(self.data, "rise_power", "!" + self.clock)] = picojoules[2]
+        figures[(self.data, "fall_power", "!" + self.clock)] = picojoules[9]
+        figures[(self.data, "rise_power", self.clock)] = picojoules[7]
+        figures[(self.data, "fall_power", self.clock)] = picojoules[4]
+        return figures
+
+    def clock_whens(self):
+        """When the clock's energy is its own, and when a falling clock also lets a changed D into the master."""
+        data, output = self.data, self.output
+        return f"({data}&{output})|(!{data}&!{output})", f"({data}&!{output})|(!{data}&{output})"
+
+    # leakage
+    def state_deck(self, stem):
+        """One transient through every state (CLK, D, Q), each held HOLD_NS; every node is written."""
+        edge = ramp(lib.SLEWS_NS[0])
+        stimulus = Stimulus((self.clock, self.data))
+        now, marks = START_NS, []
+        for pin, level, state in self.state_steps():
+            stimulus.edge(self.clock if pin == "CLK" else self.data, now, edge, level)
+            now += edge + HOLD_NS
+            marks.append((state, now))
+        clock, data = self.node(self.clock), self.node(self.data)
+        lines = self.header("states for leakage") + [
+            RUN_OPTIONS,
+            f"v{clock} {clock} 0 {stimulus.pwl(self.clock, self.vdd)}",
+            f"v{data} {data} 0 {stimulus.pwl(self.data, self.vdd)}",
+            self.instance(),
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {PRINT_STEP_PS}p {now + 0.01:.6g}n 0 {MAX_STEP_PS}p",
+            f"wrdata {stem}.dat all",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n", marks
+
+    @staticmethod
+    def state_steps():
+        """[(pin, level, (CLK, D, Q) after it)], visiting all eight states."""
+        steps, clock, data, stored = [], 0, 0, 0
+        for pin, level in STATE_STEPS:
+            if pin == "CLK":
+                if level and not clock:
+                    stored = data
+                clock = level
+            else:
+                data = level
+            steps.append((pin, level, (clock, data, stored)))
+        return steps
+
+    def nodesets(self, columns, when):
+        """Every net of the cell and its outputs, at time when (ns), as .nodeset terms."""
+        times = columns["time"]
+        nets = [name for name in columns if re.fullmatch(r"xdut\.[^.\s]+", name)]
+        nets += [self.node(self.output), self.node(self.inverted)]
+        return " ".join(f"v({net})={_at(times, columns[net], when * 1e-9):.6g}" for net in nets)
+
+    def leakage_deck(self, state, nodeset):
+        clock, data = self.node(self.clock), self.node(self.data)
+        levels = {clock: state[0], data: state[1]}
+        vdd = self.vdd
+        sources = [f"v{self.node(name)}" for name in self.supplies]
+        sources += [f"v{self.node(port)}" for port, level in self.ties.items() if level]
+        lines = self.header(f"leakage with {self.when(state)}") + [
+            *(f"v{node} {node} 0 {vdd if level else 0}" for node, level in levels.items()),
+            self.instance(),
+            f".nodeset {nodeset}",
+            ".op",
+            ".control",
+            "run",
+            "let leakage = 0" + "".join(f" - i({source}) * {vdd}" for source in sources)
+            + "".join(f" - i(v{node}) * {vdd}" for node, level in levels.items() if level),
+            "let supply = 0" + "".join(f" - i(v{self.node(name)}) * {vdd}" for name in self.supplies),
+            f"let level = v({self.node(self.output)})",
+            "print leakage supply level",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def when(self, state):
+        clock, data, stored = state
+        terms = [(self.clock, clock), (self.data, data), (self.output, stored), (self.inverted, 1 - stored)]
+        return "&".join(pin if level else "!" + pin for pin, level in terms)
+
+    def leakage(self, folder, stem):
+        """{(CLK, D, Q): {"leakage": W from every source, "supply": W from the supplies}}."""
+        text, marks = self.state_deck(stem)
+        self.run(folder, stem, text)
+        columns = ngspice.waves(os.path.join(folder, stem + ".dat"))
+        found = {}
+        for state, when in marks:
+            if state in found:
+                continue
+            name = f"{stem}_{''.join(map(str, state))}"
+            log = self.run(folder, name, self.leakage_deck(state, self.nodesets(columns, when)))
+            values = ngspice.measures(log, ("leakage", "supply", "level"), name)
+            if abs(values["level"] - self.vdd * state[2]) > SETTLED * self.vdd:
+                raise SequentialError(f"{name}: the operating point lost the state, "
+                                      f"{self.output} is at {values['level']:.3f} V")
+            found[state] = {"leakage": values["leakage"], "supply": values["supply"]}
+        if len(found) != 8:
+            raise SequentialError(f"{stem}: {len(found)} of the eight states were visited")
+        return found
+
+
+# the grid point's sequence: each event has a slot of its own; True where the outputs switch
+GRID_EVENTS = (
+    ("CLK", 1, True),   # takes D = 0, whatever power-up left
+    ("CLK", 0, False),
+    ("D", 1, False),    # data energy, clock low
+    ("CLK", 1, True),   # Q rises, QN falls
+    ("D", 0, False),    # data energy, clock high
+    ("CLK", 0, False),  # falling clock, the master taking the changed D
+    ("CLK", 1, True),   # Q falls, QN rises
+    ("D", 1, False),    # data energy, clock high
+    ("CLK", 0, False),  # falling clock, the master taking the changed D
+    ("D", 0, False),    # data energy, clock low
+    ("CLK", 1, False),  # clock energy alone, rising with Q already equal to D
+    ("CLK", 0, False),  # clock energy alone, falling
+)
+
+STATE_STEPS = (("CLK", 1), ("D", 1), ("CLK", 0), ("D", 0), ("D", 1), ("CLK", 1), ("D", 0), ("CLK", 0), ("D", 1))
+HOLD_NS = 2.0
