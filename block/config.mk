@@ -13,7 +13,8 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # ODDS views
 ODDS_TYP_LIB ?= $(ODDS_HOME)/lib/odds_tt_1p20V_25C.lib
 ODDS_SLOW_LIB ?= $(ODDS_HOME)/lib/odds_ss_1p08V_125C.lib
-export ADDITIONAL_LEFS = $(sort $(wildcard $(ODDS_HOME)/lef/*.lef))
+ODDS_LEFS ?= $(sort $(wildcard $(ODDS_HOME)/lef/*.lef))
+export ADDITIONAL_LEFS = $(ODDS_LEFS)
 export ADDITIONAL_GDS = $(sort $(wildcard $(ODDS_HOME)/build/gds/*.gds))
 export ADDITIONAL_TYP_LIBS = $(ODDS_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(ODDS_SLOW_LIB)
@@ -24,6 +25,11 @@ export CORE_AREA = 4.80 3.78 25.92 22.68
 export MAKE_TRACKS = $(BLOCK_DIR)/tracks.tcl
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep_slices.tcl
+export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/test_supply.tcl
+
+# test-supply row, counted from the bottom, and the centre of the VDDT stripe over it (um)
+export TEST_SUPPLY_ROW = 2
+export TEST_SUPPLY_X = 15.60
 
 # placement
 export PLACE_DENSITY = 0.45

@@ -3,6 +3,7 @@
 # supply pins
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+add_global_connection -net VDDT -pin_pattern {^VDDT$} -power
 global_connect
 
 # The flow deletes our slices unless they are kept here. Floorplan runs eliminate_dead_logic and unbuffer,

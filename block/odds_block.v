@@ -1,20 +1,30 @@
-// Routed test block: a chain of odds_delay_1 slices between an input buffer and a flip-flop, with end taps.
-module odds_block (clk, rst_n, din, dout);
+// Routed test block: a core-supply line of odds_delay_1 slices and a test-supply line of odds_tdelay_1 slices, each sampled by a flip-flop, with end taps.
+module odds_block (clk, rst_n, din, dout, tout);
   input clk;
   input rst_n;
   input din;
   output dout;
+  output tout;
 
   wire line_0, line_1, line_2, line_3, line_4;
+  wire test_1, test_2, test_3;
 
   sg13g2_buf_1 input_buffer (.A(din), .X(line_0));
 
+  // core-supply line
   odds_delay_1 delay_0 (.A(line_0), .Y(line_1));
   odds_delay_1 delay_1 (.A(line_1), .Y(line_2));
   odds_delay_1 delay_2 (.A(line_2), .Y(line_3));
   odds_delay_1 delay_3 (.A(line_3), .Y(line_4));
 
   sg13g2_dfrbp_1 sample (.CLK(clk), .RESET_B(rst_n), .D(line_4), .Q(dout), .Q_N());
+
+  // test-supply line, abutted and FIXED under the VDDT stripe by test_supply.tcl
+  odds_tdelay_1 test_delay_0 (.A(line_0), .Y(test_1));
+  odds_tdelay_1 test_delay_1 (.A(test_1), .Y(test_2));
+  odds_tdelay_1 test_delay_2 (.A(test_2), .Y(test_3));
+
+  sg13g2_dfrbp_1 test_sample (.CLK(clk), .RESET_B(rst_n), .D(test_3), .Q(tout), .Q_N());
 
   odds_endtap endtap_0 ();
   odds_endtap endtap_1 ();
