@@ -6,7 +6,9 @@ HDL21 := build/hdl21
 PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := odds_delay_1 odds_endtap
+CELLS := odds_delay_1 odds_tdelay_1 odds_sample_1 odds_endtap
+# flip-flop pages come with issue 5's datasheet writer; signoff/pending lists odds_sample_1's
+DATASHEETS := odds_delay_1 odds_tdelay_1 odds_endtap
 STICKS := $(CELLS:%=cells/%.stick)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard odds/*.py)
@@ -39,9 +41,12 @@ build/cells/.done: $(HDL21)/.done odds/netlists.py
 	$(HDL21)/bin/python -m odds.netlists --out build/cells
 	touch $@
 
+# the kit cells that bench kit_compare sets beside ours
+KIT_CELLS := sg13g2_buf_1 sg13g2_dfrbp_1
+
 # extraction and characterisation; the characteriser uses every core that nproc gives
 build/extracted/.done: build/gds/.done build/cells/.done
-	signoff extract signoff/odds.toml $(CELLS)
+	signoff extract signoff/odds.toml $(CELLS) $(KIT_CELLS)
 	touch $@
 
 build/lib/.done: build/extracted/.done odds/characterise.py odds/sequential.py odds/constraint.py odds/ngspice.py \
@@ -55,7 +60,7 @@ build/verilog/.done: $(VENV)/.done $(wildcard lib/*.lib) odds/verilog.py odds/li
 	touch $@
 
 build/datasheets/.done: $(VENV)/.done $(wildcard lib/*.lib lef/*.lef) odds/datasheet.py odds/liberty.py odds/cells.py
-	$(PY) -m odds.datasheet --lef lef --out build/datasheets $(CELLS)
+	$(PY) -m odds.datasheet --lef lef --out build/datasheets $(DATASHEETS)
 	touch $@
 
 # committed views, copied from what was just built

@@ -1,10 +1,11 @@
-// Routed test block: a core-supply line of odds_delay_1 slices and a test-supply line of odds_tdelay_1 slices, each sampled by a flip-flop, with end taps.
-module odds_block (clk, rst_n, din, dout, tout);
+// Routed test block: a core-supply line of odds_delay_1 slices and a test-supply line of odds_tdelay_1 slices, sampled by a kit flip-flop and by odds_sample_1, with end taps.
+module odds_block (clk, rst_n, din, dout, tout, tout_n);
   input clk;
   input rst_n;
   input din;
   output dout;
   output tout;
+  output tout_n;
 
   wire line_0, line_1, line_2, line_3, line_4;
   wire test_1, test_2, test_3;
@@ -24,7 +25,7 @@ module odds_block (clk, rst_n, din, dout, tout);
   odds_tdelay_1 test_delay_1 (.A(test_1), .Y(test_2));
   odds_tdelay_1 test_delay_2 (.A(test_2), .Y(test_3));
 
-  sg13g2_dfrbp_1 test_sample (.CLK(clk), .RESET_B(rst_n), .D(test_3), .Q(tout), .Q_N());
+  odds_sample_1 test_sample (.CLK(clk), .D(test_3), .Q(tout), .QN(tout_n));
 
   odds_endtap endtap_0 ();
   odds_endtap endtap_1 ();

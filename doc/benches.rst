@@ -87,9 +87,16 @@ Kit comparison
 odds_delay_1 and sg13g2_buf_1, the rise and fall clock-to-Q of odds_sample_1
 and sg13g2_dfrbp_1 (data settled 400 ps ahead, RESET_B tied high), and tau and
 the metastable offset of both flip-flops from the search above. Names carry
-their unit, as in ``odds_delay_1_rise_ps``. Setup and hold will come from
-``constraint()`` in the bench once the characteriser's constraint search is
-wired in, and are not printed until then.
+their unit, as in ``odds_delay_1_rise_ps``. Setup and hold of both
+flip-flops come from the characteriser's own search (``odds/constraint.py``
+driven by ``odds/sequential.py``), at the bench's slew on D and CLK and its
+load, so that they are taken exactly as in our Liberty but at one point.
+
+Two ratios close the list: ``delay_ratio`` is the larger of odds_delay_1's
+rise and fall delay over sg13g2_buf_1's, and ``clock_to_q_ratio`` the same
+for the two flip-flops. The stretch rows delay_vs_kit and clock_to_q_vs_kit of
+``signoff/odds.toml`` read them against 1. They never gate, but they make
+signoff run the bench in every CI run and print its figures.
 
 All netlists extracted:
 

@@ -21,8 +21,13 @@ part it needs stands on ``signoff/pending``.
      - Test-supply slices are placed at fixed positions in a floorplan hook,
        under a VDDT stripe with vias down to their straps, before the grid is
        built.
-     - Issue 4 (signoff's routed check with odds_tdelay_1 in the block, and a
-       block test that every VDDT pin is on net VDDT).
+     - signoff's routed check on ``block/``, which holds three abutted
+       odds_tdelay_1 placed FIXED by ``block/test_supply.tcl`` under the VDDT
+       stripe of ``block/pdn.tcl``, with VDDT as a block pin. The grid drops a
+       via stack from the TopMetal1 stripe onto a Metal3 wire over the slices'
+       straps. ``tests/test_block.py`` reads the routed ODB and finds every
+       VDDT pin on net VDDT and every test-supply slice fixed, and the same
+       checks fail on the planted placements of ``tests/cases/block/``.
    * - DR2
      - Two T flip-flops, one on each clock edge, on one reset: released while
        CLK is high, the falling one toggles first and the 90 and 270 degree
@@ -39,9 +44,15 @@ part it needs stands on ``signoff/pending``.
      - Trips are written as (N - 2) d_T = N d - t_setup for calibrate and
        N d + t_hold for detect. Spec rows: no flip for a 3 % droop, both
        flipped before 0.8 of VDD. Stage delay and sampler are sized together.
-     - Issue 4 (setup and hold of odds_sample_1 against two stage delays) and
-       Release 2 (bench detector_sweep at tt and ss, extracted, against the
-       hand estimate from the single-stage delay).
+     - Release 2 (bench detector_sweep at tt and ss, extracted, against the
+       hand estimate from the single-stage delay). Both lines carry the same
+       rising clock edge, so the flip-flops see D rising: calibrate needs the
+       setup and detect the hold of a rising D. At 18.6 ps on D and CLK the
+       committed Liberty gives setup 30.4 ps and hold 30.4 ps at tt, and
+       54.4 ps and 48.4 ps at ss. Half of two odds_delay_1 rising delays at
+       1 fF is 40.0 ps (tt) and 60.6 ps (ss), so each limit is under half the
+       offset, but not well under it at ss. That shortfall stands on
+       ``signoff/pending`` (``plan:figure:sampler_window``).
    * - DR4
      - Sweeping VDDT down to VDD / 2 runs past the alias point near 0.74 V,
        where the experimental line lags by half a period and the outputs read
@@ -111,8 +122,10 @@ part it needs stands on ``signoff/pending``.
        on Metal1 alone and give no tracks to buses.
      - Widths are estimated from the kit's equivalents plus 20 %:
        odds_sample_1 30 sites, odds_tff_1 and odds_dffn_1 34.
-     - Issues 4 and 5 (signoff's area figures against the kit's, in the
-       datasheets).
+     - odds_sample_1 came out at 24 sites (43.5 um2 inside its boundary,
+       signoff's lvs figure), below the estimate and below sg13g2_dfrbp_1's 29,
+       because it has no reset. Its datasheet and odds_tff_1 follow in
+       issue 5.
 
 Second review
 -------------

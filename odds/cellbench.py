@@ -109,7 +109,7 @@ def edges(levels, vdd, ramp):
 class Bench:
     """Runs decks in one folder, one at a time, on the given models and netlist, and counts them."""
 
-    def __init__(self, header, netlist, vdd, folder, pdk_root=None, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    def __init__(self, header, netlist, vdd, folder, pdk_root=None, slew_ns=SLEW_NS, load_pf=LOAD_PF, corner=None):
         if not os.path.isfile(header):
             raise BenchError(f"no model header {header}")
         self.header, self.netlist = os.path.abspath(header), os.path.abspath(netlist)
@@ -118,6 +118,9 @@ class Bench:
         self.slew_ns, self.load_pf = slew_ns, load_pf
         self.ramp = ramp_ns(slew_ns) * 1e-9
         self.transients = 0
+        self.pdk_root = pdk_root
+        # name, process and temp of the corner, for decks that write their own model lines
+        self.corner = dict(corner or {}, vdd=vdd)
         ngspice.prepare(self.folder, pdk_root)
 
     def instance(self, cell, nodes):
@@ -165,15 +168,21 @@ class Bench:
 def from_signoff(environment=None):
     """A Bench on what signoff hands a bench command: its header, netlist, corner and run folder."""
     environment = os.environ if environment is None else environment
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR",
+             "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
     missing = [name for name in names if not environment.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; this command runs under signoff")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
-    return Bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd, environment["SIGNOFF_DIR"])
+    numbers = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            numbers[name] = float(environment[name])
+        except ValueError:
+            raise BenchError(f"{name} is {environment[name]!r}") from None
+    corner = {"name": environment["SIGNOFF_CORNER"], "process": environment["SIGNOFF_PROCESS"],
+              "temp": numbers["SIGNOFF_TEMP"]}
+    return Bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], numbers["SIGNOFF_VDD"],
+                 environment["SIGNOFF_DIR"], corner=corner)
 
 
 def core_minutes():

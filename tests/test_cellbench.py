@@ -96,14 +96,19 @@ def test_instance(tmp_path):
 
 
 def test_from_signoff(tmp_path):
-    with pytest.raises(BenchError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR not set"):
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR, "
+                                         "SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_TEMP not set"):
         cellbench.from_signoff({})
     header = cellbench.header(str(tmp_path / "header.spice"), "tt", 25, PDK_ROOT)
     given = dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=str(CASES / "two_cells.spice"), SIGNOFF_VDD="1.2 V",
-                 SIGNOFF_DIR=str(tmp_path / "run"))
+                 SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="ss", SIGNOFF_PROCESS="ss", SIGNOFF_TEMP="125")
     with pytest.raises(BenchError, match="SIGNOFF_VDD is '1.2 V'"):
         cellbench.from_signoff(given)
-    assert cellbench.from_signoff(dict(given, SIGNOFF_VDD="1.08")).vdd == 1.08
+    bench = cellbench.from_signoff(dict(given, SIGNOFF_VDD="1.08"))
+    assert bench.vdd == 1.08
+    assert bench.corner == {"name": "ss", "process": "ss", "temp": 125.0, "vdd": 1.08}
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP is 'hot'"):
+        cellbench.from_signoff(dict(given, SIGNOFF_VDD="1.08", SIGNOFF_TEMP="hot"))
     with pytest.raises(BenchError, match="no model header"):
         cellbench.from_signoff(dict(given, SIGNOFF_VDD="1.08", SIGNOFF_HEADER=str(tmp_path / "absent.spice")))
 
@@ -116,3 +121,16 @@ def test_bench_outside_signoff_fails(bench_name):
     assert done.returncode == 1
     assert not done.stdout
     assert f"error: {bench_name}: SIGNOFF_HEADER" in done.stderr
+
+
+def test_worst_ratio_takes_the_larger_in_both_orders():
+    from benches.kit_compare import worst_ratio
+    assert worst_ratio({"rise": 120.0, "fall": 90.0}, {"rise": 100.0, "fall": 100.0}) == pytest.approx(1.2)
+    assert worst_ratio({"rise": 90.0, "fall": 120.0}, {"rise": 100.0, "fall": 100.0}) == pytest.approx(1.2)
+    assert worst_ratio({"rise": 99.0, "fall": 101.0}, {"rise": 100.0, "fall": 100.0}) > 1
+    with pytest.raises(BenchError, match="do not match"):
+        worst_ratio({"rise": 1.0}, {"fall": 1.0})
+    with pytest.raises(BenchError, match="do not match"):
+        worst_ratio({}, {})
+    with pytest.raises(BenchError, match="not positive"):
+        worst_ratio({"rise": 1.0}, {"rise": 0.0})

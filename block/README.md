@@ -1,6 +1,6 @@
 # Routed test block
 
-signoff's `routed` check needs a placed and routed block that uses every row cell as it is drawn. This folder holds that block as an OpenROAD-flow-scripts design on the ihp-sg13g2 platform. The netlist (`odds_block.v`) has two lines fed by one sg13g2_buf_1 input buffer. The core-supply line is four odds_delay_1 slices ending in an sg13g2_dfrbp_1 flip-flop (output `dout`). The test-supply line is three odds_tdelay_1 slices, abutted in one row under a VDDT stripe, ending in a second sg13g2_dfrbp_1 (output `tout`). Two odds_endtap instances complete the set. The netlist is given to the flow as written (SYNTH_NETLIST_FILES), so Yosys only copies it.
+signoff's `routed` check needs a placed and routed block that uses every row cell as it is drawn. This folder holds that block as an OpenROAD-flow-scripts design on the ihp-sg13g2 platform. The netlist (`odds_block.v`) has two lines fed by one sg13g2_buf_1 input buffer. The core-supply line is four odds_delay_1 slices ending in an sg13g2_dfrbp_1 flip-flop (output `dout`). The test-supply line is three odds_tdelay_1 slices, abutted in one row under a VDDT stripe, ending in the sampling flip-flop odds_sample_1 (outputs `tout` and `tout_n`). Two odds_endtap instances complete the set. The netlist is given to the flow as written (SYNTH_NETLIST_FILES), so Yosys only copies it.
 
 `make block` runs the flow into `build/block/orfs` and copies the results to `build/block/6_final.odb` and `build/block/6_final.gds`, which signoff reads. Each run starts from an empty work folder, because the flow decides what to redo from file times alone. `tests/test_block.py` reads the ODB and checks that every row cell listed in `signoff/odds.toml` is placed, that each slice has a free site on both sides unless it is joined to its neighbour by abutment, that every VDDT pin is on net VDDT with a VDDT block pin, and that the test-supply slices are FIXED.
 
@@ -45,15 +45,13 @@ pdngen trimmed away a Metal3 VDDT stripe of its own that met nothing but the sli
 
 ## Results
 
-These figures are from a `make block` run on this machine on 2026-12-19, under `/usr/bin/time -v` and `taskset -c 0,1` with BLOCK_THREADS=2, and from one routed check by signoff on their result. The characterised Liberty of odds_tdelay_1 did not exist yet, so the run used a copy of the Liberty of commit 6521991 in which odds_delay_1's tables also stand for odds_tdelay_1 (with a VDDT pg_pin), and the LEF from `build/lef/`. signoff/odds.toml did not list odds_tdelay_1 yet, so the check ran on a configuration that lists it with `bias = {VDDT = "vdd"}`.
+These figures are from the `make check` run of 2026-12-19 on this machine's 8 cores, in which the block was built from the characterised Liberty of all four cells and checked by `signoff run signoff/odds.toml`.
 
 | Item | Value |
 |---|---|
 | Die, core | 30.72 x 26.46 um, 21.12 x 18.90 um (5 rows) |
-| Instances after routing | 44, fill and decap cells included |
-| Detailed-route violations | 0 (3 after the first iteration) |
-| Flow time | 67 s wall and 68 s CPU, of which the flow's own steps logged 18 s |
-| Peak memory | 0.6 GB |
-| signoff `routed` | pass (all three row cells as drawn, LVS 148 devices, KLayout DRC clean) |
+| Detailed-route violations | 0 (6 after the first iteration) |
+| Peak memory of a flow step | 0.6 GB |
+| signoff `routed` | pass, 6 of 6 items (every row cell as drawn, KLayout DRC clean) |
 
-Other jobs kept the load average at 4 to 5 during that run. The block without the test-supply line took 57 s wall and 61 s CPU earlier that day, at a load average near 1.
+An earlier run with the test-supply line and a kit flip-flop in place of odds_sample_1 took 67 s wall and 68 s CPU under `taskset -c 0,1` with BLOCK_THREADS=2, while other jobs kept the load average at 4 to 5. The block before the test-supply line took 57 s wall and 61 s CPU at a load average near 1.
