@@ -37,8 +37,11 @@ The build needs:
 - Python 3.11 or newer with `venv`; the Makefile installs the klayout module,
   liberty-parser and pytest in `build/venv`, and hdl21 7.0.0 with ihp-hdl21
   7.0.0 in a venv of their own, `build/hdl21`;
-- ngspice (45 here) for the characteriser, and OpenROAD-flow-scripts under
-  `$FLOW_HOME` (default `/opt/orfs/flow`) for the routed block;
+- ngspice (45 here) for the characteriser and the benches, and
+  OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for the
+  routed block;
+- Icarus Verilog (`iverilog`), in which a test runs the flip-flop's Verilog
+  model;
 - `signoff`, the sign-off command of this machine. It is the project's
   sign-off: `signoff run signoff/odds.toml` judges what `make` built. Only a
   run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
