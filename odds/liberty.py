@@ -323,23 +323,22 @@ def _pin(lines, cell, pin):
             _table(lines, 8, name, DELAY_TEMPLATE, timing.tables[name], f"{what} {name}")
         lines.append("      }")
     for related, tables in pin.power.items():
-        lines.append("      internal_power () {")
-        lines.append(f'        related_pin : "{related}";')
-        for name in POWER_TABLES:
-            if name not in tables:
-                raise LibertyError(f"{what}: internal power from {related} has no {name} table")
-            _table(lines, 8, name, POWER_TEMPLATE, tables[name], f"{what} {name}")
-        lines.append("      }")
+        _power(lines, [f'related_pin : "{related}";'], POWER_TEMPLATE, tables,
+               f"{what}: internal power from {related}")
     for power in pin.passive:
-        lines.append("      internal_power () {")
-        if power.when:
-            lines.append(f'        when : "{power.when}";')
-        for name in POWER_TABLES:
-            if name not in power.tables:
-                raise LibertyError(f"{what}: internal power when {power.when or 'always'} has no {name} table")
-            _table(lines, 8, name, PASSIVE_TEMPLATE, power.tables[name], f"{what} {name}")
-        lines.append("      }")
+        _power(lines, [f'when : "{power.when}";'] if power.when else [], PASSIVE_TEMPLATE, power.tables,
+               f"{what}: internal power when {power.when or 'always'}")
     lines.append("    }")
+
+
+def _power(lines, attributes, template, tables, what):
+    lines.append("      internal_power () {")
+    lines += [f"        {attribute}" for attribute in attributes]
+    for name in POWER_TABLES:
+        if name not in tables:
+            raise LibertyError(f"{what} has no {name} table")
+        _table(lines, 8, name, template, tables[name], f"{what.split(':')[0]} {name}")
+    lines.append("      }")
 
 
 def _constraint(lines, what, timing):
