@@ -105,7 +105,11 @@ part it needs stands on ``signoff/pending``.
        widths come from ``odds/constraint.py`` in one bracketing run and at
        most three refining runs per pair of slews, and both corners of the
        cell took 8.9 core-minutes on its first extracted netlist
-       (``tests/test_constraint.py``). odds_tff_1 follows in issue 5.
+       (``tests/test_constraint.py``). With all four cells, the benches
+       sample_tau and kit_compare and the planted fault, ``.ci/run`` on a clean
+       clone of issue 4 took 6 min 13 s on 8 cores and 11 min 25 s under
+       ``taskset -c 0,1``, about 20 core-minutes of processor time each.
+       odds_tff_1 follows in issue 5.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
