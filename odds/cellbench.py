@@ -3,7 +3,6 @@
 import itertools
 import math
 import os
-import re
 import resource
 from dataclasses import dataclass, field
 
@@ -74,18 +73,10 @@ class FlipFlop:
 
 
 def subcircuits(netlist):
-    """{name in lower case: [port, ...]} of every .subckt in the file."""
     try:
-        with open(netlist) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"{netlist}: {error}") from error
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+)((?:[ \t]+[^\s=]+(?=\s|$))*)", text, re.MULTILINE | re.IGNORECASE):
-        found[match.group(1).lower()] = match.group(2).split()
-    if not found:
-        raise BenchError(f"{netlist}: no .subckt")
-    return found
+        return ngspice.subcircuits(netlist)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def ramp_ns(slew_ns):
@@ -351,7 +342,7 @@ def small_signal_tau(bench, flipflop, latch):
 
 
 def header(path, process, temp, pdk_root=None):
-    """A model header like signoff's, for runs outside it (tests, checks by hand)."""
+    """A model header like signoff's, for runs outside it (tests and runs from the shell)."""
     lines = [*ngspice.model_lines(process, pdk_root), f".temp {temp}"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -49,14 +49,12 @@ def corners(limits):
 def ports(netlist, cell):
     """The port order of the extracted subcircuit."""
     try:
-        with open(netlist) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CharacteriseError(f"{netlist}: {error}") from error
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
+        found = ngspice.subcircuits(netlist)
+    except ngspice.SimulationError as error:
+        raise CharacteriseError(str(error)) from None
+    if cell.lower() not in found:
         raise CharacteriseError(f"{netlist}: no .subckt {cell}")
-    return match.group(1).split()
+    return found[cell.lower()]
 
 
 def lef_area(path, cell):

@@ -137,3 +137,18 @@ def waves(path, names=None):
                 raise SimulationError(f"{path}: line {number} has {value} for {name}")
             columns[name].append(value)
     return columns
+
+
+def subcircuits(netlist):
+    """{name in lower case: [port, ...]} of every .subckt in a netlist file."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SimulationError(f"{netlist}: {error}") from error
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)((?:[ \t]+[^\s=]+(?=\s|$))*)", text, re.MULTILINE | re.IGNORECASE):
+        found[match.group(1).lower()] = match.group(2).split()
+    if not found:
+        raise SimulationError(f"{netlist}: no .subckt")
+    return found

@@ -331,7 +331,7 @@ def hand_deck(corner, clock_edges, data_edges, load, clock_ramp, data_ramp, stop
     order = char.ports(SAMPLE, "odds_sample_1")
     nodes = {"CLK": "clk", "D": "d", "Q": "q", "QN": "qn", "VDD": "vdd", "VSS": "0"}
     return [
-        "* odds_sample_1 by hand",
+        "* odds_sample_1, written apart from the characteriser",
         *ngspice.model_lines(corner["process"], PDK_ROOT),
         f".include '{SAMPLE}'",
         f".temp {corner['temp']}",
