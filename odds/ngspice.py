@@ -9,7 +9,7 @@ from . import kit
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 _MEASURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)")
-_FAILED = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!")
+_FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed!")
 
 
 class SimulationError(Exception):

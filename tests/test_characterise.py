@@ -468,3 +468,11 @@ def test_flipflop_cell_assembly(tmp_path):
     same, differ = sample_bench(corner).clock_whens()
     assert lib.read_power(lib.find_group(group, "pin", "CLK"), "rise_power", when=differ).values[0] == (0,) * 7
     assert lib.read_power(lib.find_group(group, "pin", "CLK"), "fall_power", when=same).values[0][0] > 0
+
+
+@pytest.mark.parametrize("line", [" .meas tran never when v(a)=2 rise=1 failed!",
+                                  " meas tran never when v(a)=2 rise=1 failed!"])
+def test_failed_measure_in_deck_and_control_block(line):
+    # a .control block echoes the measure without its dot
+    with pytest.raises(ngspice.SimulationError, match="measurement never failed"):
+        ngspice.check(f"Circuit: * case\n{line}\n")
