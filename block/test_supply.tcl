@@ -62,7 +62,7 @@ if { $x < [$row_box xMin] || $x + $width > [$row_box xMax] } {
   error "test-supply line of [expr { $width / double($dbu) }] um does not fit in [$row getName]"
 }
 
-# place
+# place; OpenDB calls DEF's FIXED status FIRM, and takes no other name for it
 set start $x
 foreach inst $line {
   $inst setOrient [$row getOrient]
