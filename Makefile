@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 PICTURES := $(CELLS:%=build/pictures/%.png)
 SOURCES := $(wildcard odds/*.py)
 
-.PHONY: all build views pictures check test signoff clean
+.PHONY: all build views pictures check test signoff clean hdl21-python
 
 all: build views pictures
 
@@ -29,9 +29,16 @@ $(VENV)/.done: pyproject.toml
 	$(call TIMED,venv)$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# hdl21 lives in a venv of its own; vlsirtools writes the SPICE, so it is pinned too
-$(HDL21)/.done:
-	$(PYTHON) -m venv $(HDL21)
+# hdl21 lives in a venv of its own; vlsirtools writes the SPICE, so it is pinned too.
+# hdl21 7.0.0 needs Python 3.11 or 3.12, which tools/hdl21_python.sh finds on PATH
+# unless HDL21_PYTHON names one.
+HDL21_PYTHON ?=
+
+hdl21-python:
+	@$(SHELL) tools/hdl21_python.sh $(HDL21_PYTHON)
+
+$(HDL21)/.done: tools/hdl21_python.sh
+	interpreter=$$($(SHELL) tools/hdl21_python.sh $(HDL21_PYTHON)) && $$interpreter -m venv --clear $(HDL21)
 	$(call TIMED,hdl21)$(HDL21)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0
 	touch $@
 
