@@ -6,15 +6,24 @@ line abut left to right and pass the line's signal on one Metal2 track. The
 target is the droop detector of the IHP test chip and the T-flip-flop phase
 divider beside it.
 
-Release 1 is under way. Two slices are drawn, characterised and signed off
-except for the items on `signoff/pending`:
+Release 1 is complete except for the items on `signoff/pending`. Its five
+cells are drawn, characterised at tt and ss and placed in the routed block, and
+every check of `signoff run` passes for them. The run ends in `SIGNOFF OPEN`
+rather than `SIGNOFF PASS` because the rows of Release 2 are still open.
 
 | Cell | Function | Size | Pins |
 |---|---|---|---|
 | odds_delay_1 | two-inverter delay stage, inverters sized as sg13g2_inv_1 | 5 sites, 2.40 x 3.78 um | A (Metal2 track 4, left side), Y (track 4, right side) |
+| odds_tdelay_1 | the same stage with its PMOS sources on the test supply VDDT | 5 sites, 2.40 x 3.78 um | A (track 4, left side), Y (track 4, right side), VDDT (Metal3 strap across the width) |
+| odds_sample_1 | sampling flip-flop, transmission-gate master-slave, no reset | 24 sites, 11.52 x 3.78 um | CLK (track 4, left side), Q (track 4, right side), D (track 2), QN (track 3) |
+| odds_tff_1 | T flip-flop, toggles on the rising edge, asynchronous active-low reset | 27 sites, 12.96 x 3.78 um | CLK (track 5, across), RN (track 7, across), Q (track 2), QN (track 3) |
 | odds_endtap | end and tap slice: rails, taps and wells, no device | 2 sites, 0.96 x 3.78 um | none |
 
-What is not built yet is listed, with its reason, in `signoff/pending`.
+Every cell also has the VDD and VSS rails on Metal1. Release 2 (the droop
+detector, the phase divider, the programmable delay and more cells) is under
+way. What is not built yet is listed, with its reason, in `signoff/pending`,
+and `tests/test_readme.py` checks that the table above holds every cell of
+`signoff/odds.toml` at the size of its LEF.
 
 ## Building and checking
 
@@ -38,9 +47,15 @@ describes it.
 The build needs:
 
 - the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`);
-- Python 3.11 or newer with `venv`; the Makefile installs the klayout module,
-  liberty-parser and pytest in `build/venv`, and hdl21 7.0.0 with ihp-hdl21
-  7.0.0 in a venv of their own, `build/hdl21`;
+- Python 3.11 or newer with `venv` (`python3`, or the interpreter that
+  `PYTHON` names); the Makefile installs the klayout module, liberty-parser and
+  pytest with it in `build/venv`;
+- Python 3.11 or 3.12 with `venv` for hdl21 7.0.0 and ihp-hdl21 7.0.0, which
+  the Makefile installs in a venv of their own, `build/hdl21`. It takes the
+  first of `python3.12`, `python3.11` and `python3` on `PATH` whose version
+  fits, or the interpreter that `HDL21_PYTHON` names, and stops with a message
+  naming the versions it needs when there is none (`make hdl21-python` prints
+  the pick);
 - ngspice (45 here) for the characteriser and the benches, and
   OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for the
   routed block;
@@ -64,9 +79,9 @@ KLayout with the kit's folder and ours on `KLAYOUT_PATH`:
 
 The macro `klayout/pymacros/odds.lym` registers the library when KLayout
 starts, after the kit's own macro has registered SG13_dev. The library browser
-then lists ODDS with `odds_delay_1`, `odds_endtap` (parameter: width in sites)
-and `odds_line` (an end slice, N delay stages and an end slice; parameter:
-stages). `tests/test_klayout_macro.py` starts the KLayout application in this
+then lists ODDS with a PCell for each cell of the table above (odds_endtap
+takes its width in sites as a parameter) and `odds_line` (an end slice, N delay
+stages and an end slice; parameter: stages). `tests/test_klayout_macro.py` starts the KLayout application in this
 way (`klayout -zz`) and places a line from the library.
 
 From Python, headless:
@@ -97,5 +112,6 @@ OpenROAD-flow-scripts design.
 | block/ | the OpenROAD-flow-scripts block that signoff's routed check reads |
 | klayout/ | the autorun macro of the PCell library |
 | signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
-| tests/ | pytest; `cases/` holds inputs we write |
+| tools/ | `hdl21_python.sh`, the Makefile's pick of an interpreter for `build/hdl21` |
+| tests/ | pytest; `cases/` holds inputs we write, `faults/` the planted faults |
 | doc/ | the guide `using.md`, design notes (`stick.rst`, `characterisation.rst`, `benches.rst`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |

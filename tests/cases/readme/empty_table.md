@@ -1,0 +1,6 @@
+# Case: a header and no rows
+
+| Cell | Function | Size | Pins |
+|---|---|---|---|
+
+Text.

@@ -1,0 +1,10 @@
+# Case: the cell table without odds_tff_1
+
+| Cell | Function | Size | Pins |
+|---|---|---|---|
+| odds_delay_1 | delay stage | 5 sites, 2.40 x 3.78 um | A, Y |
+| odds_tdelay_1 | test-supply stage | 5 sites, 2.40 x 3.78 um | A, Y, VDDT |
+| odds_sample_1 | sampler | 24 sites, 11.52 x 3.78 um | CLK, D, Q, QN |
+| odds_endtap | end slice | 2 sites, 0.96 x 3.78 um | none |
+
+Text after the table.

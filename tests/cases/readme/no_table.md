@@ -1,0 +1,5 @@
+# Case: no cell table
+
+| Path | Holds |
+|---|---|
+| cells/ | sticks |
