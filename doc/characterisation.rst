@@ -110,9 +110,60 @@ group, whose rising table is zero because such a rising clock always switches
 the outputs. The capacitance of CLK and D is the mean over every edge of the
 grid.
 
-These decks run with ``reltol=1e-6`` and a 200 ps maximum step, in about a
-fifteenth of the time of a 1 ps maximum step. Against such runs this kept the
-output slew at 1 fF within 0.2 ps, where ``reltol=1e-4`` was 20 ps off.
+These decks run with ``reltol=1e-6``, a 200 ps maximum step and
+``method=gear``, in about a fifteenth of the time of a 1 ps maximum step.
+Against such runs the tight reltol kept the output slew at 1 fF within 0.2 ps,
+where ``reltol=1e-4`` was 20 ps off.
+
+Energies against a finer run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to Release 1 the sampler's grid used the trapezoidal rule, while the
+T flip-flop's had moved to gear (see below). We ran the grid deck of the first
+slew and load (18.6 ps, 1 fF) on the extracted netlist at tt three ways: as the
+characteriser ran it with either method, and with gear and a 1 ps maximum
+step as the reference. The options go in through
+``Bench.grid_deck(slew, load, options, max_step_ps)``. Energies are in fJ,
+with leakage taken off as in Liberty. Q carries half of a capturing edge's
+energy and QN the other half, and a rising clock with D unlike Q is zero by
+construction.
+
+=============================  ============  ============  ==========
+Figure                         trap, 200 ps  gear, 200 ps  gear, 1 ps
+=============================  ============  ============  ==========
+Q rise                         14.978        14.958        14.967
+Q fall                         14.227        14.204        14.220
+CLK rise, D equal to Q         9.069         8.941         8.942
+CLK fall, D equal to Q         15.142        14.846        14.877
+CLK fall, D unlike Q           25.777        25.758        25.773
+D rise, CLK low                3.103         3.107         3.098
+D fall, CLK low                19.309        19.310        19.310
+D rise, CLK high               -1.871        -1.922        -1.934
+D fall, CLK high               1.578         1.562         1.567
+D rise plus fall, CLK high     -0.293        -0.359        -0.367
+=============================  ============  ============  ==========
+
+signoff's arcs check compares each pin's rise plus fall energy with its own
+run and accepts a factor of 1.35. The smallest such sum is D's with the clock
+high, where the trapezoidal rule came out a factor of 1.25 off the reference
+at tt. The same runs at ss gave 1.26 (-0.376 against -0.297 fJ), and
+every other figure at both corners, over all seven slews at the first load and
+at two more points, stayed within 0.27 fJ. That is inside the factor the check
+accepts, but it uses up most of it. A ``signoff run --only arcs`` on the
+Release 1 Liberty read that sum at ss as -0.376 fJ against -0.292 fJ in its
+own run, a factor of 1.29. With gear at the same step the sum is 1.02 (tt)
+and 1.05 (ss) off the reference, every energy of those points stays within
+0.07 fJ, and the runs took as long as with the trapezoidal rule (20.1 s against
+19.1 s, summed over the nine tt decks). We therefore moved the sampler's
+grid to gear as well, and both flip-flops now share ``GRID_OPTIONS`` in
+``odds/sequential.py``. Delays, slews and capacitances at those points were
+within 2.1 % of the 1 ps runs with the trapezoidal rule and within 1.4 % with
+gear.
+
+``test_sampler_energies_against_fine_run`` in ``tests/test_characterise.py``
+repeats the gear pair at that point. Every energy must agree within 0.05 fJ,
+and each pin's rise plus fall within a factor of 1.1. The trapezoidal rule
+fails it, by 0.13 fJ on the clock's rising energy.
 
 Leakage
 ~~~~~~~
@@ -259,8 +310,8 @@ outputs, so CLK's ``rise_power`` when ``RN`` is zero, and so are Q's
 ``rise_power`` and QN's ``fall_power`` from RN. Where several slots give the
 same figure, their mean goes into Liberty.
 
-These decks use ``method=gear`` besides the sampler's ``reltol=1e-6`` and
-200 ps maximum step. RN's energy with the clock high is a rise of about -3.8 fJ
+These decks use the sampler's options (``reltol=1e-6``, a 200 ps maximum step
+and ``method=gear``). Gear came in here first. RN's energy with the clock high is a rise of about -3.8 fJ
 and a fall of about +3.9 fJ at tt. With the trapezoidal rule their sum at the
 first slew and load came out 0.55 fJ at tt and -0.89 fJ at ss, against 0.04 and
 0.06 fJ from a 1 ps maximum step, and signoff's arcs check failed the ss figure.

@@ -26,11 +26,10 @@ START_NS = 0.2
 # with a 1 ps maximum step, the grid's options kept an output slew of about 25 ps at
 # 1 fF within 0.2 ps (reltol=1e-4 was 20 ps off), and the runs' options moved a hold
 # limit at the edge of failure by under 1 ps, where reltol=1e-4 moved it by 10 ps.
-GRID_OPTIONS = ".option reltol=1e-6"
-# The toggle grid's quiet slots hold input energies of a few fJ. With the trapezoidal rule at
-# this step, the sum of RN's rise and fall with the clock high came out up to 0.9 fJ off a 1 ps
-# run; gear kept every energy within 0.07 fJ and every delay and slew within 1.4 %.
-TOGGLE_GRID_OPTIONS = ".option reltol=1e-6 method=gear"
+# The grids use gear because the quiet slots hold input energies of a few fJ whose rise and
+# fall nearly cancel. With the trapezoidal rule at this step the sum came out 0.9 fJ off a
+# 1 ps run for RN of the T flip-flop, and a quarter off for D of the sampler.
+GRID_OPTIONS = ".option reltol=1e-6 method=gear"
 RUN_OPTIONS = ".option reltol=1e-5"
 PRINT_STEP_PS = 10
 MAX_STEP_PS = 200
@@ -455,7 +454,8 @@ class Bench:
             return level, data, data if level and not clock else stored
         return clock, level, stored
 
-    def grid_deck(self, slew, load):
+    def grid_deck(self, slew, load, options=None, max_step_ps=MAX_STEP_PS):
+        """One grid point's deck; options and max_step_ps replace the grid's own for a reference run."""
         edge = ramp(slew)
         slots = self.grid_slots(slew, load)
         stimulus = Stimulus(self.inputs)
@@ -464,12 +464,12 @@ class Bench:
         stop = slots[-1][0] + slots[-1][1]
         out, outn = self.node(self.output), self.node(self.inverted)
         lines = self.header(f"{self.grid_title}, slew {slew} ns, load {load} pF") + [
-            self.grid_options,
+            options or GRID_OPTIONS,
             *self.sources(stimulus),
             self.instance(),
             f"cout {out} 0 {load}p",
             f"coutn {outn} 0 {load}p",
-            f".tran {PRINT_STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p",
+            f".tran {PRINT_STEP_PS}p {stop:.6g}n 0 {max_step_ps}p",
         ]
         lines += self.arc_lines(slots)
         lines += self.charge_measures(slots, first=self.first_charged_slot)
@@ -477,7 +477,6 @@ class Bench:
 
     # the first two slots set the state up, so their charge is not measured
     grid_title = "clock to output"
-    grid_options = GRID_OPTIONS
     first_charged_slot = 2
 
     def arc_lines(self, slots):
@@ -685,7 +684,6 @@ class ToggleBench(Bench):
         return clock, level, stored if level else 0
 
     grid_title = "clock to output and clear"
-    grid_options = TOGGLE_GRID_OPTIONS
     first_charged_slot = 0
 
     def arc_lines(self, slots):

@@ -424,6 +424,56 @@ def test_clock_to_q_against_hand_transient(tmp_path):
     assert values["q_fall"] * 1e9 == pytest.approx(fall, rel=HAND_TOLERANCE)
 
 
+# the grid deck's energies against the same deck with a 1 ps maximum step, at the first slew and load
+FINE_OPTIONS = ".option reltol=1e-6 method=gear"
+FINE_STEP_PS = 1
+ENERGY_TOLERANCE_PJ = 5e-5
+SUM_FACTOR = 1.1
+
+
+def grid_energies(bench, text, slew, load):
+    # leakage is subtracted alike from both runs, so it is left out
+    leakage = {(c, d, q): 0.0 for c in (0, 1) for d in (0, 1) for q in (0, 1)}
+    figures = bench.grid_figures(ngspice.measures(text, bench.grid_measures(), "grid"), slew, load, leakage, "grid")
+    return {key: value for key, value in figures.items() if key[1] in lib.POWER_TABLES}
+
+
+def rise_plus_fall(energies):
+    sums = {}
+    for (pin, _, *when), value in energies.items():
+        sums[(pin, *when)] = sums.get((pin, *when), 0.0) + value
+    return sums
+
+
+def test_sampler_energies_against_fine_run(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "odds_sample_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing, run make first")
+    base = dict(cell=info("odds_sample_1"), netlist=str(netlist), ports=char.ports(netlist, "odds_sample_1"),
+                pdk_root=PDK_ROOT)
+    bench = char.flipflop_bench(base, tt_corner())
+    slew, load = lib.SLEWS_NS[0], lib.LOADS_PF[0]
+    folder = tmp_path / "run"
+    ngspice.prepare(str(folder), PDK_ROOT)
+    grid = grid_energies(bench, bench.run(str(folder), "grid", bench.grid_deck(slew, load)), slew, load)
+    fine = grid_energies(bench, bench.run(str(folder), "fine", bench.grid_deck(slew, load, FINE_OPTIONS, FINE_STEP_PS)),
+                         slew, load)
+
+    assert grid.keys() == fine.keys() and len(fine) == 12
+    for key in fine:
+        assert grid[key] == pytest.approx(fine[key], abs=ENERGY_TOLERANCE_PJ), key
+    # D's rise and fall with the clock high nearly cancel, which is where the trapezoidal rule was a quarter off
+    grid_sums, fine_sums = rise_plus_fall(grid), rise_plus_fall(fine)
+    smallest = min(fine_sums, key=lambda key: abs(fine_sums[key]))
+    assert smallest == ("D", "CLK") and abs(fine_sums[smallest]) < 1e-3
+    for key, value in fine_sums.items():
+        if value == 0:
+            assert grid_sums[key] == 0, key
+            continue
+        ratio = grid_sums[key] / value
+        assert 1 / SUM_FACTOR <= ratio <= SUM_FACTOR, (key, grid_sums[key], value)
+
+
 def test_setup_against_hand_transient(tmp_path):
     corner, data_slew, clock_slew = tt_corner(), lib.CONSTRAINT_SLEWS_NS[1], lib.CONSTRAINT_SLEWS_NS[0]
     bench = sample_bench(corner)
