@@ -123,7 +123,15 @@ part it needs stands on ``signoff/pending``.
        18.3 (budget 40), the block 1.1 / 1.3 (budget 10), ``signoff run``
        with both faults and both benches 5.8 / 6.0 (budget 30), and the
        benches alone 3.9 as they printed it in the 8-core run (budget 20).
-       The tests took 1.1, and the whole run 23 / 27.
+       The tests took 1.1, and the whole run 23 / 27. In issue 13, which moved
+       the sampler's grid to gear, a clean clone of 3950532 took 20 min 28 s
+       on 8 cores and 39 min 40 s under ``taskset -c 0,1`` on a slower
+       machine. Every step took two to three times the core-minutes of the
+       run of 1fdd2ae, the block and the tests too, which issue 13 did not
+       touch: characterisation 44.7 / 44.4, the block 2.9 / 2.5,
+       ``signoff run`` 16.5 / 15.3, the tests 2.8 / 2.6, and the whole run
+       69 / 67. Characterisation is over its Release 2 budget of 40 there
+       with Release 1's cells alone (``plan:budget:characterisation``).
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
@@ -183,3 +191,60 @@ of ``signoff/pending``, and the case will be simulated when the part exists.
      - Release 2 (a bench for all SEL low and for changes between neighbouring
        taps under a running clock; rows ``plan:cell:odds_pdelay_1``,
        ``plan:block:odds_pline_8`` and ``plan:bench:pline_select``).
+
+Release 2 review
+----------------
+
+Before Release 2 the changed plan was read once more, against a stand-in
+detector built from the extracted Release 1 cells. Four cases held. None of
+the parts they concern is built yet, so each rule stands here and on the
+part's row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - What goes wrong
+     - What we do
+     - Covered by
+   * - R2-1
+     - With the experimental line as long as the control line, the lag at
+       equal supplies is a few ps (3.4 ps at tt), inside the window in which
+       odds_sample_1 still captures a D that arrives after its clock.
+       Calibrate keeps reading 1, so a fault judged on calibrate_equal is
+       never caught, while detect reads full VDD.
+     - The fault short_experimental must fail spec row detect_equal.
+       vddt_strap_cut stays on calibrate_equal and on lvs, because with the
+       strap cut the line stops and calibrate reads 0 V.
+     - Release 2 (faults of the detector; rows
+       ``plan:fault:short_experimental`` and ``plan:fault:vddt_strap_cut``).
+   * - R2-2
+     - A hand estimate that takes each sampler's offset from sample_tau (near
+       zero at sharp slews) puts both trips where the two lines' edges
+       coincide, calibrate first. In place detect changes first, 30 to 50 mV
+       above that point, because it is clocked by an edge that swings only to
+       VDDT.
+     - Each sampler's offset is measured in place with a two-stage stand-in
+       (odds_delay_1 and odds_tdelay_1 driving CLK and D as in the block,
+       VDDT as a parameter). The estimate uses both offsets, expects detect
+       first, and checks each trip to 10 mV and the order.
+     - Release 2 (bench detector_sweep; row ``plan:bench:detector_sweep``).
+   * - R2-3
+     - Thirty mismatch samples, each swept like the nominal run, cost about
+       32 core-minutes on the extracted netlist alone.
+     - Each sample runs one deck that holds VDDT at 0.97 and then at 0.8 of
+       VDD, on the extracted netlist only, and prints two 0/1 figures that
+       stretch rows read with ``statistic = "mean"``.
+     - Release 2 (bench detector_points; row ``plan:bench:detector_points``).
+   * - R2-4
+     - The budget lines did not scale with Release 2's counts of nine
+       sequential and about eighteen combinational cell-corners, and batching
+       saves only the model loading of a flip-flop transient.
+     - Budgets are recomputed per cell-corner from Release 1's costs and held
+       on the faster machine. CI is timed on 8 and on 2 cores at every issue,
+       and a missed 2-core aim stands on ``signoff/pending`` as a plan row.
+     - The CI times in row DR8 and in each closing note. The characteriser's
+       process counts and core-minutes per cell kind come with the batched
+       characteriser (row ``plan:method:batched_characterisation``).
+
