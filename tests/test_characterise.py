@@ -14,15 +14,16 @@ from odds.cells import Arc, FlipFlop, info
 ROOT = Path(__file__).resolve().parent.parent
 LOGS = ROOT / "tests" / "cases" / "ngspice"
 CASES = ROOT / "tests" / "cases" / "characterise"
-NETLIST = ROOT / "build" / "extracted" / "odds_delay_1.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 TT_LIB = ROOT / "lib" / "odds_tt_1p20V_25C.lib"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
-def extracted():
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing, run make first")
-    return str(NETLIST)
+def extracted(cell="odds_delay_1"):
+    netlist = EXTRACTED / f"{cell}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing, run make first")
+    return str(netlist)
 
 
 def tt_corner():
@@ -346,6 +347,8 @@ def test_flipflop_bench_refuses(flipflop):
 # transient of the committed schematic.
 SAMPLE = ROOT / "cells" / "odds_sample_1.spice"
 HAND_TOLERANCE = 0.02
+# every (CLK, D, Q) state of the sampler without leakage
+NO_LEAKAGE = {(c, d, q): 0.0 for c in (0, 1) for d in (0, 1) for q in (0, 1)}
 
 
 def hand_deck(corner, clock_edges, data_edges, load, clock_ramp, data_ramp, stop, step_ps, cell="odds_sample_1",
@@ -406,8 +409,8 @@ def test_clock_to_q_against_hand_transient(tmp_path):
     folder = tmp_path / "run"
     ngspice.prepare(str(folder), PDK_ROOT)
     text = bench.run(str(folder), "grid", bench.grid_deck(slew, load))
-    leakage = {(c, d, q): 0.0 for c in (0, 1) for d in (0, 1) for q in (0, 1)}
-    figures = bench.grid_figures(ngspice.measures(text, bench.grid_measures(), "grid"), slew, load, leakage, "grid")
+    figures = bench.grid_figures(ngspice.measures(text, bench.grid_measures(), "grid"), slew, load, NO_LEAKAGE,
+                                 "grid")
 
     # Q takes 0, then 1 on the second rising clock, then 0 on the third
     vdd, ramp = corner["vdd"], slew / 0.6
@@ -433,8 +436,7 @@ SUM_FACTOR = 1.1
 
 def grid_energies(bench, text, slew, load):
     # leakage is subtracted alike from both runs, so it is left out
-    leakage = {(c, d, q): 0.0 for c in (0, 1) for d in (0, 1) for q in (0, 1)}
-    figures = bench.grid_figures(ngspice.measures(text, bench.grid_measures(), "grid"), slew, load, leakage, "grid")
+    figures = bench.grid_figures(ngspice.measures(text, bench.grid_measures(), "grid"), slew, load, NO_LEAKAGE, "grid")
     return {key: value for key, value in figures.items() if key[1] in lib.POWER_TABLES}
 
 
@@ -446,10 +448,8 @@ def rise_plus_fall(energies):
 
 
 def test_sampler_energies_against_fine_run(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "odds_sample_1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing, run make first")
-    base = dict(cell=info("odds_sample_1"), netlist=str(netlist), ports=char.ports(netlist, "odds_sample_1"),
+    netlist = extracted("odds_sample_1")
+    base = dict(cell=info("odds_sample_1"), netlist=netlist, ports=char.ports(netlist, "odds_sample_1"),
                 pdk_root=PDK_ROOT)
     bench = char.flipflop_bench(base, tt_corner())
     slew, load = lib.SLEWS_NS[0], lib.LOADS_PF[0]
@@ -467,9 +467,6 @@ def test_sampler_energies_against_fine_run(tmp_path):
     smallest = min(fine_sums, key=lambda key: abs(fine_sums[key]))
     assert smallest == ("D", "CLK") and abs(fine_sums[smallest]) < 1e-3
     for key, value in fine_sums.items():
-        if value == 0:
-            assert grid_sums[key] == 0, key
-            continue
         ratio = grid_sums[key] / value
         assert 1 / SUM_FACTOR <= ratio <= SUM_FACTOR, (key, grid_sums[key], value)
 
