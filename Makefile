@@ -10,8 +10,11 @@ export PDK_ROOT ?= /opt/pdk
 TIMES := build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f "$(1) %e %U %S" 
 
-CELLS := odds_delay_1 odds_tdelay_1 odds_sample_1 odds_tff_1 odds_endtap
-DATASHEETS := odds_delay_1 odds_tdelay_1 odds_sample_1 odds_tff_1 odds_endtap
+CELLS := odds_delay_1 odds_tdelay_1 odds_sample_1 odds_tff_1 odds_endtap odds_fill_1
+DATASHEETS := $(CELLS)
+# blocks of slices, drawn by their assemblers; the detector's N is the signed-off line length
+DETECTOR := odds_detector_8
+DETECTOR_STAGES := 8
 STICKS := $(CELLS:%=cells/%.stick)
 GDS := $(CELLS:%=build/gds/%.gds)
 PICTURES := $(CELLS:%=build/pictures/%.png)
@@ -45,6 +48,7 @@ $(HDL21)/.done: tools/hdl21_python.sh
 # layout and LEF
 build/gds/.done: $(VENV)/.done $(STICKS) $(SOURCES)
 	$(call TIMED,layout)$(PY) -m odds.build --gds build/gds --lef build/lef $(STICKS)
+	$(PY) -m odds.detector $(DETECTOR_STAGES) --gds build/gds --lef build/lef
 	touch $@
 
 # layout pictures for the datasheets, never committed
@@ -54,7 +58,7 @@ build/pictures/%.png: build/gds/.done odds/picture.py
 	$(PY) -m odds.picture build/gds/$*.gds --out $@
 
 # schematics
-build/cells/.done: $(HDL21)/.done odds/netlists.py
+build/cells/.done: $(HDL21)/.done odds/netlists.py odds/floorplan.py $(STICKS)
 	$(HDL21)/bin/python -m odds.netlists --out build/cells
 	touch $@
 
@@ -63,7 +67,7 @@ KIT_CELLS := sg13g2_buf_1 sg13g2_dfrbp_1
 
 # extraction and characterisation; the characteriser uses every core that nproc gives
 build/extracted/.done: build/gds/.done build/cells/.done
-	$(call TIMED,extract)signoff extract signoff/odds.toml $(CELLS) $(KIT_CELLS)
+	$(call TIMED,extract)signoff extract signoff/odds.toml $(CELLS) $(DETECTOR) $(KIT_CELLS)
 	touch $@
 
 build/lib/.done: build/extracted/.done odds/characterise.py odds/sequential.py odds/constraint.py odds/ngspice.py \

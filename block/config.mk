@@ -13,9 +13,11 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # ODDS views
 ODDS_TYP_LIB ?= $(ODDS_HOME)/lib/odds_tt_1p20V_25C.lib
 ODDS_SLOW_LIB ?= $(ODDS_HOME)/lib/odds_ss_1p08V_125C.lib
-ODDS_LEFS ?= $(sort $(wildcard $(ODDS_HOME)/lef/*.lef))
+# row cells only: the detector's GDS holds its own copies of the slices, which would clash by name
+ODDS_BLOCKS := odds_detector_%
+ODDS_LEFS ?= $(sort $(filter-out $(ODDS_HOME)/lef/$(ODDS_BLOCKS).lef,$(wildcard $(ODDS_HOME)/lef/*.lef)))
 export ADDITIONAL_LEFS = $(ODDS_LEFS)
-export ADDITIONAL_GDS = $(sort $(wildcard $(ODDS_HOME)/build/gds/*.gds))
+export ADDITIONAL_GDS = $(sort $(filter-out $(ODDS_HOME)/build/gds/$(ODDS_BLOCKS).gds,$(wildcard $(ODDS_HOME)/build/gds/*.gds)))
 export ADDITIONAL_TYP_LIBS = $(ODDS_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(ODDS_SLOW_LIB)
 

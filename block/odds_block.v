@@ -1,4 +1,4 @@
-// Routed test block: a core-supply line of odds_delay_1 slices and a test-supply line of odds_tdelay_1 slices, sampled by a kit flip-flop and by odds_sample_1, a divider slice, and end taps.
+// Routed test block: a core-supply line of odds_delay_1 slices and a test-supply line of odds_tdelay_1 slices, sampled by a kit flip-flop and by odds_sample_1, a divider slice, end taps and a fill slice.
 module odds_block (clk, rst_n, din, dout, tout, tout_n, div, div_n);
   input clk;
   input rst_n;
@@ -34,4 +34,5 @@ module odds_block (clk, rst_n, din, dout, tout, tout_n, div, div_n);
 
   odds_endtap endtap_0 ();
   odds_endtap endtap_1 ();
+  odds_fill_1 fill_0 ();
 endmodule

@@ -57,14 +57,14 @@ which is why the sweep stops there.
 Results
 -------
 
-==========================  =========  =========  ==========  ==========
-Figure                      schematic, extracted, schematic,  extracted,
-                            tt         tt         ss          ss
-==========================  =========  =========  ==========  ==========
-tau                         63.9 ps    83.9 ps    122.1 ps    164.6 ps
-metastable offset           -14.8 ps   -0.4 ps    -26.7 ps    -3.8 ps
-worst point off the line    1.2 ps     1.3 ps     2.2 ps      2.5 ps
-==========================  =========  =========  ==========  ==========
+==========================  ==========  ==========  ==========  ==========
+Figure                      schematic,  extracted,  schematic,  extracted,
+                            tt          tt          ss          ss
+==========================  ==========  ==========  ==========  ==========
+tau                         63.9 ps     83.9 ps     122.1 ps    164.6 ps
+metastable offset           -14.8 ps    -0.4 ps     -26.7 ps    -3.8 ps
+worst point off the line    1.2 ps      1.3 ps      2.2 ps      2.5 ps
+==========================  ==========  ==========  ==========  ==========
 
 The parasitic capacitance of the drawn cell raises tau by about a third.
 The metastable offset is negative, so D may still rise a little after the
@@ -127,3 +127,136 @@ for a point that had not settled. On this machine, with all cells extracted,
 sample_tau took 0.58 core-minutes at tt and 0.69 at ss, and kit_compare 1.36
 at each corner, most of it in the two searches for tau. An extracted
 sg13g2_dfrbp_1 run under the grid takes about 2 s.
+
+Detector at equal supplies
+--------------------------
+
+``detector_equal`` (``benches/detector_equal.py``) runs odds_detector_8 with
+VDDT tied to the corner's VDD, where calibrate must read 1 and detect 0.
+signoff runs it once per corner on the extracted detector. The samplers'
+storage nets are found under the flat names of the extracted netlist
+(xcalibrate_s1) or through the hierarchy of a schematic netlist
+(xcalibrate.s1), and the bench stops if it finds neither. The assembler
+labels these nets and the two line ends in the block's top cell, because
+under a planted layout fault the extraction no longer matches the schematic
+and only labelled nets keep their names.
+
+CLK runs at 400 MHz with the ramp of the cell benches, and CAL and DET each
+carry 5 fF. The clock has four rising edges. Both outputs are read at the
+last sampling point, which we take as the 50 % crossing of the fourth rising
+edge at the block's CLK pin. The lines take 340 ps (experimental) to 430 ps
+(control) at tt to bring that edge to the samplers, so at that instant each
+output still holds what the third edge captured, and the first edge never
+counts.
+
+Neither sampler has a reset, so the deck runs twice. An ``.ic`` on the slave
+latch of both samplers (s1, s2 and the keeper node sf) starts them storing Q
+low, the power-up state that our Liberty and Verilog assume, and then storing
+Q high. The bench prints the worse level of each output over the two runs.
+The lag is taken from the run that starts with Q low, and the bench fails if
+the two runs' lags differ by more than 1 ps.
+
+==================  =========================================================
+Figure              Meaning
+==================  =========================================================
+calibrate_level     V(CAL) / VDD at the last sampling point, lower of the
+                    two runs
+detect_level        V(DET) / VDD at the last sampling point, higher of the
+                    two runs
+lag_ps              test_end's last rising 50 % crossing minus control_end's
+load_ff             load on CAL and on DET
+runs                transients run
+core_minutes        processor time of the ngspice runs
+==================  =========================================================
+
+A failed simulation, or a measurement that is missing or reads as no number,
+makes the bench exit with 1 and print no figure. The one exception is a line
+whose last edge never reaches its sampler, as with the VDDT strap cut. The
+detector has then failed, not the bench, so the levels are printed and judged,
+and lag_ps is left out with a message. DET rests within some tens of uV of
+VSS, on either side, so detect_level may print as a small negative number,
+which ``as_printed`` in ``signoff/odds.toml`` allows.
+
+``signoff run --only spec,faults`` on the working tree of issue 14 printed:
+
+==================  ==========  ==========
+Figure              tt          ss
+==================  ==========  ==========
+calibrate_level     1           1
+detect_level        4.533e-08   2.246e-06
+lag_ps              -85.28      -138.68
+runs                2           2
+core_minutes        0.485       0.432
+==================  ==========  ==========
+
+Before the layout existed, a stand-in made of the extracted slices under the
+schematic's top level gave the same levels and a lag of -85.37 ps (tt) and
+-138.89 ps (ss), so the block's own wiring moves the lag by 0.2 ps at most.
+
+Both planted detector faults were run through the bench at tt and ss by
+signoff's faults check and by ``signoff sim`` on a patched copy:
+
+======================  ===============================  ===============================
+Fault                   tt                               ss
+======================  ===============================  ===============================
+short_experimental      calibrate 4.7e-08, detect 1,     calibrate 7.4e-06, detect 1,
+                        lag +2.56 ps                     lag +4.17 ps
+vddt_strap_cut          calibrate 3.7e-08, detect 1,     calibrate 1.0e-05, detect 1,
+                        no lag (test_end never rises)    no lag (test_end never rises)
+======================  ===============================  ===============================
+
+With equal lines the two edges meet within a few ps, inside the window in
+which odds_sample_1 takes a late D. Each sampler then simply keeps what it
+stored: the run that starts with Q low reads 0 on both outputs and the run
+that starts with Q high reads 1 on both. So short_experimental fails
+calibrate_equal as well as detect_equal, at both corners. The Release 2
+review's stand-in, started from one state only, saw calibrate keep reading 1.
+
+Hand calculation of the lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both lines are the same chain up to the control line's two extra stages, so
+the experimental edge arrives about two stage delays early. We estimate the
+lag from our tt Liberty as a timing tool would, without wires. Every stage is
+read at its own load and at the slew that the stage before it puts out, and
+both first stages at the clock's slew of 96.6 ps. A stage inside a line
+drives the next stage's A. Each last stage drives one sampler's CLK and the
+other sampler's D, so the Liberty gives both last stages the same load. The
+rising input capacitances are 3.24 fF for odds_delay_1's A, 3.27 fF for
+odds_tdelay_1's A, and 3.21 fF and 6.51 fF for odds_sample_1's CLK and D,
+which adds up to 9.72 fF on each last stage. From the third stage on, the slew
+settles at 22.7 ps on the control line and 22.9 ps on the experimental line.
+The second stage of each line sees 24.3 or 24.5 ps and is 0.6 ps slower than
+the settled ones.
+
+=======================================  ============  =============
+Rising delay (cell_rise)                 odds_delay_1  odds_tdelay_1
+=======================================  ============  =============
+first stage, clock's slew, next A        76.29 ps      76.69 ps
+inside the line, settled slew, next A    47.91 ps      48.31 ps
+last stage, settled slew, 9.72 fF        66.30 ps      66.62 ps
+whole line, 8 and 6 stages               430.67 ps     337.18 ps
+=======================================  ============  =============
+
+The lag is 337.18 - 430.67 = -93.49 ps. It is made up of minus two in-line
+delays of odds_delay_1 (95.82 ps), 0.32 ps between the two last stages, and
+2.01 ps because each of the five earlier odds_tdelay_1 stages is about 0.4 ps
+slower than odds_delay_1. The same calculation on our ss Liberty gives
+-150.69 ps. The function ``hand_lag`` of the bench does this calculation.
+
+The bench reads 9.6 % less negative than the hand figure at tt (8.7 % at ss).
+Most of the gap comes from the D pin, whose Liberty capacitance fits a sampler
+with its master latch open. test_end's edge reaches calibrate while its CLK is
+still low, but control_end's edge reaches detect some 85 ps after detect was
+clocked, when its master is closed and D draws less. In a one-off tt run on
+the extracted cells, an odds_delay_1 driving one sampler's CLK and another's D
+took 68.1 ps with the second sampler's CLK low and 56.5 ps with it high. The
+control line's last stage is therefore faster than the table says, and the
+lag less negative.
+
+``tests/test_detector_equal.py`` runs the bench's simulation on the extracted
+detector at tt and holds the hand figure to lag_ps within 15 %. Twice or half
+the hand figure (-187.0 or -46.7 ps) falls outside that. The fall tables do
+not, because at the in-line load odds_delay_1 falls only 2 % slower than it
+rises. They give -95.53 ps, 12.0 % from the bench, so a swapped edge is not
+caught, and that test is marked as an expected failure.

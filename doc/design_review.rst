@@ -196,9 +196,10 @@ Release 2 review
 ----------------
 
 Before Release 2 the changed plan was read once more, against a stand-in
-detector built from the extracted Release 1 cells. Four cases held. None of
-the parts they concern is built yet, so each rule stands here and on the
-part's row of ``signoff/pending``.
+detector built from the extracted Release 1 cells. Four cases held. R2-1 is
+covered since the detector was assembled. The parts that the other three
+concern are not built yet, so each rule stands here and on the part's row of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +218,15 @@ part's row of ``signoff/pending``.
      - The fault short_experimental must fail spec row detect_equal.
        vddt_strap_cut stays on calibrate_equal and on lvs, because with the
        strap cut the line stops and calibrate reads 0 V.
-     - Release 2 (faults of the detector; rows
-       ``plan:fault:short_experimental`` and ``plan:fault:vddt_strap_cut``).
+     - signoff's faults check, with the patches ``tests/faults/short_experimental.patch``
+       and ``tests/faults/vddt_strap_cut.patch``. short_experimental fails
+       detect_equal and, in a second entry, calibrate_equal as well: bench
+       detector_equal starts each sampler once storing 0 and once storing 1,
+       and with a lag of +2.6 ps (tt) or +4.2 ps (ss) both samplers keep what
+       they stored, so calibrate reads 0 in one run. vddt_strap_cut fails lvs
+       of odds_detector_8 and calibrate_equal (3.7e-08 of VDD at tt). The
+       bench's figures under each fault and corner are in the benches
+       document, section "Detector at equal supplies".
    * - R2-2
      - A hand estimate that takes each sampler's offset from sample_tau (near
        zero at sharp slews) puts both trips where the two lines' edges

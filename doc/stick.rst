@@ -86,6 +86,9 @@ Statements
    * - ``vddt``
      - the test supply: declares the net VDDT and draws its Metal3 strap,
        labelled as the VDDT pin, across the whole width
+   * - ``notaps``
+     - no substrate or well tap under the rails; only for a slice without
+       devices, such as the fill slice
 
 A ``#`` starts a comment.
 

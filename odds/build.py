@@ -7,10 +7,6 @@ import sys
 from . import cells, compiler, lef
 from . import stick as s
 
-# cells with no signal that the library places at the ends of a line
-ENDCAPS = ("odds_endtap",)
-
-
 def directions(stick):
     """Pin directions from the cell catalog; a slice outside it counts a pin on a diffusion as driven."""
     try:
@@ -33,7 +29,10 @@ def build(path, gds_folder, lef_folder):
     stick = s.parse(path)
     gds = os.path.join(gds_folder, stick.name + ".gds")
     compiler.write_gds(stick, gds)
-    macro_class = "CORE WELLTAP" if stick.name in ENDCAPS else "CORE"
+    try:
+        macro_class = cells.info(stick.name).macro_class
+    except KeyError:
+        macro_class = "CORE"
     lef.write_lef(gds, stick.name, os.path.join(lef_folder, stick.name + ".lef"),
                   directions(stick), macro_class)
     return stick.name

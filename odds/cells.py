@@ -34,11 +34,23 @@ class CellInfo:
     arcs: tuple = ()
     kit_equivalent: str = ""
     endcap: bool = False
+    # fill: no tap and no signal, LEF CLASS CORE SPACER
+    spacer: bool = False
     # power ports, each at the corner's VDD; VSS is the only ground
     supplies: tuple = ("VDD",)
     # related power pin of each signal pin that is not on VDD
     pin_power: dict = field(default_factory=dict)
     flipflop: FlipFlop = None
+
+    @property
+    def signals(self):
+        return not (self.endcap or self.spacer)
+
+    @property
+    def macro_class(self):
+        if self.endcap:
+            return "CORE WELLTAP"
+        return "CORE SPACER" if self.spacer else "CORE"
 
     def power_of(self, pin):
         return self.pin_power.get(pin, "VDD")
@@ -90,6 +102,12 @@ CATALOG = {
         description="End and tap slice: substrate and well taps and the well continuation at the ends of a line.",
         kit_equivalent="sg13g2_fill_2",
         endcap=True,
+    ),
+    "odds_fill_1": CellInfo(
+        name="odds_fill_1",
+        description="Fill slice, one site: rails, wells and implants, no device and no tap.",
+        kit_equivalent="sg13g2_fill_1",
+        spacer=True,
     ),
 }
 

@@ -295,7 +295,7 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
 def liberty_cell(name, corner, lefs, leakage, points):
     cell = info(name)
     area = lef_area(os.path.join(lefs, name + ".lef"), name)
-    if cell.endcap:
+    if not cell.signals:
         return lib.Cell(name, area)
     result = lib.Cell(name, area, power_pins=power_pins(cell))
     for state in input_states(cell):

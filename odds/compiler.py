@@ -190,8 +190,9 @@ class Compiler:
         width = self.stick.width
         p.pin(self.canvas, "VSS", "Metal1", 0, t.VSS_RAIL[0], width, t.VSS_RAIL[1])
         p.pin(self.canvas, "VDD", "Metal1", 0, t.VDD_RAIL[0], width, t.VDD_RAIL[1])
-        p.ptap1(self.canvas, width)
-        p.ntap1(self.canvas, width)
+        if self.stick.taps:
+            p.ptap1(self.canvas, width)
+            p.ntap1(self.canvas, width)
         if self.stick.vddt:
             p.pin(self.canvas, s.TEST_SUPPLY, "Metal3", 0, t.VDDT_STRAP_Y[0], width, t.VDDT_STRAP_Y[1])
         self.canvas.rect("NWell", -t.NWELL_OVERHANG, t.NWELL_Y[0], width + t.NWELL_OVERHANG, t.NWELL_Y[1])
@@ -234,10 +235,8 @@ def compile_stick(source, layout=None, cell=None):
     return compiler.layout, compiler.cell
 
 
-def write_gds(source, out_path):
-    """Draw a stick diagram into a GDS; nothing is written when the diagram fails."""
-    layout, cell = compile_stick(source)
-    make_static(layout, cell)
+def save_gds(layout, cell, out_path):
+    """Write one top cell and its children; a failed write leaves no file behind."""
     directory = os.path.dirname(os.path.abspath(out_path))
     os.makedirs(directory, exist_ok=True)
     handle, temporary = tempfile.mkstemp(suffix=".gds", dir=directory)
@@ -252,3 +251,10 @@ def write_gds(source, out_path):
         if os.path.exists(temporary):
             os.remove(temporary)
     return cell.name
+
+
+def write_gds(source, out_path):
+    """Draw a stick diagram into a GDS; nothing is written when the diagram fails."""
+    layout, cell = compile_stick(source)
+    make_static(layout, cell)
+    return save_gds(layout, cell, out_path)

@@ -243,7 +243,7 @@ def page(name, libraries, lef_path, pdk_root):
     # area
     sites = round(width / template.SITE_WIDTH)
     lines += _heading("Area")
-    text = f"{width:g} um by {height:g} um ({sites} sites), {area:.4f} um2."
+    text = f"{width:g} um by {height:g} um ({sites} site{'' if sites == 1 else 's'}), {area:.4f} um2."
     if kits:
         kit_area = lib.number(kits["tt"], "area")
         text += (f" The kit's nearest cell, {cell.kit_equivalent}, is {kit_area:.4f} um2, "
@@ -255,8 +255,8 @@ def page(name, libraries, lef_path, pdk_root):
               f"kit's layer colours from build/gds/{name}.gds. ``make`` builds it as "
               f"{PICTURE.format(cell=name)}, and it is never committed.", ""]
 
-    found = [] if cell.endcap else constraints(groups["tt"])
-    if not cell.endcap:
+    found = constraints(groups["tt"]) if cell.signals else []
+    if cell.signals:
         _check_arcs(cell, groups)
         if cell.flipflop:
             lines += _summary(cell, groups, kits, found)
@@ -266,7 +266,7 @@ def page(name, libraries, lef_path, pdk_root):
         lines += _leakage(cell, groups)
 
     lines += _heading("Source of the figures")
-    if cell.endcap:
+    if not cell.signals:
         lines += ["Size and pins come from the committed LEF, and the area from the committed Liberty, "
                   "which ``python -m odds.characterise`` (run by ``make``) writes. "
                   "This page is written by ``python -m odds.datasheet``.", ""]
@@ -287,6 +287,15 @@ def _function(cell, group):
             "The slice has no logic and no signal pin. It carries the substrate and well taps "
             "and continues the NWell at the ends of a line, so the first and last stage of a line "
             "see the same wells as the ones in the middle. Its Liberty cell holds only its area, "
+            "and its Verilog module is empty.", "",
+            "signoff's logic and arcs checks only note this cell, because it has no output to "
+            "simulate and no arc to compare. It is still checked for DRC, LVS, abutment and LEF "
+            "like every other slice.", ""]
+    if cell.spacer:
+        return lines + [
+            "The slice has no device, no tap and no signal pin. It continues the rails, the NWell and "
+            "the implants across a gap in a row, and the detector places it where the experimental "
+            "line is two stages shorter than the control line. Its Liberty cell holds only its area, "
             "and its Verilog module is empty.", "",
             "signoff's logic and arcs checks only note this cell, because it has no output to "
             "simulate and no arc to compare. It is still checked for DRC, LVS, abutment and LEF "

@@ -30,6 +30,7 @@ MACRO_CLASSES = (
     "CORE SPACER",
     "CORE ANTENNACELL",
     "CORE WELLTAP",
+    "BLOCK",
 )
 SUPPLY_ONLY_CLASSES = ("CORE SPACER", "CORE WELLTAP")
 
@@ -77,9 +78,11 @@ def _labels(layout, cell, name):
 class Abstract:
     """Reads one top cell and turns its pins, boundary and metal into LEF text."""
 
-    def __init__(self, layout, cell, directions=None, macro_class="CORE"):
+    def __init__(self, layout, cell, directions=None, macro_class="CORE", net_labels=()):
         self.layout = layout
         self.cell = cell
+        # labels that only name an inner net, for probing; any other label must be on a pin shape
+        self.net_labels = set(net_labels)
         self.dbu = layout.dbu
         self.directions = dict(directions or {})
         self.macro_class = " ".join(macro_class.upper().split())
@@ -112,7 +115,12 @@ class Abstract:
             template.sites_for_width(width)
         except TemplateError as error:
             self.fail(f"boundary {self.describe(box)}: {error}")
-        if abs(height - template.HEIGHT) > 1e-6:
+        rows = height / template.HEIGHT
+        if self.macro_class == "BLOCK":
+            if rows < 1 - 1e-6 or abs(rows - round(rows)) > 1e-6:
+                self.fail(f"block height {format_um(height)} um is not a whole number of "
+                          f"{format_um(template.HEIGHT)} um rows")
+        elif abs(height - template.HEIGHT) > 1e-6:
             self.fail(f"boundary height {format_um(height)} um is not the slice height "
                       f"{format_um(template.HEIGHT)} um")
         return width, height
@@ -127,6 +135,8 @@ class Abstract:
             owners = [set() for _ in shapes]
 
             for name, point in _labels(self.layout, self.cell, layer):
+                if name in self.net_labels:
+                    continue
                 if not name:
                     self.fail(f"empty label on {text_spec.layer}/{text_spec.datatype} "
                               f"at ({self.um(point.x)}, {self.um(point.y)})")
@@ -233,8 +243,9 @@ class Abstract:
             f"  FOREIGN {name} 0 0 ;",
             f"  SIZE {format_um(width)} BY {format_um(height)} ;",
             "  SYMMETRY X Y ;",
-            f"  SITE {template.SITE_NAME} ;",
         ]
+        if self.macro_class != "BLOCK":
+            lines.append(f"  SITE {template.SITE_NAME} ;")
         for pin in signals + supplies:
             lines += self.pin_text(pins[pin])
         lines += self.obstruction_text(pins)
@@ -242,8 +253,8 @@ class Abstract:
         return "\n".join(lines)
 
 
-def lef_text(layout, cell, directions=None, macro_class="CORE", source=None):
-    return Abstract(layout, cell, directions, macro_class).text(source)
+def lef_text(layout, cell, directions=None, macro_class="CORE", source=None, net_labels=()):
+    return Abstract(layout, cell, directions, macro_class, net_labels).text(source)
 
 
 def source_label(path):
@@ -254,7 +265,7 @@ def source_label(path):
     return relative.replace(os.sep, "/")
 
 
-def write_lef(gds_path, cell_name, out_path, directions=None, macro_class="CORE"):
+def write_lef(gds_path, cell_name, out_path, directions=None, macro_class="CORE", net_labels=()):
     layout = db.Layout()
     try:
         layout.read(str(gds_path))
@@ -263,7 +274,7 @@ def write_lef(gds_path, cell_name, out_path, directions=None, macro_class="CORE"
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{cell_name}: no such cell in {source_label(gds_path)}")
-    text = lef_text(layout, cell, directions, macro_class, source_label(gds_path))
+    text = lef_text(layout, cell, directions, macro_class, source_label(gds_path), net_labels)
     with open(out_path, "w", newline="\n") as stream:
         stream.write(text)
     return text

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import compiler
+from . import compiler, detector, floorplan
 from . import stick as s
 from . import template as t
 
@@ -61,6 +61,28 @@ class Line(db.PCellDeclarationHelper):
             x += slice_cell.bbox_per_layer(boundary).width()
 
 
+class Detector(db.PCellDeclarationHelper):
+    """The droop detector for line length N, drawn by the same assembler as the signed-off block."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("stages", self.TypeInt, "Line length N (even, 4 to 24)", default=floorplan.SIGNED_OFF)
+
+    def display_text_impl(self):
+        return f"odds_detector ({self.stages} stages)"
+
+    def produce_impl(self):
+        plan = floorplan.detector(self.stages)
+        slices = {}
+
+        def slice_cell(name):
+            if name not in slices:
+                slices[name] = self.layout.create_cell(name, {})
+            return slices[name]
+
+        detector.Assembler(plan, self.layout, self.cell, slice_cell).build()
+
+
 class Library(db.Library):
     def __init__(self):
         super().__init__()
@@ -68,6 +90,7 @@ class Library(db.Library):
         for path in sorted(CELLS.glob("*.stick")):
             self.layout().register_pcell(path.stem, Slice(path))
         self.layout().register_pcell("odds_line", Line())
+        self.layout().register_pcell("odds_detector", Detector())
         self.register(LIBRARY)
 
 

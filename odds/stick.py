@@ -88,6 +88,7 @@ class Stick:
     vias: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     vddt: bool = False
+    taps: bool = True
 
     @property
     def sites(self):
@@ -214,6 +215,12 @@ class Parser:
         self.stick.vddt = True
         self.stick.nets.append(TEST_SUPPLY)
 
+    def do_notaps(self, words):
+        self.expect(words, 1, "notaps")
+        if self.stick.devices:
+            self.fail(words[0], "a slice with devices needs its taps")
+        self.stick.taps = False
+
     def do_column(self, words):
         self.expect(words, 3, "column NAME X")
         name = words[1].text
@@ -228,6 +235,8 @@ class Parser:
     def device(self, words):
         self.expect(words, 6, f"{words[0].text} COLUMN WIDTH LEFT GATE RIGHT")
         kind = words[0].text
+        if not self.stick.taps:
+            self.fail(words[0], "a slice with devices needs its taps, and this one has notaps")
         column = self.column(words[1])
         for device in self.stick.devices:
             if device.kind == kind and device.column == column:

@@ -177,6 +177,20 @@ def test_endtap(endtap):
     assert covers(region(layout, cell, "pSD"), 0, -0.18, width, 0.18)
 
 
+def test_fill_has_no_tap_and_no_device():
+    layout, cell = compiler.compile_stick(str(CELLS / "odds_fill_1.stick"))
+    width = template.width_for_sites(1)
+    assert cell.child_instances() == 0
+    for name in ("Activ", "Cont", "GatPoly", "Metal2", "Metal3"):
+        assert region(layout, cell, name).is_empty(), name
+    metal1 = region(layout, cell, "Metal1")
+    assert covers(metal1, 0, -0.22, width, 0.22)
+    assert covers(metal1, 0, 3.56, width, 4.00)
+    assert dbox(region(layout, cell, "NWell").bbox()) == db.DBox(-0.24, 1.75, width + 0.24, 4.17)
+    assert covers(region(layout, cell, "pSD"), 0, -0.18, width, 0.18)
+    assert covers(region(layout, cell, "pSD"), 0, 1.76, width, 3.60)
+
+
 def test_pcell_without_contacts_is_refused():
     # past the parser's own width rule, so that the compiler's look at the PCell is what fails
     uncontacted = stick.parse_text("cell odds_case\nsites 3\nnets A Y\ncolumn first 0.72\n"

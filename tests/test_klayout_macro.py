@@ -16,6 +16,9 @@ def test_macro_registers_odds_in_the_klayout_application(tmp_path):
     result = subprocess.run([klayout, "-zz", "-r", str(script)], env=environment,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr[-2000:]
-    assert "cells: odds_delay_1 odds_endtap odds_line" in result.stdout
+    printed = dict(line.split(": ", 1) for line in result.stdout.splitlines() if ": " in line)
+    assert {"odds_delay_1", "odds_endtap", "odds_fill_1", "odds_line", "odds_detector"} <= set(printed["cells"].split())
     # end slice, two stages, end slice, plus the NWell overhang on both sides
-    assert "line: 7200" in result.stdout
+    assert printed["line"] == "7200"
+    # 48 sites for N = 4 (two end slices, four stages, a sampler), plus the overhang
+    assert printed["detector"] == "23520"

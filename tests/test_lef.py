@@ -166,6 +166,39 @@ def test_boundary_errors():
         lef.lef_text(layout, cell, {"A": "INPUT"})
 
 
+def test_block_class():
+    layout, cell = slice_cell()
+    draw(layout, cell, "prBoundary", (0, template.HEIGHT, WIDTH, 2 * template.HEIGHT))
+    text = lef.lef_text(layout, cell, {"A": "INPUT"}, macro_class="BLOCK")
+    assert "  CLASS BLOCK ;" in text
+    assert f"SIZE {lef.format_um(WIDTH)} BY 7.56 ;" in text
+    assert "SITE" not in text
+
+
+@pytest.mark.parametrize("top", [template.HEIGHT * 1.5, template.HEIGHT * 2 + 0.005])
+def test_block_height_is_whole_rows(top):
+    layout, cell = slice_cell()
+    draw(layout, cell, "prBoundary", (0, template.HEIGHT, WIDTH, top))
+    with pytest.raises(lef.LefError, match="not a whole number of 3.78 um rows"):
+        lef.lef_text(layout, cell, {"A": "INPUT"}, macro_class="BLOCK")
+
+
+def test_slice_height_is_one_row():
+    layout, cell = slice_cell()
+    draw(layout, cell, "prBoundary", (0, template.HEIGHT, WIDTH, 2 * template.HEIGHT))
+    with pytest.raises(lef.LefError, match="not the slice height"):
+        lef.lef_text(layout, cell, {"A": "INPUT"})
+
+
+def test_net_labels_are_no_pins():
+    layout, cell = slice_cell()
+    label(layout, cell, "Metal1", "inner", 1.0, 1.0)
+    with pytest.raises(lef.LefError, match="label inner .* has no Metal1 pin shape"):
+        lef.lef_text(layout, cell, {"A": "INPUT"})
+    text = lef.lef_text(layout, cell, {"A": "INPUT"}, net_labels=("inner",))
+    assert "inner" not in text
+
+
 def test_welltap_class():
     layout, cell = slice_cell()
     with pytest.raises(lef.LefError, match="has signal pins: A"):

@@ -34,6 +34,9 @@ def failure(name):
     ("vddt_on_nets", 3, 10, "declared by the vddt line"),
     ("vddt_before_sites", 2, 1, "comes after the sites line"),
     ("vddt_gate", 6, 22, "a gate on a supply"),
+    ("notaps_with_device", 7, 1, "needs its taps, and this one has notaps"),
+    ("notaps_after_device", 7, 1, "a slice with devices needs its taps"),
+    ("notaps_with_value", 3, 1, "'notaps' takes"),
 ])
 def test_failure_names_file_line_column(name, line, column, words):
     error = failure(name)

@@ -8,8 +8,13 @@ divider beside it.
 
 Release 1 is complete except for the items on `signoff/pending`. Its five
 cells are drawn, characterised at tt and ss and placed in the routed block, and
-every check of `signoff run` passes for them. The run ends in `SIGNOFF OPEN`
-rather than `SIGNOFF PASS` because the rows of Release 2 are still open.
+every check of `signoff run` passes for them. Release 2 (the droop detector, the
+phase divider, the programmable delay and more cells) is under way. Its first
+parts are the fill slice odds_fill_1 and the droop detector odds_detector_8,
+which is drawn, passes signoff's drawn checks and reads correctly at equal
+supplies at tt and ss (bench `detector_equal`). Its Liberty, Verilog and droop
+sweep are not built yet. The run ends in `SIGNOFF OPEN` rather than
+`SIGNOFF PASS` because the rest of Release 2 is still open.
 
 | Cell | Function | Size | Pins |
 |---|---|---|---|
@@ -18,11 +23,15 @@ rather than `SIGNOFF PASS` because the rows of Release 2 are still open.
 | odds_sample_1 | sampling flip-flop, transmission-gate master-slave, no reset | 24 sites, 11.52 x 3.78 um | CLK (track 4, left side), Q (track 4, right side), D (track 2), QN (track 3) |
 | odds_tff_1 | T flip-flop, toggles on the rising edge, asynchronous active-low reset | 27 sites, 12.96 x 3.78 um | CLK (track 5, across), RN (track 7, across), Q (track 2), QN (track 3) |
 | odds_endtap | end and tap slice: rails, taps and wells, no device | 2 sites, 0.96 x 3.78 um | none |
+| odds_fill_1 | fill slice: rails, wells and implants, no device and no tap | 1 site, 0.48 x 3.78 um | none |
+| odds_detector_8 | droop detector block, two rows: 8 odds_delay_1 and 6 odds_tdelay_1 lines, two odds_sample_1 | 68 sites, 32.64 x 7.56 um | CLK (Metal2, left side), CAL and DET (track 4 of each row, right side), VDDT (Metal3, left side) |
 
-Every cell also has the VDD and VSS rails on Metal1. Release 2 (the droop
-detector, the phase divider, the programmable delay and more cells) is under
-way. What is not built yet is listed, with its reason, in `signoff/pending`,
-and `tests/test_readme.py` checks that the table above holds every cell of
+Every cell also has the VDD and VSS rails on Metal1. odds_detector_8 is a
+block (LEF CLASS BLOCK) of two mirrored rows that share VSS, with VDD at its
+bottom and top edges. [The droop detector](doc/detector.rst) describes its
+floorplan and its generator, which draws any even line length from 4 to 24.
+What is not built yet is listed, with its reason, in `signoff/pending`, and
+`tests/test_readme.py` checks that the table above holds every cell of
 `signoff/odds.toml` at the size of its LEF.
 
 ## Building and checking
@@ -80,8 +89,9 @@ KLayout with the kit's folder and ours on `KLAYOUT_PATH`:
 The macro `klayout/pymacros/odds.lym` registers the library when KLayout
 starts, after the kit's own macro has registered SG13_dev. The library browser
 then lists ODDS with a PCell for each cell of the table above (odds_endtap
-takes its width in sites as a parameter) and `odds_line` (an end slice, N delay
-stages and an end slice; parameter: stages). `tests/test_klayout_macro.py` starts the KLayout application in this
+takes its width in sites as a parameter), `odds_line` (an end slice, N delay
+stages and an end slice; parameter: stages) and `odds_detector` (the droop
+detector; parameter: stages, the line length N). `tests/test_klayout_macro.py` starts the KLayout application in this
 way (`klayout -zz`) and places a line from the library.
 
 From Python, headless:
@@ -103,15 +113,15 @@ OpenROAD-flow-scripts design.
 
 | Path | Holds |
 |---|---|
-| odds/ | template, primitives, stick parser and compiler, PCell library, LEF writer, hdl21 netlists, characteriser, Liberty, Verilog and datasheet writers, layout pictures |
+| odds/ | template, primitives, stick parser and compiler, PCell library, the detector's floorplan and assembler, LEF writer, hdl21 netlists, characteriser, Liberty, Verilog and datasheet writers, layout pictures |
 | cells/ | one stick diagram (`.stick`) and one schematic (`.spice`, written by `odds/netlists.py`) per cell |
 | lef/ | LEF abstracts, written by `odds/lef.py` from the drawn layout |
 | lib/ | Liberty at tt and ss, written by `odds/characterise.py` |
 | verilog/ | Verilog models with specify delays, written by `odds/verilog.py` from the tt Liberty |
-| benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1) and `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1) |
+| benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1), `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1) and `detector_equal` (the detector at equal supplies) |
 | block/ | the OpenROAD-flow-scripts block that signoff's routed check reads |
 | klayout/ | the autorun macro of the PCell library |
 | signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
 | tools/ | `hdl21_python.sh`, the Makefile's pick of an interpreter for `build/hdl21` |
 | tests/ | pytest; `cases/` holds inputs we write, `faults/` the planted faults |
-| doc/ | the guide `using.md`, design notes (`stick.rst`, `characterisation.rst`, `benches.rst`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |
+| doc/ | the guide `using.md`, design notes (`stick.rst`, `detector.rst`, `characterisation.rst`, `benches.rst`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |
