@@ -131,7 +131,13 @@ part it needs stands on ``signoff/pending``.
        touch: characterisation 44.7 / 44.4, the block 2.9 / 2.5,
        ``signoff run`` 16.5 / 15.3, the tests 2.8 / 2.6, and the whole run
        69 / 67. Characterisation is over its Release 2 budget of 40 there
-       with Release 1's cells alone (``plan:budget:characterisation``).
+       with Release 1's cells alone (``plan:budget:characterisation``). In
+       issue 14, which added odds_fill_1, odds_detector_8, bench
+       detector_equal and four fault entries, a clean clone of eed564f took
+       14 min 12 s on 8 cores and 27 min 46 s under ``taskset -c 0,1`` on the
+       same kind of machine: characterisation 34.5 / 28.8, the block 1.6 /
+       2.0, ``signoff run`` 15.8 / 14.0 (detector_equal 0.7 / 0.6 of it, as
+       the bench printed), the tests 2.3 / 2.4.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
