@@ -280,23 +280,23 @@ def page(name, libraries, lef_path, pdk_root):
     return "\n".join(lines)
 
 
+# what a slice without signals is for, and how signoff treats it
+NO_SIGNAL_TEXT = {
+    "endcap": "The slice has no logic and no signal pin. It carries the substrate and well taps "
+              "and continues the NWell at the ends of a line, so the first and last stage of a line "
+              "see the same wells as the ones in the middle.",
+    "spacer": "The slice has no device, no tap and no signal pin. It continues the rails, the NWell and "
+              "the implants across a gap in a row, and the detector places it where the experimental "
+              "line is two stages shorter than the control line.",
+}
+
+
 def _function(cell, group):
     lines = _heading("Function")
-    if cell.endcap:
+    if not cell.signals:
+        purpose = NO_SIGNAL_TEXT["endcap" if cell.endcap else "spacer"]
         return lines + [
-            "The slice has no logic and no signal pin. It carries the substrate and well taps "
-            "and continues the NWell at the ends of a line, so the first and last stage of a line "
-            "see the same wells as the ones in the middle. Its Liberty cell holds only its area, "
-            "and its Verilog module is empty.", "",
-            "signoff's logic and arcs checks only note this cell, because it has no output to "
-            "simulate and no arc to compare. It is still checked for DRC, LVS, abutment and LEF "
-            "like every other slice.", ""]
-    if cell.spacer:
-        return lines + [
-            "The slice has no device, no tap and no signal pin. It continues the rails, the NWell and "
-            "the implants across a gap in a row, and the detector places it where the experimental "
-            "line is two stages shorter than the control line. Its Liberty cell holds only its area, "
-            "and its Verilog module is empty.", "",
+            purpose + " Its Liberty cell holds only its area, and its Verilog module is empty.", "",
             "signoff's logic and arcs checks only note this cell, because it has no output to "
             "simulate and no arc to compare. It is still checked for DRC, LVS, abutment and LEF "
             "like every other slice.", ""]
