@@ -260,3 +260,128 @@ the hand figure (-187.0 or -46.7 ps) falls outside that. The fall tables do
 not, because at the in-line load odds_delay_1 falls only 2 % slower than it
 rises. They give -95.53 ps, 12.0 % from the bench, so a swapped edge is not
 caught, and that test is marked as an expected failure.
+
+Detector sweep
+--------------
+
+``detector_sweep`` (``benches/detector_sweep.py``) finds the trips of
+odds_detector_8: VDDT falls from VDD to 0.8 of VDD, and each output's first
+change from its level at equal supplies is its trip. signoff runs it once per
+corner. The bench sweeps the extracted detector that signoff hands it and
+then the schematic, which it joins from ``cells/odds_detector_8.spice`` and
+the schematics of the five slices. The search itself lives in
+``odds/trips.py``.
+
+Every point is one transient at a fixed VDDT. CLK runs at 400 MHz with four
+rising edges, as in ``detector_equal``, and CAL and DET carry 5 fF each. The
+capture of the first edge is discarded. Those of the second and third edges
+are read at the 50 % point of the next rising edge, and an output counts as
+changed when either read is on the other side of VDD/2 from its level at
+equal supplies. Both samplers start from an ``.ic`` that stores their levels
+at equal supplies, which is where a falling VDDT finds them (see the
+hysteresis below).
+
+The search runs in two steps:
+
+1. A descending scan from VDD to 0.8 of VDD in equal steps of at most 20 mV
+   (13 points at tt, 12 at ss). At VDDT = VDD both outputs must read their
+   equal-supply levels. The scan stops once both have changed. An output
+   that never changes in the range fails the bench with its own message,
+   and no ratio is printed.
+2. Bisection inside each output's first changed bracket until it is 1 mV
+   wide. The trip is the changed end, the highest VDDT at which that output
+   was seen changed. A point asked for twice is simulated once.
+
+A change that reverts before 0.8 of VDD is still seen as long as it holds at
+one point of the scan. A window narrower than the step that falls between two
+points is not. The finder's tests in ``tests/test_trips.py`` cover both kinds
+of window, a change at the first point below VDD, an output that never
+changes and brackets given in either order.
+
+The points run at ``reltol=1e-5``. Against the bench's usual ``1e-6``, one
+point at equal supplies put the lag between the lines 0.3 ps off at two
+thirds of the cost, and ``1e-4`` put it 1.6 ps off.
+
+Hysteresis of the samplers
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Near a trip the sampler's D swings only to VDDT, and its master node charges
+slowly through the transmission gate against the Miller capacitance to m2 and
+mf. When CLK rises, the master has not resolved yet, and the slave opening
+onto it pulls m2 toward the level that the slave holds. So a sampler near its
+trip keeps whatever it stored. In the stand-in described below at VDDT =
+1.12 V (tt), with the offsets taken at the two stages' inputs, calibrate
+changed once the test edge was less than 10 to 20 ps ahead of the control
+edge when it started at its equal-supply level. Started changed, it stayed
+changed with the test edge up to 50 ps ahead. A first version of the bench
+started both samplers changed, and in a one-off tt run of that version the
+extracted outputs stayed changed up to 1.1175 V (calibrate) and 1.1062 V
+(detect). That is about where a detector that has tripped clears again as
+VDDT rises, some 38 mV and 22 mV above the trips below. The trips that the
+bench reports are those of a falling VDDT.
+
+Hand estimate
+~~~~~~~~~~~~~
+
+The estimate works from single stages and the samplers' offsets in place, and
+the bench runs it on the extracted slices at each corner:
+
+- One deck holds a chain of four odds_delay_1 on VDD and, for every VDDT of
+  the scan, a chain of four odds_tdelay_1. One clock edge drives all chains.
+  The first stage of each chain gives the delay of a first stage from the
+  clock, the third gives the delay inside a line (driven by a stage of its
+  own kind and loaded by the next one), and the second gives the in-line
+  slew. Delays run from 50 % to 50 % of each net's own swing, so VDDT / 2 on
+  the experimental line.
+- The two-stage stand-in has one odds_delay_1 and one odds_tdelay_1, each
+  driven by a ramp with its line's in-line slew and swing. The first drives
+  calibrate's CLK and detect's D, the second detect's CLK and calibrate's D,
+  as in the block. Both samplers start at their equal-supply levels. At each
+  VDDT of the scan, the offset of the test ramp behind the control ramp at
+  which each output changes is bisected to 1 ps, and each search starts
+  around the offset extrapolated from the two VDDT above.
+
+With d and d_T the in-line delays and d_1 and d_T1 the first-stage delays,
+the test edge reaches the input of the last test stage ahead of the control
+edge by
+
+    lead = d_T1 + (N - 4) d_T - d_1 - (N - 2) d
+
+which is negative at equal supplies (-96.9 ps at tt for N = 8) and grows as
+VDDT falls. An output changes where the lead reaches its sampler's offset.
+Between the points of the scan the difference is taken as straight. The bench
+predicts both trips for N = 6, 8, 12 and 16 from the same tables and compares
+N = 8 with the extracted trips. The rows ``trip_hand_estimate`` (every trip
+within 10 mV) and ``trip_hand_order`` (the same output first) in
+``signoff/odds.toml`` hold the comparison at every corner. The tables are
+written to ``hand_estimate.txt`` in the bench's run folder.
+
+==========================  ===================================================
+Figure                      Meaning
+==========================  ===================================================
+calibrate_trip_ratio        VDDT / VDD at calibrate's first change, extracted
+detect_trip_ratio           the same for detect
+\*_trip_ratio_schematic     the same two on the schematic
+trip_shift_mv               the larger of the two extracted minus schematic
+                            trip voltages, by size
+calibrate_shift_mv,         each of the two, with its sign
+detect_shift_mv
+detect_first                1 when detect changes at a higher VDDT than
+                            calibrate, extracted
+hand_error_mv               larger difference between the estimate and the
+                            extracted trips, N = 8
+hand_order_agrees           1 when the estimate changes the same output first
+hand_agrees                 1 when both of the above hold
+\*_hand_ratio_nN            the estimate's trips for N = 6, 8, 12 and 16
+calibrate_offset_ps,        the stand-in's offsets at VDDT = VDD
+detect_offset_ps
+equal_lead_ps               the lead at equal supplies, N = 8
+points_extracted,           transients of each sweep
+points_schematic
+core_minutes_\*             processor time of each part, and of all
+==========================  ===================================================
+
+A failed simulation, a missing or garbled measurement, an output that never
+changes and a stand-in whose sampler does not change within 600 ps either way
+all make the bench exit with 1 and print no figure. An estimate for N other
+than 8 that has no trip in the range is reported on stderr.

@@ -203,9 +203,9 @@ Release 2 review
 
 Before Release 2 the changed plan was read once more, against a stand-in
 detector built from the extracted Release 1 cells. Four cases held. R2-1 is
-covered since the detector was assembled. The parts that the other three
-concern are not built yet, so each rule stands here and on the part's row of
-``signoff/pending``.
+covered since the detector was assembled, and R2-2 since its sweep bench
+landed. The parts that the other two concern are not built yet, so each rule
+stands here and on the part's row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,17 @@ concern are not built yet, so each rule stands here and on the part's row of
        (odds_delay_1 and odds_tdelay_1 driving CLK and D as in the block,
        VDDT as a parameter). The estimate uses both offsets, expects detect
        first, and checks each trip to 10 mV and the order.
-     - Release 2 (bench detector_sweep; row ``plan:bench:detector_sweep``).
+     - Bench detector_sweep runs the stand-in and the single-stage delays on
+       the extracted slices at every VDDT of its scan and predicts N = 8 from
+       them. At tt the estimate is within 1.2 mV of the extracted trips and at
+       ss within 1.3 mV, with detect first in both, as the extracted detector
+       has it. Spec rows trip_hand_estimate and trip_hand_order in
+       ``signoff/odds.toml`` hold the comparison at every corner, and
+       ``tests/test_detector_sweep.py`` fails it with the order swapped or the
+       ratio inverted to VDD / VDDT. The samplers keep their stored level over
+       a window of some tens of ps near a trip, so the stand-in and the sweep
+       both start them at their equal-supply levels (benches document,
+       section "Detector sweep").
    * - R2-3
      - Thirty mismatch samples, each swept like the nominal run, cost about
        32 core-minutes on the extracted netlist alone.

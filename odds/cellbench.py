@@ -100,7 +100,8 @@ def edges(levels, vdd, ramp):
 class Bench:
     """Runs decks in one folder, one at a time, on the given models and netlist, and counts them."""
 
-    def __init__(self, header, netlist, vdd, folder, pdk_root=None, slew_ns=SLEW_NS, load_pf=LOAD_PF, corner=None):
+    def __init__(self, header, netlist, vdd, folder, pdk_root=None, slew_ns=SLEW_NS, load_pf=LOAD_PF, corner=None,
+                 tolerances=TOLERANCES):
         if not os.path.isfile(header):
             raise BenchError(f"no model header {header}")
         self.header, self.netlist = os.path.abspath(header), os.path.abspath(netlist)
@@ -109,6 +110,7 @@ class Bench:
         self.slew_ns, self.load_pf = slew_ns, load_pf
         self.ramp = ramp_ns(slew_ns) * 1e-9
         self.transients = 0
+        self.tolerances = tolerances
         self.pdk_root = pdk_root
         # name, process and temp of the corner, for decks that write their own model lines
         self.corner = dict(corner or {}, vdd=vdd)
@@ -135,7 +137,7 @@ class Bench:
         """Run one deck and return (its path, the text of its log)."""
         deck = os.path.join(self.folder, name + ".sp")
         text = [f"* {title}", f".include '{self.header}'", f".include '{self.netlist}'",
-                f".option {solver} {TOLERANCES}", f"vdd vdd 0 {self.vdd}", "vss vss 0 0", *lines, ".end"]
+                f".option {solver} {self.tolerances}", f"vdd vdd 0 {self.vdd}", "vss vss 0 0", *lines, ".end"]
         with open(deck, "w") as handle:
             handle.write("\n".join(text) + "\n")
         log = ngspice.run(deck, self.folder)

@@ -11,10 +11,12 @@ cells are drawn, characterised at tt and ss and placed in the routed block, and
 every check of `signoff run` passes for them. Release 2 (the droop detector, the
 phase divider, the programmable delay and more cells) is under way. Its first
 parts are the fill slice odds_fill_1 and the droop detector odds_detector_8,
-which is drawn, passes signoff's drawn checks and reads correctly at equal
-supplies at tt and ss (bench `detector_equal`). Its Liberty, Verilog and droop
-sweep are not built yet. The run ends in `SIGNOFF OPEN` rather than
-`SIGNOFF PASS` because the rest of Release 2 is still open.
+which is drawn, passes signoff's drawn checks, reads correctly at equal
+supplies at tt and ss (bench `detector_equal`) and trips as VDDT droops (bench
+`detector_sweep`: detect at 0.904 and calibrate at 0.899 of VDD at tt,
+extracted). Its Liberty and Verilog are not built yet. The run ends in
+`SIGNOFF OPEN` rather than `SIGNOFF PASS` because the rest of Release 2 is
+still open.
 
 | Cell | Function | Size | Pins |
 |---|---|---|---|
@@ -118,7 +120,7 @@ OpenROAD-flow-scripts design.
 | lef/ | LEF abstracts, written by `odds/lef.py` from the drawn layout |
 | lib/ | Liberty at tt and ss, written by `odds/characterise.py` |
 | verilog/ | Verilog models with specify delays, written by `odds/verilog.py` from the tt Liberty |
-| benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1), `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1) and `detector_equal` (the detector at equal supplies) |
+| benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1), `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1), `detector_equal` (the detector at equal supplies) and `detector_sweep` (its trips under a falling VDDT, with the hand estimate) |
 | block/ | the OpenROAD-flow-scripts block that signoff's routed check reads |
 | klayout/ | the autorun macro of the PCell library |
 | signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
