@@ -88,6 +88,11 @@ def inner_nets(netlist):
 
 
 # deck
+def stored_levels(state):
+    """{net: share of VDD} of a slave latch that stores Q state, "low" or "high"."""
+    return {net: level if state == "high" else 1 - level for net, level in STORED_HIGH.items()}
+
+
 def deck_lines(bench, nets, state):
     """The deck below the supplies, with the samplers storing Q `state` ("low" or "high").
 
@@ -103,9 +108,8 @@ def deck_lines(bench, nets, state):
     after = f"rise=1 td={last - ramp / 2:.6g}"
     middle = vdd * cellbench.MID
 
-    stored = {net: level if state == "high" else 1 - level for net, level in STORED_HIGH.items()}
     conditions = [f"v({nets[f'{sampler}.{net}']})={level * vdd:.6g}" for sampler in SAMPLERS
-                  for net, level in stored.items()]
+                  for net, level in stored_levels(state).items()]
     return [
         f"vvddt vddt 0 {vdd}",
         f"vclk clk 0 {cellbench.edges(clock, vdd, ramp)}",

@@ -22,6 +22,9 @@ KEPT = 2
 STEP_PS = 20
 LOAD_FF = equal.LOAD_FF
 
+# what each sampler stores at equal supplies
+EQUAL_STATES = {f"x{output}": "high" if high else "low" for output, high in trips.EQUAL_SUPPLIES.items()}
+
 # A point at reltol 1e-4 put the lag at equal supplies 1.6 ps off the 1e-6 run, and 1e-5 put it
 # 0.3 ps off at two thirds of the cost of 1e-6.
 TOLERANCES = "reltol=1e-5"
@@ -64,13 +67,9 @@ class Sweep:
         # Both samplers start where a falling VDDT finds them, at their levels at equal supplies.
         # Near its trip a sampler's master resolves slowly, and the slave opening onto it pulls
         # it towards the level it held, so a sampler started changed keeps that level some tens
-        # of ps of lead longer.
-        stored = {"xcalibrate": "high", "xdetect": "low"}
-        conditions = []
-        for sampler, state in stored.items():
-            for net, level in equal.STORED_HIGH.items():
-                level = level if state == "high" else 1 - level
-                conditions.append(f"v({self.nets[f'{sampler}.{net}']})={level * vdd:.6g}")
+        # of ps of lag longer.
+        conditions = [f"v({self.nets[f'{sampler}.{net}']})={level * vdd:.6g}" for sampler, state in EQUAL_STATES.items()
+                      for net, level in equal.stored_levels(state).items()]
 
         lines = [
             f"vvddt vddt 0 {vddt:.7g}",
@@ -200,11 +199,8 @@ def standin_lines(bench, vddt, slews, offsets):
             f"xcalibrate{number} ce{number} te{number} cal{number} calqn{number} vdd vss odds_sample_1",
             f"xdetect{number} te{number} ce{number} det{number} detqn{number} vdd vss odds_sample_1",
         ]
-        # the samplers hold their levels at equal supplies
-        for sampler, state in (("xcalibrate", "high"), ("xdetect", "low")):
-            for net, level in equal.STORED_HIGH.items():
-                level = level if state == "high" else 1 - level
-                conditions.append(f"v({sampler}{number}.{net})={level * vdd:.6g}")
+        conditions += [f"v({sampler}{number}.{net})={level * vdd:.6g}" for sampler, state in EQUAL_STATES.items()
+                       for net, level in equal.stored_levels(state).items()]
     lines += [".ic " + " ".join(conditions), f".tran {STEP_PS}p {STANDIN_READ_S:.6g}"]
     for number in range(len(offsets)):
         lines += [f".meas tran calibrate{number} find v(cal{number}) at={STANDIN_READ_S:.6g}",
@@ -349,10 +345,10 @@ def report(found, vdd):
             lines.append((f"{output}_hand_ratio_n{count}", f"{predicted[output] / vdd:.5f}"))
 
     top = found["offsets"][0]
-    lead = trips.line_lead(found["stages"][0], CONTROL_STAGES)
+    lag = trips.line_lag(found["stages"][0], CONTROL_STAGES)
     lines.append(("calibrate_offset_ps", f"{top.calibrate * 1e12:.1f}"))
     lines.append(("detect_offset_ps", f"{top.detect * 1e12:.1f}"))
-    lines.append(("equal_lead_ps", f"{lead * 1e12:.1f}"))
+    lines.append(("equal_lag_ps", f"{lag * 1e12:.1f}"))
     for name in ("points_extracted", "points_schematic"):
         lines.append((name, str(found[name])))
     for name in ("core_minutes_extracted", "core_minutes_schematic", "core_minutes_estimate"):

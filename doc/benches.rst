@@ -342,13 +342,14 @@ the bench runs it on the extracted slices at each corner:
   around the offset extrapolated from the two VDDT above.
 
 With d and d_T the in-line delays and d_1 and d_T1 the first-stage delays,
-the test edge reaches the input of the last test stage ahead of the control
-edge by
+the test edge reaches the input of the last test stage after the control
+edge reaches the last control stage by
 
-    lead = d_T1 + (N - 4) d_T - d_1 - (N - 2) d
+    lag = d_T1 + (N - 4) d_T - d_1 - (N - 2) d
 
-which is negative at equal supplies (-96.9 ps at tt for N = 8) and grows as
-VDDT falls. An output changes where the lead reaches its sampler's offset.
+The lag is negative at equal supplies (-96.9 ps at tt for N = 8, the test
+edge ahead) and grows as VDDT falls. An output changes where the lag reaches
+its sampler's offset.
 Between the points of the scan the difference is taken as straight. The bench
 predicts both trips for N = 6, 8, 12 and 16 from the same tables and compares
 N = 8 with the extracted trips. The rows ``trip_hand_estimate`` (every trip
@@ -375,7 +376,7 @@ hand_agrees                 1 when both of the above hold
 \*_hand_ratio_nN            the estimate's trips for N = 6, 8, 12 and 16
 calibrate_offset_ps,        the stand-in's offsets at VDDT = VDD
 detect_offset_ps
-equal_lead_ps               the lead at equal supplies, N = 8
+equal_lag_ps                the lag at equal supplies, N = 8
 points_extracted,           transients of each sweep
 points_schematic
 core_minutes_\*             processor time of each part, and of all

@@ -123,7 +123,7 @@ class Offsets:
     detect: float
 
 
-def line_lead(stages, count):
+def line_lag(stages, count):
     """Test edge minus control edge, in s, at the inputs of the last stages of lines of count and count - 2 stages."""
     control = stages.control_first + (count - 2) * stages.control
     test = stages.test_first + (count - 4) * stages.test
@@ -133,7 +133,7 @@ def line_lead(stages, count):
 def predict(stages, offsets, count):
     """{output: VDDT at its first change} of a detector with count control stages.
 
-    An output changes where the lead of the test line reaches its sampler's offset in place.
+    An output changes where the lag of the test line reaches its sampler's offset in place.
     Between the points of the tables the margin is taken as straight, and the first point
     from the top where an output has changed gives the trip.
     """
@@ -147,7 +147,7 @@ def predict(stages, offsets, count):
     table = {round(entry.vddt, DIGITS): entry for entry in offsets}
     trips = {}
     for output in OUTPUTS:
-        margins = [line_lead(by_voltage[vddt], count) - getattr(table[vddt], output) for vddt in rows]
+        margins = [line_lag(by_voltage[vddt], count) - getattr(table[vddt], output) for vddt in rows]
         if margins[0] >= 0:
             raise TripError(f"{output} of {count} stages has already changed at VDDT = {rows[0]:g} V")
         for (upper, lower), (above, below) in zip(zip(rows, rows[1:]), zip(margins, margins[1:])):

@@ -118,7 +118,7 @@ def linear_tables(test_slope, calibrate=10e-12, detect=0.0, offset_slope=0.0):
 
 
 def test_prediction_by_hand():
-    # N = 8: the lead is 4 d_T - 6 d = 2 ps/mV times (VDD - V) - 100 ps, which meets calibrate's
+    # N = 8: the lag is 4 d_T - 6 d = 2 ps/mV times (VDD - V) - 100 ps, which meets calibrate's
     # 10 ps at 55 mV below VDD and detect's 0 ps at 50 mV
     stage_rows, offset_rows = linear_tables(0.5e-9)
     found = trips.predict(stage_rows, offset_rows, 8)
@@ -132,7 +132,7 @@ def test_prediction_by_hand():
 def test_prediction_with_offsets_that_move():
     stage_rows, offset_rows = linear_tables(0.5e-9, offset_slope=0.5e-9)
     found = trips.predict(stage_rows, offset_rows, 8)
-    # 2 ps/mV of lead against 0.5 ps/mV of offset close detect's 100 ps at 2.5 ps/mV
+    # 2 ps/mV of lag against 0.5 ps/mV of offset close detect's 100 ps at 2.5 ps/mV
     assert found["detect"] == pytest.approx(VDD - 0.040, abs=1e-6)
     assert found["calibrate"] == pytest.approx(VDD - 0.044, abs=1e-6)
 
