@@ -32,10 +32,10 @@ TOLERANCES = "reltol=1e-5"
 # line lengths of the hand estimate; the bench's own is compared
 LENGTHS = (6, 8, 12, 16)
 
-# two-stage stand-in: the control input switches at STANDIN_EDGE_S, the test input at the offset
-# after it, and both outputs are read at STANDIN_READ_S
+# two-stage stand-in: the earlier input ramp is centred at STANDIN_EDGE_S, the test input at the
+# offset after the control input, and both outputs are read STANDIN_SETTLE_S after the later one
 STANDIN_EDGE_S = 0.3e-9
-STANDIN_READ_S = 1.3e-9
+STANDIN_SETTLE_S = 1.0e-9
 OFFSET_SPAN_S = 600e-12
 OFFSET_RESOLUTION_S = 1e-12
 # The first search starts OFFSET_FIRST_S either side of zero. Each later one starts OFFSET_NEXT_S
@@ -78,7 +78,7 @@ class Sweep:
             f"ccal cal 0 {LOAD_FF}f",
             f"cdet det 0 {LOAD_FF}f",
             ".ic " + " ".join(conditions),
-            f".tran {STEP_PS}p {reads[-1]:.6g}",
+            f".tran {STEP_PS}p {reads[-1] + STEP_PS * 1e-12:.6g}",
         ]
         for number, read in enumerate(reads):
             lines += [f".meas tran calibrate{number} find v(cal) at={read:.6g}",
@@ -188,12 +188,14 @@ def standin_lines(bench, vddt, slews, offsets):
     and detect's CLK and calibrate's D, from ramps with the in-line slews of their lines."""
     vdd = bench.vdd
     control_ramp, test_ramp = (cellbench.ramp_ns(slew * 1e9) * 1e-9 for slew in slews)
+    control = STANDIN_EDGE_S + max(0.0, -min(offsets))
+    read = control + max(0.0, max(offsets)) + STANDIN_SETTLE_S
     lines = [f"vvddt vddt 0 {vddt:.7g}",
-             f"vci ci 0 {cellbench.edges([(STANDIN_EDGE_S, True)], vdd, control_ramp)}"]
+             f"vci ci 0 {cellbench.edges([(control, True)], vdd, control_ramp)}"]
     conditions = []
     for number, offset in enumerate(offsets):
         lines += [
-            f"vti{number} ti{number} 0 {cellbench.edges([(STANDIN_EDGE_S + offset, True)], vddt, test_ramp)}",
+            f"vti{number} ti{number} 0 {cellbench.edges([(control + offset, True)], vddt, test_ramp)}",
             f"xc{number} ci ce{number} vdd vss odds_delay_1",
             f"xt{number} ti{number} te{number} vdd vss vddt odds_tdelay_1",
             f"xcalibrate{number} ce{number} te{number} cal{number} calqn{number} vdd vss odds_sample_1",
@@ -201,10 +203,10 @@ def standin_lines(bench, vddt, slews, offsets):
         ]
         conditions += [f"v({sampler}{number}.{net})={level * vdd:.6g}" for sampler, state in EQUAL_STATES.items()
                        for net, level in equal.stored_levels(state).items()]
-    lines += [".ic " + " ".join(conditions), f".tran {STEP_PS}p {STANDIN_READ_S:.6g}"]
+    lines += [".ic " + " ".join(conditions), f".tran {STEP_PS}p {read + STEP_PS * 1e-12:.6g}"]
     for number in range(len(offsets)):
-        lines += [f".meas tran calibrate{number} find v(cal{number}) at={STANDIN_READ_S:.6g}",
-                  f".meas tran detect{number} find v(det{number}) at={STANDIN_READ_S:.6g}"]
+        lines += [f".meas tran calibrate{number} find v(cal{number}) at={read:.6g}",
+                  f".meas tran detect{number} find v(det{number}) at={read:.6g}"]
     return lines
 
 

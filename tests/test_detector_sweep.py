@@ -37,7 +37,7 @@ def test_point_deck_starts_from_equal_supplies_and_reads_the_last_two_edges(benc
     reads = [line for line in lines if line.startswith(".meas")]
     assert reads == [".meas tran calibrate0 find v(cal) at=5.5e-09", ".meas tran detect0 find v(det) at=5.5e-09",
                      ".meas tran calibrate1 find v(cal) at=8e-09", ".meas tran detect1 find v(det) at=8e-09"]
-    assert ".tran 20p 8e-09" in lines
+    assert ".tran 20p 8.02e-09" in lines
 
 
 def test_probe_of_a_log(bench, monkeypatch):
@@ -130,6 +130,22 @@ def test_an_offset_out_of_reach_fails():
         bench_module.offsets(FakeStandIn({"calibrate": 1e-9, "detect": 0.0}), {"calibrate": 0.0, "detect": 0.0}, 6e-12)
     with pytest.raises(BenchError, match="detect of the stand-in at VDDT = 1.1 V has changed"):
         bench_module.offsets(FakeStandIn({"calibrate": 0.0, "detect": -1e-9}), {"calibrate": 0.0, "detect": 0.0}, 6e-12)
+
+
+@pytest.mark.parametrize("offsets", [[-0.55e-9, 0.0], [0.0, 0.55e-9], [-0.12e-9, 0.02e-9]])
+def test_standin_ramps_start_after_zero_and_are_read_after_the_later_edge(bench, offsets):
+    lines = bench_module.standin_lines(bench, 1.1, (20e-12, 23e-12), offsets)
+    times = []
+    for line in lines:
+        if " pwl(" in line:
+            values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+            times += [values[2], values[4]]
+    control = bench_module.STANDIN_EDGE_S + max(0.0, -min(offsets))
+    assert min(times) > 0.25e-9
+    read = float(next(line for line in lines if line.startswith(".meas")).split("at=")[1])
+    assert read == pytest.approx(control + max(0.0, max(offsets)) + bench_module.STANDIN_SETTLE_S, abs=1e-15)
+    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2])
+    assert stop > read
 
 
 def test_standin_reads_both_samplers_of_a_log(bench, monkeypatch):
