@@ -93,6 +93,25 @@ def stored_levels(state):
     return {net: level if state == "high" else 1 - level for net, level in STORED_HIGH.items()}
 
 
+def rising_edges(count=RISING_EDGES):
+    """(midpoints of the rising clock edges, every edge as (midpoint, rising)) of a 400 MHz clock
+    that stays high after its last rise."""
+    rises = [FIRST_EDGE_S + number * PERIOD_S for number in range(count)]
+    return rises, sorted([(rise, True) for rise in rises] + [(rise + PERIOD_S / 2, False) for rise in rises[:-1]])
+
+
+def harness(bench, vddt, clock, conditions):
+    """The detector with its test supply, clock, loads on CAL and DET, and the samplers' stored levels."""
+    return [
+        f"vvddt vddt 0 {vddt:.7g}",
+        f"vclk clk 0 {cellbench.edges(clock, bench.vdd, bench.ramp)}",
+        bench.instance(DETECTOR, {"CLK": "clk", "CAL": "cal", "DET": "det", "VDDT": "vddt"}),
+        f"ccal cal 0 {LOAD_FF}f",
+        f"cdet det 0 {LOAD_FF}f",
+        ".ic " + " ".join(conditions),
+    ]
+
+
 def deck_lines(bench, nets, state):
     """The deck below the supplies, with the samplers storing Q `state` ("low" or "high").
 
@@ -101,8 +120,7 @@ def deck_lines(bench, nets, state):
     the edge before captured.
     """
     vdd, ramp = bench.vdd, bench.ramp
-    rises = [FIRST_EDGE_S + number * PERIOD_S for number in range(RISING_EDGES)]
-    clock = sorted([(rise, True) for rise in rises] + [(rise + PERIOD_S / 2, False) for rise in rises[:-1]])
+    rises, clock = rising_edges()
     last = rises[-1]
     stop = last + PERIOD_S / 2
     after = f"rise=1 td={last - ramp / 2:.6g}"
@@ -110,13 +128,7 @@ def deck_lines(bench, nets, state):
 
     conditions = [f"v({nets[f'{sampler}.{net}']})={level * vdd:.6g}" for sampler in SAMPLERS
                   for net, level in stored_levels(state).items()]
-    return [
-        f"vvddt vddt 0 {vdd}",
-        f"vclk clk 0 {cellbench.edges(clock, vdd, ramp)}",
-        bench.instance(DETECTOR, {"CLK": "clk", "CAL": "cal", "DET": "det", "VDDT": "vddt"}),
-        f"ccal cal 0 {LOAD_FF}f",
-        f"cdet det 0 {LOAD_FF}f",
-        ".ic " + " ".join(conditions),
+    return harness(bench, vdd, clock, conditions) + [
         f".tran {cellbench.STEP_PS}p {stop:.6g}",
         f".meas tran calibrate find v(cal) at={last:.6g}",
         f".meas tran detect find v(det) at={last:.6g}",

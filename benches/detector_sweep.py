@@ -15,8 +15,6 @@ SCHEMATICS = ("odds_detector_8", "odds_delay_1", "odds_tdelay_1", "odds_sample_1
 
 # Every point runs four rising edges at 400 MHz. The first edge's capture is discarded, and
 # those of the second and third are read at the 50 % point of the next rising edge.
-PERIOD_S = equal.PERIOD_S
-FIRST_EDGE_S = equal.FIRST_EDGE_S
 RISING_EDGES = 4
 KEPT = 2
 STEP_PS = 20
@@ -58,10 +56,8 @@ class Sweep:
         self.nets = equal.inner_nets(bench.netlist)
 
     def lines(self, vddt):
-        bench = self.bench
-        vdd, ramp = bench.vdd, bench.ramp
-        rises = [FIRST_EDGE_S + number * PERIOD_S for number in range(RISING_EDGES)]
-        clock = sorted([(rise, True) for rise in rises] + [(rise + PERIOD_S / 2, False) for rise in rises[:-1]])
+        vdd = self.bench.vdd
+        rises, clock = equal.rising_edges(RISING_EDGES)
         reads = rises[-KEPT:]
 
         # Both samplers start where a falling VDDT finds them, at their levels at equal supplies.
@@ -71,15 +67,8 @@ class Sweep:
         conditions = [f"v({self.nets[f'{sampler}.{net}']})={level * vdd:.6g}" for sampler, state in EQUAL_STATES.items()
                       for net, level in equal.stored_levels(state).items()]
 
-        lines = [
-            f"vvddt vddt 0 {vddt:.7g}",
-            f"vclk clk 0 {cellbench.edges(clock, vdd, ramp)}",
-            bench.instance(DETECTOR, {"CLK": "clk", "CAL": "cal", "DET": "det", "VDDT": "vddt"}),
-            f"ccal cal 0 {LOAD_FF}f",
-            f"cdet det 0 {LOAD_FF}f",
-            ".ic " + " ".join(conditions),
-            f".tran {STEP_PS}p {reads[-1] + STEP_PS * 1e-12:.6g}",
-        ]
+        lines = equal.harness(self.bench, vddt, clock, conditions)
+        lines.append(f".tran {STEP_PS}p {reads[-1] + STEP_PS * 1e-12:.6g}")
         for number, read in enumerate(reads):
             lines += [f".meas tran calibrate{number} find v(cal) at={read:.6g}",
                       f".meas tran detect{number} find v(det) at={read:.6g}"]
