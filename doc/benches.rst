@@ -382,6 +382,34 @@ points_schematic
 core_minutes_\*             processor time of each part, and of all
 ==========================  ===================================================
 
+``signoff run`` in the CI run of 4bb1571 (8 cores) printed, besides the
+trips and estimates that the detector document lists:
+
+==========================  ==========  ==========
+Figure                      tt          ss
+==========================  ==========  ==========
+trip_shift_mv               26.9        22.1
+calibrate_shift_mv          26.9        22.1
+detect_shift_mv             -12.5       -9.8
+hand_error_mv               1.2         1.0
+hand_order_agrees           1           1
+calibrate_offset_ps         16.6        27.2
+detect_offset_ps            10.9        17.2
+equal_lag_ps                -96.9       -156.1
+points_extracted            18          17
+points_schematic            19          18
+core_minutes_extracted      1.193       1.037
+core_minutes_schematic      1.358       1.177
+core_minutes_estimate       1.541       1.377
+core_minutes                4.094       3.591
+==========================  ==========  ==========
+
+trip_shift misses its stretch bound of 25 mV at tt. The estimate, which has
+the slices' parasitics but not the block's wiring, agrees with the extracted
+detector to about a millivolt, so the shift from the schematic comes from
+inside the slices. Calibrate moves the most because its master resolves
+slowly near the trip, as described under the hysteresis above.
+
 A failed simulation, a missing or garbled measurement, an output that never
 changes and a stand-in whose sampler does not change within 600 ps either way
 all make the bench exit with 1 and print no figure. An estimate for N other

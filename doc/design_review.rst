@@ -246,7 +246,7 @@ stands here and on the part's row of ``signoff/pending``.
      - Bench detector_sweep runs the stand-in and the single-stage delays on
        the extracted slices at every VDDT of its scan and predicts N = 8 from
        them. At tt the estimate is within 1.2 mV of the extracted trips and at
-       ss within 1.3 mV, with detect first in both, as the extracted detector
+       ss within 1.0 mV, with detect first in both, as the extracted detector
        has it. Spec rows trip_hand_estimate and trip_hand_order in
        ``signoff/odds.toml`` hold the comparison at every corner, and
        ``tests/test_detector_sweep.py`` fails it with the order swapped or the

@@ -148,21 +148,22 @@ As VDDT falls, the experimental line slows and its edge at the samplers moves
 from two stage delays ahead of the control edge toward it. Detect changes
 first, while the experimental edge is still a little ahead. Calibrate follows
 some 5 mV of VDDT lower. The bench's scan, bisection and hand estimate are
-described in the benches document (section "Detector sweep").
+described in the benches document (section "Detector sweep"). The bench
+printed these figures under ``signoff run`` in the CI run of 4bb1571.
 
 ======================  ==========  ==========  ==========  ==========
 VDDT / VDD at the trip  tt detect   tt cal.     ss detect   ss cal.
 ======================  ==========  ==========  ==========  ==========
 extracted               0.90365     0.89948     0.91193     0.90682
 schematic               0.91406     0.87708     0.92102     0.88636
-hand estimate, N = 8    0.90291     0.89849     0.91077     0.90600
+hand estimate, N = 8    0.90291     0.89849     0.91105     0.90600
 ======================  ==========  ==========  ==========  ==========
 
 At tt the extracted trips lie at 1.084 V (detect) and 1.079 V (calibrate),
 a droop of some 116 mV. The schematic puts calibrate 27 mV lower at tt and
 22 mV lower at ss, and detect 12 mV and 10 mV higher. The hand estimate is
 built from the extracted slices without the block's wiring and still lands
-within 1.3 mV of the extracted trips, so most of that shift comes from the
+within 1.2 mV of the extracted trips, so most of that shift comes from the
 parasitics inside the slices, not from the wiring between them. Calibrate is
 the more sensitive output. Its D swings only to VDDT, and near its trip its
 master has not resolved when the slave opens onto it.
@@ -174,9 +175,9 @@ a smaller droop:
 N               tt detect   tt cal.     ss detect   ss cal.
 ==============  ==========  ==========  ==========  ==========
 6               0.87595     0.87140     0.88571     0.88086
-8               0.90291     0.89849     0.91077     0.90600
-12              0.93265     0.92895     0.93862     0.93459
-16              0.94898     0.94623     0.95349     0.95038
+8               0.90291     0.89849     0.91105     0.90600
+12              0.93265     0.92895     0.93862     0.93473
+16              0.94898     0.94623     0.95357     0.95038
 ==============  ==========  ==========  ==========  ==========
 
 A detector that has tripped does not clear at the same VDDT. Each sampler
