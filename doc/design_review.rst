@@ -137,7 +137,12 @@ part it needs stands on ``signoff/pending``.
        14 min 12 s on 8 cores and 27 min 46 s under ``taskset -c 0,1`` on the
        same kind of machine: characterisation 34.5 / 28.8, the block 1.6 /
        2.0, ``signoff run`` 15.8 / 14.0 (detector_equal 0.7 / 0.6 of it, as
-       the bench printed), the tests 2.3 / 2.4.
+       the bench printed), the tests 2.3 / 2.4. In issue 15, which added bench
+       detector_sweep, a clean clone of ec421cb took 15 min 45 s on 8 cores
+       and 36 min 45 s under ``taskset -c 0,1``: characterisation 29.9 /
+       36.2, the block 1.9 / 2.2, ``signoff run`` 26.0 / 24.1 (detector_sweep
+       10.0 / 10.7 and detector_equal 0.7 / 0.7 of it, as the benches
+       printed), the tests 2.4 / 2.6.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
