@@ -117,6 +117,17 @@ def schematic_netlist(folder, cells_folder=None):
 
 
 # hand estimate: single stages
+def chain(prefix, cell, supplies, swing):
+    """(instances, measures) of four stages in a chain from clk, each net named prefix and its
+    number; the first three outputs are timed at half the swing and the second one's slew taken."""
+    lines = [f"x{prefix}{number} {'clk' if number == 1 else f'{prefix}{number - 1}'} {prefix}{number} {supplies} {cell}"
+             for number in range(1, 5)]
+    measures = [f".meas tran {prefix}{number} when v({prefix}{number})={swing / 2:.6g} rise=1" for number in (1, 2, 3)]
+    measures.append(f".meas tran {prefix}slew trig v({prefix}2) val={swing * cellbench.LOW:.6g} rise=1 "
+                    f"targ v({prefix}2) val={swing * cellbench.HIGH:.6g} rise=1")
+    return lines, measures
+
+
 def stage_lines(bench, voltages):
     """Chains of four stages, one on VDD and one per VDDT, all driven by one clock edge.
 
@@ -124,30 +135,18 @@ def stage_lines(bench, voltages):
     as a stage in the middle of a line, and the fourth is the in-line load.
     """
     vdd, ramp = bench.vdd, bench.ramp
-    lines = [f"vclk clk 0 {cellbench.edges([(STAGE_EDGE_S, True)], vdd, ramp)}"]
-    measures = []
-    for number in range(1, 5):
-        source = "clk" if number == 1 else f"c{number - 1}"
-        lines.append(f"xc{number} {source} c{number} vdd vss odds_delay_1")
-    measures += [f".meas tran c{number} when v(c{number})={vdd / 2:.6g} rise=1" for number in (1, 2, 3)]
-    measures.append(f".meas tran cslew trig v(c2) val={vdd * cellbench.LOW:.6g} rise=1 "
-                    f"targ v(c2) val={vdd * cellbench.HIGH:.6g} rise=1")
+    lines, measures = chain("c", "odds_delay_1", "vdd vss", vdd)
+    lines.insert(0, f"vclk clk 0 {cellbench.edges([(STAGE_EDGE_S, True)], vdd, ramp)}")
     for row, vddt in enumerate(voltages):
-        lines.append(f"vt{row} vt{row} 0 {vddt:.7g}")
-        for number in range(1, 5):
-            source = "clk" if number == 1 else f"t{row}_{number - 1}"
-            lines.append(f"xt{row}_{number} {source} t{row}_{number} vdd vss vt{row} odds_tdelay_1")
-        measures += [f".meas tran t{row}_{number} when v(t{row}_{number})={vddt / 2:.6g} rise=1" for number in (1, 2, 3)]
-        measures.append(f".meas tran t{row}_slew trig v(t{row}_2) val={vddt * cellbench.LOW:.6g} rise=1 "
-                        f"targ v(t{row}_2) val={vddt * cellbench.HIGH:.6g} rise=1")
+        instances, timed = chain(f"t{row}_", "odds_tdelay_1", f"vdd vss vt{row}", vddt)
+        lines += [f"vt{row} vt{row} 0 {vddt:.7g}", *instances]
+        measures += timed
     return lines + [f".tran 5p {STAGE_STOP_S:.6g}"] + measures
 
 
 def stage_names(voltages):
-    names = ["c1", "c2", "c3", "cslew"]
-    for row in range(len(voltages)):
-        names += [f"t{row}_1", f"t{row}_2", f"t{row}_3", f"t{row}_slew"]
-    return names
+    return [f"{prefix}{name}" for prefix in ["c"] + [f"t{row}_" for row in range(len(voltages))]
+            for name in ("1", "2", "3", "slew")]
 
 
 def stage_table(values, voltages, edge=STAGE_EDGE_S):
