@@ -72,12 +72,12 @@ build/extracted/.done: build/gds/.done build/cells/.done
 
 build/lib/.done: build/extracted/.done odds/characterise.py odds/sequential.py odds/constraint.py odds/ngspice.py \
 		odds/liberty.py odds/cells.py odds/lef.py odds/kit.py
-	$(call TIMED,characterise)$(PY) -m odds.characterise --netlists build/extracted --lef build/lef --out build/lib $(CELLS)
+	$(call TIMED,characterise)$(PY) -m odds.characterise --netlists build/extracted --lef build/lef --out build/lib $(CELLS) $(DETECTOR)
 	touch $@
 
 # Verilog and datasheets are written from the committed Liberty and LEF
 build/verilog/.done: $(VENV)/.done $(wildcard lib/*.lib) odds/verilog.py odds/liberty.py odds/cells.py
-	$(PY) -m odds.verilog --liberty lib/odds_tt_1p20V_25C.lib --out build/verilog $(CELLS)
+	$(PY) -m odds.verilog --liberty lib/odds_tt_1p20V_25C.lib --out build/verilog $(CELLS) $(DETECTOR)
 	touch $@
 
 build/datasheets/.done: $(VENV)/.done $(wildcard lib/*.lib lef/*.lef) odds/datasheet.py odds/liberty.py odds/cells.py

@@ -45,7 +45,7 @@ measures:
 Figure                        Measured as
 ============================  ==================================================
 cell_rise, cell_fall          input at 50 % to output at 50 %
-rise_transition, fall_...     output from 20 % to 80 %
+``*_transition``              output from 20 % to 80 %
 rise_power, fall_power        charge from VDD over the window times VDD, less the
                               VDD leakage over the window, and less the load's
                               C V^2 when the output rises
@@ -363,6 +363,82 @@ wall). The first run on its extracted netlist, together with the other four
 cells, took 15.4 core-minutes for the whole library at both corners with eight
 workers (117 s wall), where the other four cells alone had taken 8.6 with three
 workers, so odds_tff_1 costs about 7 core-minutes on either netlist.
+
+Droop detector
+--------------
+
+odds_detector_8 goes into Release 3's block as a macro, so it needs a Liberty
+and a Verilog model like any cell. We model it at equal supplies, where every
+rising clock makes calibrate take 1 and detect take 0. A droop is what the
+detector exists to show, but no timing tool can see VDDT, so the trips stay
+with the benches (``detector_sweep``) and the model gives only the clock's
+arcs, energy and leakage. ``DetectorBench`` in ``odds/sequential.py`` is its
+bench, and its catalog entry in ``odds/cells.py`` names the next state as
+``1``:
+
+==========================  ==================================================
+Group                       Holds
+==========================  ==================================================
+``ff (IQ,IQN)``             ``next_state : "1"``, ``clocked_on : "CLK"``
+CAL                         ``function : "IQ"``; from CLK ``rising_edge``,
+                            ``cell_rise`` and ``rise_transition`` only
+DET                         ``function : "IQN"``; from CLK ``rising_edge``,
+                            ``cell_fall`` and ``fall_transition`` only
+CLK                         capacitance, and its own energy when
+                            ``CAL&!DET`` and when ``!CAL&DET``
+``pg_pin``                  VDD, VSS and VDDT, with VDDT at the corner's VDD
+==========================  ==================================================
+
+Neither sampler has a reset. We take as power-up state the one in which the
+first clock switches both outputs: calibrate stores 0 and detect stores 1, so
+CAL is low and DET high, which is Liberty's state 0 and the Verilog model's
+``initial`` value. signoff's logic and arcs checks start the block there with
+``start = {xcalibrate_s1 = "vdd", xdetect_s1 = "0"}`` in
+``signoff/odds.toml``, and our decks with an ``.ic`` on the slave latch of
+each sampler (s1, s2 and sf, as bench ``detector_equal`` sets them). After the
+first edge each output can only stay where it is, so CAL has no falling arc
+and DET no rising one. The Liberty writer takes an arc's edges from its
+``Timing`` and refuses a table of the other edge, or a power table that does
+not match the arc's edges.
+
+A block sits at a known place with known loads, so the detector is
+characterised on three slews by three loads (the kit's first, fourth and last
+points: 18.6 ps, 329 ps and 2.507 ns, and 1 fF, 64.8 fF and 300 fF), with
+templates of its own (``TIMING_DELAY_3x3ds1``, ``POWER_3x3ds1`` and
+``passive_POWER_3x1ds1``). One deck per grid point runs four clock edges,
+each slot 2.5 ns longer than its ramp (and 40 ns per pF longer where the
+outputs switch), because the lines carry every edge for several hundred ps
+after it reaches CLK.
+
+======  ===================  ===============================================
+Slot    Event                Gives
+======  ===================  ===============================================
+0       CLK rises            CAL rise and DET fall delay and slew, energy
+1, 3    CLK falls            CLK energy, falling
+2       CLK rises            CLK energy alone, rising, with CAL already high
+======  ===================  ===============================================
+
+Both outputs switch in slot 0, so each carries half of its energy, less the
+load's CV\ :sup:`2` on CAL. A rising clock with CAL low always switches the
+outputs, whose tables hold its energy, so CLK's ``rise_power`` when
+``!CAL&DET`` is zero. A falling clock moves the same lines and opens the same
+masters whatever the samplers store, so CLK's ``fall_power`` takes slots 1 and
+3 in both states. The falling clock with CAL low happens only before the first
+rising edge and is not simulated. The leakage walk holds the power-up state
+with the clock low and then visits ``CLK&CAL&!DET`` and ``!CLK&CAL&!DET``. A
+state with the clock high and CAL low cannot be reached from power-up, so it
+has no leakage entry. Every figure counts VDDT's current with VDD's.
+
+The Verilog model takes its specify delays at the kit's second slew and load
+(96.6 ps and 23.4 fF), the point of every other cell's specify block, by
+interpolation in the 3 by 3 tables.
+
+Run time
+~~~~~~~~
+
+Both corners of odds_detector_8 took 2.75 core-minutes with four workers
+(18 grid decks and two leakage walks), run on their own from the extracted
+netlist of the base build of this change.
 
 Run folders
 -----------

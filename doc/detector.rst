@@ -137,9 +137,37 @@ faults guard the generator and the assembler:
        first test stage
      - lvs of odds_detector_8, and spec row calibrate_equal
 
-Bench ``detector_sweep`` finds the trips as VDDT falls (next section). The
-model views of the detector (Liberty and Verilog) are not built yet, and stand
-on ``signoff/pending``.
+Bench ``detector_sweep`` finds the trips as VDDT falls (next section).
+
+Model views
+-----------
+
+For a timing tool the detector is a register clocked by CLK whose next state
+is always 1, with CAL as the state and DET as its inverse. That is what it does
+at equal supplies: every rising clock makes calibrate take 1 and detect take 0.
+A droop cannot be stated in Liberty or in a plain Verilog model, so the trips
+are the benches' business and the models hold only what a block needs to place
+and time the detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Holds
+   * - ``lib/odds_tt_1p20V_25C.lib``, ``lib/odds_ss_1p08V_125C.lib``
+     - CLK to CAL (rising) and CLK to DET (falling) over 3 by 3 slews and
+       loads, CLK's capacitance and energy, leakage, VDDT as a ``pg_pin``
+   * - ``verilog/odds_detector_8.v``
+     - ``IQ`` starts at 0 and takes 1 on every rising CLK; CAL is ``IQ`` and
+       DET its inverse
+   * - ``lef/odds_detector_8.lef``
+     - CLASS BLOCK, pins and obstructions
+
+Neither sampler has a reset, so the models start from the power-up state in
+which the first clock switches both outputs: CAL low and DET high. Both are
+characterised on the extracted netlist by ``odds/characterise.py``, and
+signoff's logic, liberty and arcs checks simulate them again. The
+characterisation document (section "Droop detector") gives the decks.
 
 Trips under a drooping VDDT
 ---------------------------

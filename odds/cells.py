@@ -19,7 +19,8 @@ class FlipFlop:
     inverted: str = "IQN"
     # Q at power-up; signoff's start must hold the slave's storage net to match
     power_up: int = 0
-    # Liberty next_state when it is not the data pin (a T flip-flop has no data pin)
+    # Liberty next_state when it is not the data pin: a T flip-flop takes its inverse, and the
+    # droop detector at equal supplies always takes 1
     next_state: str = ""
     # active-low asynchronous clear, if any
     clear: str = ""
@@ -41,6 +42,8 @@ class CellInfo:
     # related power pin of each signal pin that is not on VDD
     pin_power: dict = field(default_factory=dict)
     flipflop: FlipFlop = None
+    # a block of slices, characterised on the reduced grid of the Liberty writer
+    block: bool = False
 
     @property
     def signals(self):
@@ -96,6 +99,18 @@ CATALOG = {
               Arc("RN", "Q", "positive_unate", "clear"), Arc("RN", "QN", "negative_unate", "preset")),
         kit_equivalent="sg13g2_dfrbp_1",
         flipflop=FlipFlop(data="", next_state="IQN", clear="RN"),
+    ),
+    "odds_detector_8": CellInfo(
+        name="odds_detector_8",
+        description="Droop detector, N = 8: a control line of 8 odds_delay_1 and an experimental line of "
+                    "6 odds_tdelay_1 on VDDT, each clocking an odds_sample_1 that samples the other line. "
+                    "Modelled at equal supplies, where every rising CLK takes CAL to 1 and DET to 0.",
+        inputs=("CLK",),
+        outputs={"CAL": "IQ", "DET": "IQN"},
+        arcs=(Arc("CLK", "CAL", "non_unate", "rising_edge"), Arc("CLK", "DET", "non_unate", "rising_edge")),
+        supplies=("VDD", "VDDT"),
+        flipflop=FlipFlop(data="", next_state="1"),
+        block=True,
     ),
     "odds_endtap": CellInfo(
         name="odds_endtap",

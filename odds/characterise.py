@@ -339,6 +339,8 @@ def flipflop_bench(base, corner):
     if set(outputs) != {register.state, register.inverted}:
         raise CharacteriseError(f"{cell.name}: outputs {cell.outputs} are not {register.state} and {register.inverted}")
     ports = (cell.name, base["netlist"], base["ports"], corner, base["pdk_root"], cell.supplies, register.clock)
+    if not register.data and register.next_state == "1" and not register.clear:
+        return sequential.DetectorBench(*ports, None, outputs[register.state], outputs[register.inverted])
     if not register.data:
         if register.next_state != register.inverted or not register.clear:
             raise CharacteriseError(f"{cell.name}: a flip-flop without data must toggle ({register.next_state!r}) "
@@ -357,8 +359,11 @@ def flipflop_jobs(base, corner):
     stem = f"{base['cell'].name}_{corner['name']}"
     common = dict(base, corner=corner, bench=bench)
     jobs = [dict(common, part=("leakage",), weight=3, task=lambda folder: bench.leakage(folder, f"{stem}_leak"))]
-    for (i, slew), (j, load) in itertools.product(enumerate(lib.SLEWS_NS), enumerate(lib.LOADS_PF)):
-        jobs.append(dict(common, part=("grid", i, j), deck=f"{stem}_grid_{i}{j}.sp", text=bench.grid_deck(slew, load)))
+    for i, j in grid_points(base["cell"]):
+        jobs.append(dict(common, part=("grid", i, j), deck=f"{stem}_grid_{i}{j}.sp",
+                         text=bench.grid_deck(lib.SLEWS_NS[i], lib.LOADS_PF[j])))
+    if isinstance(bench, sequential.DetectorBench):
+        return jobs
     if isinstance(bench, sequential.ToggleBench):
         return jobs + toggle_jobs(bench, common, stem)
     light = lib.LOADS_PF[0]
@@ -400,6 +405,12 @@ def toggle_jobs(bench, common, stem):
     return jobs
 
 
+def grid_points(cell):
+    """(slew index, load index) of every grid point: the kit's grid, or the reduced one of a block."""
+    points = lib.BLOCK_POINTS if cell.block else range(len(lib.SLEWS_NS))
+    return list(itertools.product(points, points if cell.block else range(len(lib.LOADS_PF))))
+
+
 def pulse_width(found, kind):
     """The width of a high or low clock pulse that stores either level, or of a reset
     pulse (kind "clear") that clears with the clock at either level."""
@@ -416,7 +427,10 @@ class Measured:
         self.bench = bench = job["bench"]
         supply = {state: figures["supply"] for state, figures in self.leakage.items()}
         self.points = {}
-        for i, j in itertools.product(range(len(lib.SLEWS_NS)), range(len(lib.LOADS_PF))):
+        grid = grid_points(info(name))
+        self.slews = sorted({i for i, _ in grid})
+        self.loads = sorted({j for _, j in grid})
+        for i, j in grid:
             job, text = self.result("grid", i, j)
             values = ngspice.measures(text, bench.grid_measures(), job["deck"])
             self.points[(i, j)] = bench.grid_figures(values, lib.SLEWS_NS[i], lib.LOADS_PF[j], supply, job["deck"])
@@ -428,12 +442,12 @@ class Measured:
         return [(self.bench.when(state), self.leakage[state]["leakage"] * 1e12) for state in sorted(self.leakage)]
 
     def grid(self, *key):
-        values = tuple(tuple(self.points[(i, j)][key] for j in range(len(lib.LOADS_PF)))
-                       for i in range(len(lib.SLEWS_NS)))
-        return lib.Table(lib.SLEWS_NS, lib.LOADS_PF, values)
+        values = tuple(tuple(self.points[(i, j)][key] for j in self.loads) for i in self.slews)
+        return lib.Table(tuple(lib.SLEWS_NS[i] for i in self.slews), tuple(lib.LOADS_PF[j] for j in self.loads), values)
 
     def passive(self, *key):
-        return lib.Table(lib.SLEWS_NS, None, (tuple(self.points[(i, 0)][key] for i in range(len(lib.SLEWS_NS))),))
+        return lib.Table(tuple(lib.SLEWS_NS[i] for i in self.slews), None,
+                         (tuple(self.points[(i, self.loads[0])][key] for i in self.slews),))
 
     def capacitance(self, pin):
         points = self.points
@@ -454,6 +468,8 @@ def flipflop_cell(name, corner, lefs, results):
     area = lef_area(os.path.join(lefs, name + ".lef"), name)
     register = cell.flipflop
     measured = Measured(name, corner, results)
+    if isinstance(measured.bench, sequential.DetectorBench):
+        return detector_cell(cell, area, measured)
     if isinstance(measured.bench, sequential.ToggleBench):
         return toggle_cell(cell, area, measured)
     result, bench, grid, passive, capacitance = (measured.result, measured.bench, measured.grid, measured.passive,
@@ -541,6 +557,29 @@ def toggle_cell(cell, area, measured):
         out.timings.append(lib.Timing(register.clear, sense, tables, kind))
         out.power[register.clock] = {kind: grid(pin, kind) for kind in lib.POWER_TABLES}
         out.power[register.clear] = {kind: grid(pin, kind, register.clear) for kind in lib.POWER_TABLES}
+        output.pins.append(out)
+    return output
+
+
+def detector_cell(cell, area, measured):
+    """The Liberty cell of the droop detector at equal supplies: a register whose next state is 1,
+    with CAL as its state and DET as its inverse, so each output has the one edge that it makes."""
+    register, bench, grid = cell.flipflop, measured.bench, measured.grid
+    output = lib.Cell(cell.name, area, power_pins=power_pins(cell),
+                      register=lib.Register(register.state, register.inverted, register.clock, register.next_state))
+    output.leakage += measured.leakage_states()
+    clock = lib.Pin(register.clock, "input", **measured.capacitance(register.clock), max_transition=lib.SLEWS_NS[-1],
+                    related_power=cell.power_of(register.clock), clock=True,
+                    passive=[lib.Power({kind: measured.passive(register.clock, kind, when)
+                                        for kind in lib.POWER_TABLES}, when)
+                             for when in bench.passive_whens(register.clock)])
+    output.pins.append(clock)
+    for pin, edge in ((bench.output, "rise"), (bench.inverted, "fall")):
+        out = lib.Pin(pin, "output", function=cell.outputs[pin], max_capacitance=lib.LOADS_PF[-1],
+                      related_power=cell.power_of(pin))
+        tables = {kind: grid(pin, kind) for kind in (f"cell_{edge}", f"{edge}_transition")}
+        out.timings.append(lib.Timing(register.clock, "non_unate", tables, "rising_edge", edges=(edge,)))
+        out.power[register.clock] = {f"{edge}_power": grid(pin, f"{edge}_power")}
         output.pins.append(out)
     return output
 

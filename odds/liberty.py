@@ -14,6 +14,12 @@ CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
+# blocks of slices sit at known places with known loads, so they take three slews by three loads
+BLOCK_POINTS = (0, 3, 6)
+BLOCK_SLEWS_NS = tuple(SLEWS_NS[i] for i in BLOCK_POINTS)
+BLOCK_LOADS_PF = tuple(LOADS_PF[i] for i in BLOCK_POINTS)
+BLOCK_TEMPLATES = {DELAY_TEMPLATE: "TIMING_DELAY_3x3ds1", POWER_TEMPLATE: "POWER_3x3ds1",
+                   PASSIVE_TEMPLATE: "passive_POWER_3x1ds1"}
 CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_THRESHOLD_PCT = 50
@@ -92,6 +98,8 @@ class Timing:
     sense: str
     tables: dict
     kind: str = "combinational"
+    # output edges that the arc can make; a register with a constant next state makes one
+    edges: tuple = ("rise", "fall")
 
 
 @dataclass
@@ -168,7 +176,7 @@ def _index(values):
 def _table(lines, indent, name, template, table, what):
     table.check(what)
     pad = " " * indent
-    lines.append(f"{pad}{name} ({template}) {{")
+    lines.append(f"{pad}{name} ({_template(template, table)}) {{")
     lines.append(f"{pad}  index_1 ({_index(table.index_1)});")
     if table.index_2 is not None:
         lines.append(f"{pad}  index_2 ({_index(table.index_2)});")
@@ -251,7 +259,47 @@ def _header(library):
             f"    index_1 ({_index(SLEWS_NS)});",
             "  }",
         ]
+    if any(_on_block_grid(table) for table in _tables(library)):
+        delay, power, passive = (BLOCK_TEMPLATES[name] for name in (DELAY_TEMPLATE, POWER_TEMPLATE, PASSIVE_TEMPLATE))
+        lines += [
+            f"  lu_table_template ({delay}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_index(BLOCK_SLEWS_NS)});",
+            f"    index_2 ({_index(BLOCK_LOADS_PF)});",
+            "  }",
+            f"  power_lut_template ({power}) {{",
+            "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_index(BLOCK_SLEWS_NS)});",
+            f"    index_2 ({_index(BLOCK_LOADS_PF)});",
+            "  }",
+            f"  power_lut_template ({passive}) {{",
+            "    variable_1 : input_transition_time;",
+            f"    index_1 ({_index(BLOCK_SLEWS_NS)});",
+            "  }",
+        ]
     return [line for line in lines if line is not None]
+
+
+def _tables(library):
+    for cell in library.cells:
+        for pin in cell.pins:
+            for timing in pin.timings:
+                yield from timing.tables.values()
+            for tables in pin.power.values():
+                yield from tables.values()
+            for power in pin.passive:
+                yield from power.tables.values()
+
+
+def _on_block_grid(table):
+    return tuple(table.index_1) == BLOCK_SLEWS_NS
+
+
+def _template(name, table):
+    """The template of a table: the kit's grid, or the blocks' reduced one."""
+    return BLOCK_TEMPLATES.get(name, name) if _on_block_grid(table) else name
 
 
 def _extra_supplies(library):
@@ -322,7 +370,8 @@ def _pin(lines, cell, pin):
         lines.append(f'        related_pin : "{timing.related_pin}";')
         lines.append(f"        timing_sense : {timing.sense};")
         lines.append(f"        timing_type : {timing.kind};")
-        names = ASYNC_TABLES.get(timing.kind, TIMING_TABLES)
+        names = ASYNC_TABLES.get(timing.kind, tuple(name for name in TIMING_TABLES
+                                                     if any(edge in name for edge in timing.edges)))
         extra = set(timing.tables) - set(names)
         if extra:
             raise LibertyError(f"{what}: a {timing.kind} arc from {timing.related_pin} has {', '.join(sorted(extra))}")
@@ -332,18 +381,24 @@ def _pin(lines, cell, pin):
             _table(lines, 8, name, DELAY_TEMPLATE, timing.tables[name], f"{what} {name}")
         lines.append("      }")
     for related, tables in pin.power.items():
+        edges = {edge for timing in pin.timings if timing.related_pin == related for edge in timing.edges}
         _power(lines, [f'related_pin : "{related}";'], POWER_TEMPLATE, tables,
-               f"{what}: internal power from {related}")
+               f"{what}: internal power from {related}", edges or {"rise", "fall"})
     for power in pin.passive:
         _power(lines, [f'when : "{power.when}";'] if power.when else [], PASSIVE_TEMPLATE, power.tables,
                f"{what}: internal power when {power.when or 'always'}")
     lines.append("    }")
 
 
-def _power(lines, attributes, template, tables, what):
+def _power(lines, attributes, template, tables, what, edges=("rise", "fall")):
+    """One internal_power group; an output takes the tables of the edges that its arcs make."""
+    names = [name for name in POWER_TABLES if name.split("_")[0] in edges]
+    extra = set(tables) - set(names)
+    if extra:
+        raise LibertyError(f"{what} has {', '.join(sorted(extra))}, an edge that its arcs never make")
     lines.append("      internal_power () {")
     lines += [f"        {attribute}" for attribute in attributes]
-    for name in POWER_TABLES:
+    for name in names:
         if name not in tables:
             raise LibertyError(f"{what} has no {name} table")
         _table(lines, 8, name, template, tables[name], f"{what.split(':')[0]} {name}")

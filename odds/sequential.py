@@ -344,6 +344,9 @@ class Bench:
 
     # leakage states that state_steps visits
     STATES = 8
+    # the state before the first event of a grid point, and the quiet time of each of its slots
+    POWER_UP = (0, 0, 0)
+    QUIET_NS = 1.0
 
     @property
     def vdd(self):
@@ -379,6 +382,10 @@ class Bench:
 
     def instance(self):
         return f"xdut {' '.join(self.node(port) for port in self.ports)} {self.cell}"
+
+    def initial_conditions(self):
+        """Lines that set the power-up state of a transient; a cell whose first events set it needs none."""
+        return []
 
     def run(self, folder, stem, text):
         deck = os.path.join(folder, stem + ".sp")
@@ -434,9 +441,9 @@ class Bench:
     def grid_slots(self, slew, load):
         """[(start, length, pin, level, state after)] for one grid point, from grid_events."""
         edge = ramp(slew)
-        slots, now, state = [], START_NS, (0, 0, 0)
+        slots, now, state = [], START_NS, self.POWER_UP
         for role, level, switching in self.grid_events():
-            length = edge + 1.0 + (40.0 * load if switching else 0.0)
+            length = edge + self.QUIET_NS + (40.0 * load if switching else 0.0)
             state = self.next_state(state, role, level)
             slots.append((now, length, self.inputs[0] if role == "CLK" else self.inputs[1], level, state))
             now += length
@@ -467,6 +474,7 @@ class Bench:
             options or GRID_OPTIONS,
             *self.sources(stimulus),
             self.instance(),
+            *self.initial_conditions(),
             f"cout {out} 0 {load}p",
             f"coutn {outn} 0 {load}p",
             f".tran {PRINT_STEP_PS}p {stop:.6g}n 0 {max_step_ps}p",
@@ -574,6 +582,7 @@ class Bench:
             RUN_OPTIONS,
             *self.sources(stimulus),
             self.instance(),
+            *self.initial_conditions(),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -628,7 +637,7 @@ class Bench:
         return "\n".join(lines) + "\n"
 
     def when(self, state):
-        stored = state[2]
+        stored = state[-1]
         terms = [*zip(self.inputs, state), (self.output, stored), (self.inverted, 1 - stored)]
         return "&".join(pin if level else "!" + pin for pin, level in terms)
 
@@ -644,7 +653,7 @@ class Bench:
             name = f"{stem}_{''.join(map(str, state))}"
             log = self.run(folder, name, self.leakage_deck(state, self.nodesets(columns, when)))
             values = ngspice.measures(log, ("leakage", "supply", "level"), name)
-            if abs(values["level"] - self.vdd * state[2]) > SETTLED * self.vdd:
+            if abs(values["level"] - self.vdd * state[-1]) > SETTLED * self.vdd:
                 raise SequentialError(f"{name}: the operating point lost the state, "
                                       f"{self.output} is at {values['level']:.3f} V")
             found[state] = {"leakage": values["leakage"], "supply": values["supply"]}
@@ -796,6 +805,120 @@ class ToggleBench(Bench):
         return steps
 
 
+
+@dataclass
+class DetectorBench(Bench):
+    """The droop detector at equal supplies, as a register whose next state is always 1.
+
+    CAL is the state and DET its inverse. At power-up calibrate stores 0 and detect stores 1,
+    so the first rising clock makes CAL rise and DET fall, and every later clock only burns
+    energy in the lines and the samplers.
+    """
+
+    data: str = None
+    output: str = "CAL"
+    inverted: str = "DET"
+    samplers: tuple = ("xcalibrate", "xdetect")
+
+    STATES = 3
+    POWER_UP = (0, 0)
+    # the lines carry each clock edge for some hundreds of ps after it
+    QUIET_NS = 2.5
+
+    @property
+    def inputs(self):
+        return (self.clock,)
+
+    def initial_conditions(self):
+        """The samplers' slave latches at rest, calibrate storing Q low and detect storing Q high."""
+        calibrate, detect = self.samplers
+        levels = {calibrate: {net: 1 - level for net, level in SAMPLER_STORED_HIGH.items()},
+                  detect: SAMPLER_STORED_HIGH}
+        return [".ic " + " ".join(f"v(xdut.{sampler}_{net})={share * self.vdd:.6g}"
+                                  for sampler, nets in levels.items() for net, share in nets.items())]
+
+    @staticmethod
+    def grid_events():
+        return DETECTOR_EVENTS
+
+    @staticmethod
+    def next_state(state, role, level):
+        """(CLK, CAL) after one clock event."""
+        clock, stored = state
+        return level, 1 if level and not clock else stored
+
+    grid_title = "clock to CAL and DET"
+    first_charged_slot = 0
+
+    def arc_lines(self, slots):
+        vdd = self.vdd
+        rising_clock = f"v({self.node(self.clock)}) val={vdd * MID} rise=1"
+        return (arc_measures("cal_", rising_clock, self.node(self.output), slots[DETECTOR_SWITCH][0], "rise", vdd)
+                + arc_measures("det_", rising_clock, self.node(self.inverted), slots[DETECTOR_SWITCH][0], "fall",
+                               vdd))
+
+    def grid_measures(self):
+        names = ["cal_cell_rise", "cal_rise_transition", "det_cell_fall", "det_fall_transition"]
+        for slot in range(len(DETECTOR_EVENTS)):
+            names += [f"supply{slot}_{self.node(name)}" for name in self.supplies] + [f"input{slot}"]
+        return tuple(names)
+
+    def grid_figures(self, values, slew, load, leakage, source):
+        """Liberty figures of one grid point (ns, pF, pJ), keyed (pin, table) or (pin, table, when).
+
+        leakage gives the supplies' static power in W for each state (CLK, CAL).
+        """
+        vdd, slots = self.vdd, self.grid_slots(slew, load)
+        figures = {}
+        for role, pin, tables in (("cal", self.output, ("cell_rise", "rise_transition")),
+                                  ("det", self.inverted, ("cell_fall", "fall_transition"))):
+            for table in tables:
+                value = values[f"{role}_{table}"] * 1e9
+                if value <= 0:
+                    raise SequentialError(f"{source}: {pin} {table} is {value} ns")
+                figures[(pin, table)] = value
+
+        energy = {}
+        for slot, (_, length, pin, level, state) in enumerate(slots):
+            charge = sum(values[f"supply{slot}_{self.node(name)}"] for name in self.supplies)
+            energy[slot] = (-charge * vdd - leakage[state] * length * 1e-9) * 1e12
+            # CAL rises and charges its load; DET falls and returns nothing to the supplies
+            if DETECTOR_EVENTS[slot][2]:
+                energy[slot] -= load * vdd**2
+            moved = values[f"input{slot}"]
+            key = (pin, "rise_capacitance" if level else "fall_capacitance")
+            figures.setdefault(key, []).append((-moved if level else moved) / vdd * 1e12)
+        for key in [key for key in figures if key[1].endswith("capacitance")]:
+            if min(figures[key]) <= 0:
+                raise SequentialError(f"{source}: {key[0]} {key[1]} is {min(figures[key])} pF")
+            figures[key] = sum(figures[key]) / len(figures[key])
+
+        # both outputs switch on the first edge, so each carries half of its energy
+        figures[(self.output, "rise_power")] = energy[DETECTOR_SWITCH] / 2
+        figures[(self.inverted, "fall_power")] = energy[DETECTOR_SWITCH] / 2
+        for (edge, when), numbers in DETECTOR_PASSIVE_SLOTS.items():
+            value = sum(energy[slot] for slot in numbers) / len(numbers) if numbers else 0.0
+            figures[(self.clock, f"{edge}_power", self.passive_when(when))] = value
+        return figures
+
+    def passive_when(self, when):
+        names = {"CAL": self.output, "DET": self.inverted}
+        return re.sub(r"\b(CAL|DET)\b", lambda match: names[match.group(1)], when)
+
+    def passive_whens(self, pin):
+        return list(dict.fromkeys(self.passive_when(when) for _, when in DETECTOR_PASSIVE_SLOTS))
+
+    @staticmethod
+    def state_steps():
+        """[(pin, level, (CLK, CAL) after it)]: power-up, then one rising and one falling clock."""
+        steps, clock, stored = [], 0, 0
+        for level in DETECTOR_STATE_LEVELS:
+            if level and not clock:
+                stored = 1
+            clock = level
+            steps.append(("CLK", level, (clock, stored)))
+        return steps
+
 # the grid point's sequence: each event has a slot of its own; True where the outputs switch
 GRID_EVENTS = (
     ("CLK", 1, True),   # takes D = 0, whatever power-up left
@@ -854,3 +977,27 @@ PASSIVE_SLOTS = {
     ("RN", "fall", "CLK&!Q"): (8,),
 }
 TOGGLE_STATE_STEPS = (("RN", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RN", 0), ("CLK", 0))
+
+
+# The detector's grid point: the first rising clock switches both outputs, and the rest is
+# the clock's own energy with CAL high.
+DETECTOR_EVENTS = (
+    ("CLK", 1, True),   # 0: CAL rises, DET falls
+    ("CLK", 0, False),  # 1
+    ("CLK", 1, False),  # 2: clock energy alone, rising
+    ("CLK", 0, False),  # 3: clock energy alone, falling
+)
+DETECTOR_SWITCH = 0
+# A rising clock with CAL low always switches both outputs, whose tables hold its energy. A
+# falling clock moves the same lines and the samplers' masters whatever they store.
+DETECTOR_PASSIVE_SLOTS = {
+    ("rise", "CAL&!DET"): (2,),
+    ("fall", "CAL&!DET"): (1, 3),
+    ("rise", "!CAL&DET"): (),
+    ("fall", "!CAL&DET"): (1, 3),
+}
+# the first level holds the clock low, so that the power-up state is marked too
+DETECTOR_STATE_LEVELS = (0, 1, 0)
+# slave latch of odds_sample_1 holding Q high, in shares of VDD: Q is not s1, QN is not s2,
+# and the keeper's node sf equals s1
+SAMPLER_STORED_HIGH = {"s1": 0, "s2": 1, "sf": 0}

@@ -139,8 +139,11 @@ def flipflop_body(cell, cell_group):
                            f"{register.next_state} and clear {register.clear}, where the catalog has "
                            f"{expected[0]}, {expected[1]} and {expected[2]}")
     state, clock = register.state, register.clocked_on
+    constant = register.next_state in ("0", "1")
 
     def own(function):
+        if function in ("0", "1"):
+            return f"1'b{function}"
         return re.sub(rf"\b{re.escape(register.inverted)}\b", f"~{state}", expression(function))
 
     lines = [f"  reg {state};", ""]
@@ -157,10 +160,18 @@ def flipflop_body(cell, cell_group):
 
     # each path's data source: the data pin, or for a toggle the other output, whose level it takes
     outputs = sorted(functions.values()) == sorted((state, register.inverted))
-    if not flipflop.data and (register.next_state != register.inverted or not outputs):
+    if not flipflop.data and (register.next_state not in (register.inverted, "1") or not outputs):
         raise VerilogError(f"{cell.name}: without a data pin the outputs must be {state} and {register.inverted}, "
-                           f"and the next state {register.inverted}")
+                           f"and the next state {register.inverted} or 1")
     lines += ["", "  specify"]
+    if constant:
+        # each output makes the one edge that takes it to its level after the clock
+        point = (lib.SLEWS_NS[SPECIFY_SLEW_INDEX], lib.LOADS_PF[SPECIFY_LOAD_INDEX])
+        for arc in cell.arcs:
+            level = int(register.next_state) if functions[arc.pin] == state else 1 - int(register.next_state)
+            delay = lib.read_table(cell_group, arc.pin, arc.related, "cell_rise" if level else "cell_fall", arc.kind)
+            lines.append(f"    (posedge {arc.related} => ({arc.pin} : 1'b{level})) = {delay.at(*point):.3f};")
+        return lines
     for arc in cell.arcs:
         if arc.kind in lib.ASYNC_TABLES:
             delay = lib.read_table(cell_group, arc.pin, arc.related, lib.ASYNC_TABLES[arc.kind][0], arc.kind)

@@ -14,7 +14,9 @@ parts are the fill slice odds_fill_1 and the droop detector odds_detector_8,
 which is drawn, passes signoff's drawn checks, reads correctly at equal
 supplies at tt and ss (bench `detector_equal`) and trips as VDDT droops (bench
 `detector_sweep`: detect at 0.904 and calibrate at 0.899 of VDD at tt,
-extracted). Its Liberty and Verilog are not built yet. The run ends in
+extracted, in the CI run of ec421cb). Its Liberty at tt and ss and its Verilog model describe it at
+equal supplies, as a register that takes CAL to 1 and DET to 0 on every
+rising CLK, so that a block can place it as a macro. The run ends in
 `SIGNOFF OPEN` rather than `SIGNOFF PASS` because the rest of Release 2 is
 still open.
 
