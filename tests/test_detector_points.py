@@ -255,6 +255,7 @@ def test_nominal_figures_agree_with_the_sweep(extracted, nominal):
     for ratio, figure, expected, lag in ((bench_module.HOLD_RATIO, "holds_at_097", trips.EQUAL_SUPPLIES, "lag_097"),
                                          (bench_module.FLIP_RATIO, "flips_by_080", changed, "lag_080")):
         levels, swept = sweep_point(extracted, ratio)
+        assert levels == expected
         assert nominal[figure] == int(levels == expected)
         assert lags_agree(nominal[lag], swept["rise"])
 
