@@ -414,3 +414,117 @@ A failed simulation, a missing or garbled measurement, an output that never
 changes and a stand-in whose sampler does not change within 600 ps either way
 all make the bench exit with 1 and print no figure. An estimate for N other
 than 8 that has no trip in the range is reported on stderr.
+
+Detector points under mismatch
+------------------------------
+
+``detector_points`` (``benches/detector_points.py``) checks odds_detector_8
+under transistor mismatch. A sweep of every sample would cost about 32
+core-minutes, so each sample runs one deck at two fixed points instead. VDDT
+is held at 0.97 of VDD, where neither output may change, and then at 0.8 of
+VDD, where both must have changed. Both points lie well away from the nominal
+trips at tt (0.904 and 0.899 of VDD, see "Detector sweep"), so a sample that
+fails at either point shows a large shift of a trip.
+
+The deck uses the harness of ``detector_equal`` and the reading of the sweep.
+CLK runs at 400 MHz, CAL and DET carry 5 fF each, and both samplers start from
+an ``.ic`` that stores their equal-supply levels. Each point holds three
+rising edges. The first capture at each point is discarded, and the other two
+are read at the 50 % point of the next rising edge. VDDT falls 1 ns after the
+last rising edge at 0.97, when that edge's capture has settled and before the
+falling clock edge enters the lines, so no edge is in flight while the supply
+moves. At tt (VDD = 1.2 V) the timeline is:
+
+========================  ==================================================
+Time                      Event
+========================  ==================================================
+0.5, 3.0, 5.5 ns          rising edges at VDDT = 1.164 V (0.97 of VDD)
+5.5, 8.0 ns               reads of the captures of the edges at 3.0 and
+                          5.5 ns
+6.475 to 6.525 ns         VDDT ramps to 0.96 V (0.8 of VDD)
+8.0, 10.5, 13.0 ns        rising edges at 0.96 V, the first one's capture
+                          discarded
+13.0, 15.5 ns             reads of the captures of the edges at 10.5 and
+                          13.0 ns
+========================  ==================================================
+
+An output counts as changed at a read when it is on the other side of VDD/2
+from its equal-supply level. The deck runs at the sweep's ``reltol=1e-5``.
+signoff runs the bench once per sample at tt, with samples = 30 in the rows
+below. It carries mismatch in the header that it hands the bench, which
+selects the kit's ``mos_tt_mismatch`` library and sets ``.option seed=N``
+with N the sample number. The run folder's own ``.spiceinit`` sets no seed,
+and ngspice reads no other ``.spiceinit``, so the header's seed is the one
+that counts. Samples 1 to 3 of the 30-sample run below printed the same lags
+when run again with ``--samples 3``, and the samples differ from each
+other and from the nominal deck.
+
+==================  =========================================================
+Figure              Meaning
+==================  =========================================================
+holds_at_097        1 when neither output changed at either read at 0.97 of
+                    VDD
+flips_by_080        1 when both outputs had changed at both reads at 0.8 of
+                    VDD
+lag_097_ps          test_end's rising VDD/2 crossing minus control_end's, on
+                    the last rising edge at 0.97 of VDD
+lag_080_ps          the same on the last rising edge at 0.8 of VDD
+runs                transients run
+core_minutes        processor time of the ngspice run
+==================  =========================================================
+
+The stretch rows points_hold and points_flip in ``signoff/odds.toml`` read
+holds_at_097 and flips_by_080 with ``statistic = "mean"``, so each prints the
+share of samples that met it and never gates. A failed simulation, or a
+measurement that is missing or reads as no number, makes the bench exit with
+1 and print no figure.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/odds.toml detector_points --samples 30 -j 4`` on commit
+38b801e gave the figures below at tt, on the extracted detector. The nominal
+column is ``signoff sim signoff/odds.toml detector_points --samples 0 --corner
+tt`` on the same commit, which runs the deck once with the kit's ``mos_tt``
+library. The means are those of the 30 printed values, and sigma is as
+signoff printed it.
+
+==========================  ============================  ================
+Figure                      30 samples                    nominal
+==========================  ============================  ================
+holds_at_097                30 of 30                      1
+flips_by_080                30 of 30                      1
+lag_097_ps                  -71.45 to -57.66, mean        -66.55
+                            -65.64, sigma 3.15
+lag_080_ps                  127.3 to 149.4, mean 135.39,  133.80
+                            sigma 5.94
+core_minutes                0.134 to 0.225 a sample,      0.192
+                            5.51 in all
+==========================  ============================  ================
+
+Every sample held at 0.97 and flipped by 0.8, so no sample is listed as
+failing. The test edge came closest to the control edge at 0.97 in sample 29
+(seed 29, -57.66 ps), 8.9 ps later than nominal, and lagged least at 0.8 in
+sample 11 (127.3 ps).
+
+The 30 samples took 5.51 core-minutes as the bench printed them, against the
+plan's estimate of about 4. They ran four at a time on 8 cores shared with
+other runs, and a single sample cost between 0.134 and 0.225 of them as the
+load changed. The whole command, signoff included, used 5.69 processor
+minutes.
+
+Comparison with the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_detector_points.py`` runs the nominal deck at tt on the extracted
+detector and must read 1 for both figures. It then runs two points of
+``detector_sweep``'s own deck, VDDT held at 0.97 and at 0.8 of VDD from the
+start, with the lag measured on its last complete rising edge and on the
+falling edge before it. The sweep must read both outputs unchanged at 0.97
+and changed at 0.8, and the trips recorded from the sweep's CI run must lie
+between the two points. The lags must agree within 0.3 ps. In one run of the
+test's decks from Python on commit 38b801e they were -66.55 ps against
+-66.55 ps at 0.97 and 133.80 ps against 133.70 ps at 0.8. The falling edge's
+lag was 1.1 ps (0.97) and 0.5 ps (0.8) away from the rising one. The test
+checks that the falling edge's lag, the lag with its sign swapped and twice
+the lag all fall outside the tolerance.
