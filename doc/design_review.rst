@@ -208,9 +208,10 @@ Release 2 review
 
 Before Release 2 the changed plan was read once more, against a stand-in
 detector built from the extracted Release 1 cells. Four cases held. R2-1 is
-covered since the detector was assembled, and R2-2 since its sweep bench
-landed. The parts that the other two concern are not built yet, so each rule
-stands here and on the part's row of ``signoff/pending``.
+covered since the detector was assembled, R2-2 since its sweep bench landed,
+and R2-3 since bench detector_points landed. The part that R2-4 concerns is
+not built yet, so its rule stands here and on the part's row of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +266,16 @@ stands here and on the part's row of ``signoff/pending``.
      - Each sample runs one deck that holds VDDT at 0.97 and then at 0.8 of
        VDD, on the extracted netlist only, and prints two 0/1 figures that
        stretch rows read with ``statistic = "mean"``.
-     - Release 2 (bench detector_points; row ``plan:bench:detector_points``).
+     - Bench detector_points runs one deck per sample on the extracted
+       detector at tt, VDDT held at 0.97 and then at 0.8 of VDD, and the
+       stretch rows points_hold and points_flip in ``signoff/odds.toml`` read
+       its two figures over samples = 30 with ``statistic = "mean"``. In
+       ``signoff sim signoff/odds.toml detector_points --samples 30 -j 4`` on
+       commit 38b801e all 30 samples held at 0.97 and flipped by 0.8, and the
+       samples took 5.51 core-minutes as the bench printed them (0.134 to
+       0.225 each), against the estimate of about 4. The benches document,
+       section "Detector points under mismatch", gives the spread of the lag
+       between the lines over the samples.
    * - R2-4
      - The budget lines did not scale with Release 2's counts of nine
        sequential and about eighteen combinational cell-corners, and batching
