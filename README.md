@@ -120,7 +120,7 @@ OpenROAD-flow-scripts design.
 | lef/ | LEF abstracts, written by `odds/lef.py` from the drawn layout |
 | lib/ | Liberty at tt and ss, written by `odds/characterise.py` |
 | verilog/ | Verilog models with specify delays, written by `odds/verilog.py` from the tt Liberty |
-| benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1), `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1), `detector_equal` (the detector at equal supplies) and `detector_sweep` (its trips under a falling VDDT, with the hand estimate) |
+| benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1), `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1), `detector_equal` (the detector at equal supplies), `detector_sweep` (its trips under a falling VDDT, with the hand estimate) and `detector_points` (30 mismatch samples at two fixed VDDT) |
 | block/ | the OpenROAD-flow-scripts block that signoff's routed check reads |
 | klayout/ | the autorun macro of the PCell library |
 | signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
