@@ -511,7 +511,10 @@ The 30 samples took 5.51 core-minutes as the bench printed them, against the
 plan's estimate of about 4. They ran four at a time on 8 cores shared with
 other runs, and a single sample cost between 0.134 and 0.225 of them as the
 load changed. The whole command, signoff included, used 5.69 processor
-minutes.
+minutes. ``signoff run signoff/odds.toml --only spec -j 4`` on commit 31f7bf4
+printed the same four figures for every sample, and there the 30 samples took
+4.36 core-minutes (0.112 to 0.197 each). All benches of that run together
+printed 23.5 core-minutes.
 
 Comparison with the sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -273,7 +273,9 @@ not built yet, so its rule stands here and on the part's row of
        ``signoff sim signoff/odds.toml detector_points --samples 30 -j 4`` on
        commit 38b801e all 30 samples held at 0.97 and flipped by 0.8, and the
        samples took 5.51 core-minutes as the bench printed them (0.134 to
-       0.225 each), against the estimate of about 4. The benches document,
+       0.225 each), against the estimate of about 4. ``signoff run
+       signoff/odds.toml --only spec -j 4`` on commit 31f7bf4 gave the same
+       figures in 4.36 core-minutes. The benches document,
        section "Detector points under mismatch", gives the spread of the lag
        between the lines over the samples.
    * - R2-4

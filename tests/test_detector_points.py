@@ -46,7 +46,8 @@ def test_schedule_of_the_step_and_the_reads():
     assert lasts == pytest.approx({"hold": 5.5e-9, "flip": 13.0e-9})
     assert step == pytest.approx(6.5e-9)
 
-    # the step falls between the last capture at 0.97 and the falling clock edge after it
+    # The step falls after the last capture at 0.97 has settled (the control line takes about
+    # 430 ps and the sampler's clock-to-Q about 250 ps at tt) and before the next falling clock edge.
     falling = next(middle for middle, rising in clock if not rising and middle > lasts["hold"])
     ramp = cellbench.ramp_ns(cellbench.SLEW_NS) * 1e-9
     assert step - bench_module.STEP_RAMP_S / 2 > lasts["hold"] + 0.7e-9
