@@ -57,8 +57,14 @@ part it needs stands on ``signoff/pending``.
        committed Liberty gives setup 30.4 ps and hold 30.4 ps at tt, and
        54.4 ps and 48.4 ps at ss. Half of two odds_delay_1 rising delays at
        1 fF is 40.0 ps (tt) and 60.6 ps (ss), so each limit is under half the
-       offset, but not well under it at ss. That shortfall stands on
-       ``signoff/pending`` (``plan:figure:sampler_window``).
+       offset, but not well under it at ss. What decides each sampler in
+       place is its metastable offset, not setup and hold (case R2-2):
+       bench detector_sweep in the CI run of ec421cb put calibrate's change
+       at a lag of 16.6 ps (tt) and 27.2 ps (ss) and detect's at 10.9 ps and
+       17.2 ps, against an equal-supply lag of -96.9 ps and -156.1 ps, so
+       each sampler has more than 100 ps of margin at tt and 170 ps at ss.
+       Both trips lie inside the specification's band at tt and ss, and the
+       row that held the shortfall was closed with that run.
    * - DR4
      - Sweeping VDDT down to VDD / 2 runs past the alias point near 0.74 V,
        where the experimental line lags by half a period and the outputs read
