@@ -11,13 +11,13 @@ TIMES := build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f "$(1) %e %U %S" 
 
 CELLS := odds_delay_1 odds_tdelay_1 odds_sample_1 odds_tff_1 odds_endtap odds_fill_1
-DATASHEETS := $(CELLS)
 # blocks of slices, drawn by their assemblers; the detector's N is the signed-off line length
 DETECTOR := odds_detector_8
 DETECTOR_STAGES := 8
+DATASHEETS := $(CELLS) $(DETECTOR)
 STICKS := $(CELLS:%=cells/%.stick)
 GDS := $(CELLS:%=build/gds/%.gds)
-PICTURES := $(CELLS:%=build/pictures/%.png)
+PICTURES := $(DATASHEETS:%=build/pictures/%.png)
 SOURCES := $(wildcard odds/*.py)
 
 .PHONY: all build views pictures check test signoff clean hdl21-python

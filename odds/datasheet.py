@@ -45,12 +45,15 @@ class DatasheetError(Exception):
     pass
 
 
-def placement(rects, width):
-    """Where a signal pin lies in the slice template: its track and the side it touches."""
+def placement(rects, width, tracks=True):
+    """Where a signal pin lies in the slice template: its track and the side it touches.
+
+    A block of several rows has no one track grid, so without tracks only the side is found.
+    """
     layer, (x1, y1, x2, y2) = rects[0]
     centre = (y1 + y2) / 2
-    track = round((centre - template.TRACK_OFFSET) / template.TRACK_PITCH)
-    if abs(template.track_y(track) - centre) > 1e-6:
+    track = round((centre - template.TRACK_OFFSET) / template.TRACK_PITCH) if tracks else None
+    if tracks and abs(template.track_y(track) - centre) > 1e-6:
         return layer, "off track", ""
     if x1 <= 1e-6 and x2 >= width - 1e-6:
         side = "across"
@@ -238,12 +241,14 @@ def page(name, libraries, lef_path, pdk_root):
              name, "=" * len(name), "", cell.description, ""]
 
     lines += _function(cell, groups["tt"])
-    lines += _pins(macro, groups)
+    lines += _pins(macro, groups, cell.block)
 
     # area
     sites = round(width / template.SITE_WIDTH)
+    rows = round(height / template.HEIGHT)
     lines += _heading("Area")
-    text = f"{width:g} um by {height:g} um ({sites} site{'' if sites == 1 else 's'}), {area:.4f} um2."
+    text = (f"{width:g} um by {height:g} um ({sites} site{'' if sites == 1 else 's'}"
+            + (f" by {rows} rows" if rows > 1 else "") + f"), {area:.4f} um2.")
     if kits:
         kit_area = lib.number(kits["tt"], "area")
         text += (f" The kit's nearest cell, {cell.kit_equivalent}, is {kit_area:.4f} um2, "
@@ -334,21 +339,30 @@ def _register_text(cell, group):
     return text
 
 
-def _pins(macro, groups):
+def _pins(macro, groups, block=False):
+    """The pins table; a slice gives each signal pin's track, a block of rows its height in um."""
     width = macro["size"][0]
     rows = []
     for pin, data in macro["pins"].items():
-        if data["use"] in ("POWER", "GROUND"):
+        rails = all(x1 <= 1e-6 and x2 >= width - 1e-6 for _, (x1, _, x2, _) in data["rects"])
+        if data["use"] in ("POWER", "GROUND") and (rails or not block):
             layer = data["rects"][0][0]
-            rows.append([pin, data["use"].lower(), layer, "rail", "across", "", ""])
+            rows.append([pin, data["use"].lower(), layer, "rails" if block else "rail", "across", "", ""])
             continue
-        layer, track, side = placement(data["rects"], width)
+        if block:
+            layer, (_, y1, _, y2) = data["rects"][0]
+            side = placement(data["rects"], width, tracks=False)[2]
+            track = f"{y1:g} to {y2:g}"
+        else:
+            layer, track, side = placement(data["rects"], width)
         capacitance = ["", ""]
         if data["direction"] == "INPUT":
             capacitance = [f"{lib.number(lib.find_group(groups[corner], 'pin', pin), 'capacitance') * 1000:.2f}"
                            for corner in CORNERS]
-        rows.append([pin, data["direction"].lower(), layer, track, side] + capacitance)
-    return _heading("Pins") + _table(["Pin", "Direction", "Layer", "Track", "Side", "C tt (fF)", "C ss (fF)"],
+        kind = data["use"].lower() if data["use"] in ("POWER", "GROUND") else data["direction"].lower()
+        rows.append([pin, kind, layer, track, side] + capacitance)
+    place = "y (um)" if block else "Track"
+    return _heading("Pins") + _table(["Pin", "Direction", "Layer", place, "Side", "C tt (fF)", "C ss (fF)"],
                                      rows) + [""]
 
 
@@ -453,9 +467,9 @@ def _summary(cell, groups, kits, found):
     text = ("Each figure is the worst of its Liberty table. A delay is the slower of the rising and falling "
             f"output at an input slew of {_ps(slew)} ps and a load of {load * 1000:g} fF"
             + (", where a clear or preset arc has one edge only. " if one_edge else ". ")
-            + "A constraint or pulse width is the larger of its two edges at the first point of its table, where "
-            "both pins have their fastest slew, and the full tables follow. "
-            "The last column says where the worst value was found")
+            + ("A constraint or pulse width is the larger of its two edges at the first point of its table, where "
+               "both pins have their fastest slew, and the full tables follow. " if found else "")
+            + "The last column says where the worst value was found")
     text += ", and the kit's figure is picked in the same way from its own table." if kits else "."
     return _heading("Timing summary") + [text, ""] + _table(header, rows) + [""]
 

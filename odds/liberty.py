@@ -312,7 +312,8 @@ def _extra_supplies(library):
 def _cell(lines, cell):
     what = cell.name
     lines.append(f"  cell ({cell.name}) {{")
-    lines.append(f"    area : {_format(_number(cell.area, what + ' area'))};")
+    # a block's area needs more than six digits
+    lines.append(f"    area : {_number(cell.area, what + ' area'):.10g};")
     if cell.leakage:
         values = [_number(value, f"{what} leakage {when}") for when, value in cell.leakage]
         lines.append(f"    cell_leakage_power : {_format(sum(values) / len(values))};")

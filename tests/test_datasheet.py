@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from odds import datasheet, lef
+from odds import datasheet, lef, template
 from odds import liberty as lib
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -264,3 +264,43 @@ def test_largest_at_first_point(rise, fall, expected):
     tables = {"rise_constraint": lib.Table((1.0, 3.0), (1.0, 2.0), rise),
               "fall_constraint": lib.Table((1.0, 3.0), (1.0, 2.0), fall)}
     assert datasheet.largest(tables, first_point=True) == expected
+
+
+# a block of two rows
+def test_detector_page(libraries):
+    lef_path = ROOT / "lef" / "odds_detector_8.lef"
+    text = datasheet.page("odds_detector_8", libraries, str(lef_path), PDK_ROOT)
+    macro = lef.read_macro(lef_path, "odds_detector_8")
+    lines = text.splitlines()
+
+    # pins by height, as the LEF has them; VDDT is no rail but a pin at the left side
+    for pin in ("CAL", "DET", "VDDT"):
+        _, (_, y1, _, y2) = macro["pins"][pin]["rects"][0]
+        assert any(line.split()[:1] == [pin] and f"{y1:g} to {y2:g}" in line for line in lines), pin
+    assert next(line for line in lines if line.startswith("VDDT ")).split()[-1] == "left"
+    assert next(line for line in lines if line.startswith("VSS ")).split()[3:5] == ["rails", "across"]
+    clock = lib.find_group(lib.find_group(libraries["ss"][1], "cell", "odds_detector_8"), "pin", "CLK")
+    assert next(line for line in lines if line.startswith("CLK ")).split()[-1] == \
+        f"{lib.number(clock, 'capacitance') * 1000:.2f}"
+    assert "(68 sites by 2 rows), 246.7584 um2" in text
+
+    # one-edge arcs, and no constraint tables to speak of
+    group = lib.find_group(libraries["tt"][1], "cell", "odds_detector_8")
+    rise = lib.read_table(group, "CAL", "CLK", "cell_rise", "rising_edge").at(lib.SLEWS_NS[1], lib.LOADS_PF[1])
+    assert f"Clock to output  CLK to CAL  tt      {rise * 1000:.1f}" in text
+    assert "Rise tr." in text and "Fall tr." in text
+    assert "constraint" not in text.lower()
+
+
+def test_committed_detector_datasheet(libraries, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    libraries = {corner: (os.path.relpath(path, ROOT), library) for corner, (path, library) in libraries.items()}
+    text = datasheet.page("odds_detector_8", libraries, "lef/odds_detector_8.lef", PDK_ROOT)
+    assert (ROOT / "doc" / "datasheets" / "odds_detector_8.rst").read_text() == text
+
+
+def test_placement_without_tracks():
+    # a pin of the upper row lies off the one-row grid, and only its side is found
+    assert datasheet.placement([("Metal2", (31.92, 5.57, 32.64, 5.77))], 32.64, tracks=False)[2] == "right"
+    with pytest.raises(template.TemplateError):
+        datasheet.placement([("Metal2", (31.92, 5.57, 32.64, 5.77))], 32.64)

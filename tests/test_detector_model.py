@@ -277,3 +277,9 @@ def test_model_simulates(tmp_path):
     run = simulate(tmp_path, "odds_detector_8")
     # power-up, then taken on the first rising clock and kept
     assert re.findall(r"^[01x]{2}$", run.stdout, re.MULTILINE) == ["01", "10", "10", "10"]
+
+
+def test_block_area_keeps_its_digits(tmp_path):
+    path = tmp_path / "odds_test.lib"
+    lib.write_liberty(detector_library(), path)
+    assert "    area : 246.7584;" in path.read_text().splitlines()
