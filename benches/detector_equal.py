@@ -56,7 +56,7 @@ def _subcircuit_tokens(text, name):
     return set(re.split(r"[\s=()]+", found.group(1).lower()))
 
 
-def inner_nets(netlist):
+def inner_nets(netlist, detector=DETECTOR):
     """{schematic name: ngspice path} of the line ends and of each sampler's storage nets.
 
     signoff's extracted netlist is flat and names a net n of instance x1 as x1_n, while a
@@ -67,12 +67,12 @@ def inner_nets(netlist):
             text = handle.read()
     except OSError as error:
         raise cellbench.BenchError(f"{netlist}: {error}") from None
-    tokens = _subcircuit_tokens(text, DETECTOR)
+    tokens = _subcircuit_tokens(text, detector)
     if tokens is None:
-        raise cellbench.BenchError(f"{netlist} has no .subckt {DETECTOR}")
+        raise cellbench.BenchError(f"{netlist} has no .subckt {detector}")
     missing = [net for net in (CONTROL_END, TEST_END) if net not in tokens]
     if missing:
-        raise cellbench.BenchError(f"{DETECTOR} in {netlist} has no net {', '.join(missing)}")
+        raise cellbench.BenchError(f"{detector} in {netlist} has no net {', '.join(missing)}")
     nets = {net: f"xdut.{net}" for net in (CONTROL_END, TEST_END)}
 
     flat = {f"{sampler}.{net}": f"{sampler}_{net}" for sampler in SAMPLERS for net in STORED_HIGH}
@@ -100,12 +100,12 @@ def rising_edges(count=RISING_EDGES):
     return rises, sorted([(rise, True) for rise in rises] + [(rise + PERIOD_S / 2, False) for rise in rises[:-1]])
 
 
-def harness(bench, vddt, clock, conditions):
+def harness(bench, vddt, clock, conditions, detector=DETECTOR):
     """The detector with its test supply, clock, loads on CAL and DET, and the samplers' stored levels."""
     return [
         f"vvddt vddt 0 {vddt:.7g}",
         f"vclk clk 0 {cellbench.edges(clock, bench.vdd, bench.ramp)}",
-        bench.instance(DETECTOR, {"CLK": "clk", "CAL": "cal", "DET": "det", "VDDT": "vddt"}),
+        bench.instance(detector, {"CLK": "clk", "CAL": "cal", "DET": "det", "VDDT": "vddt"}),
         f"ccal cal 0 {LOAD_FF}f",
         f"cdet det 0 {LOAD_FF}f",
         ".ic " + " ".join(conditions),

@@ -1,17 +1,19 @@
 """signoff bench detector_sweep: trips of odds_detector_8 along a falling VDDT, extracted and schematic, and the hand estimate."""
 
+import argparse
 import os
 import sys
 
 from benches import detector_equal as equal
-from odds import cellbench, ngspice, trips
+from odds import cellbench, floorplan, ngspice, trips
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DETECTOR = equal.DETECTOR
 CONTROL_STAGES = equal.CONTROL_STAGES
 
 # the schematic run: the detector's own netlist and the schematics of its slices
-SCHEMATICS = ("odds_detector_8", "odds_delay_1", "odds_tdelay_1", "odds_sample_1", "odds_endtap", "odds_fill_1")
+SLICES = ("odds_delay_1", "odds_tdelay_1", "odds_sample_1", "odds_endtap", "odds_fill_1")
+SCHEMATICS = (DETECTOR,) + SLICES
 
 # Every point runs four rising edges at 400 MHz. The first edge's capture is discarded, and
 # those of the second and third are read at the 50 % point of the next rising edge.
@@ -50,10 +52,11 @@ STAGE_STOP_S = 2.0e-9
 class Sweep:
     """Points of one netlist: VDDT fixed, four clock edges, both outputs read twice."""
 
-    def __init__(self, bench, label):
+    def __init__(self, bench, label, detector=DETECTOR):
         self.bench = bench
         self.label = label
-        self.nets = equal.inner_nets(bench.netlist)
+        self.detector = detector
+        self.nets = equal.inner_nets(bench.netlist, detector)
 
     def lines(self, vddt):
         vdd = self.bench.vdd
@@ -67,7 +70,7 @@ class Sweep:
         conditions = [f"v({self.nets[f'{sampler}.{net}']})={level * vdd:.6g}" for sampler, state in EQUAL_STATES.items()
                       for net, level in equal.stored_levels(state).items()]
 
-        lines = equal.harness(self.bench, vddt, clock, conditions)
+        lines = equal.harness(self.bench, vddt, clock, conditions, self.detector)
         lines.append(f".tran {STEP_PS}p {reads[-1] + STEP_PS * 1e-12:.6g}")
         for number, read in enumerate(reads):
             lines += [f".meas tran calibrate{number} find v(cal) at={read:.6g}",
@@ -78,7 +81,7 @@ class Sweep:
         """{output: True when high}; an output whose reads disagree counts as changed."""
         bench = self.bench
         names = [f"{output}{number}" for output in trips.OUTPUTS for number in range(KEPT)]
-        title = f"{DETECTOR} at VDDT = {vddt:.7g} V, {self.label}, {LOAD_FF} fF on CAL and DET"
+        title = f"{self.detector} at VDDT = {vddt:.7g} V, {self.label}, {LOAD_FF} fF on CAL and DET"
         deck, log = bench.simulate(f"{self.label}_{vddt * 1e3:.4f}mV", title, self.lines(vddt))
         values = ngspice.measures(log, names, deck)
         return levels(values, bench.vdd)
@@ -97,12 +100,17 @@ def levels(values, vdd, reference=trips.EQUAL_SUPPLIES):
     return found
 
 
-def schematic_netlist(folder, cells_folder=None):
-    """One file with the detector's schematic and its slices' schematics, written into folder."""
+def schematic_netlist(folder, cells_folder=None, detector=None):
+    """One file with the detector's schematic and its slices' schematics, written into folder.
+
+    detector is the path of another line length's schematic; the slices' always come from cells_folder.
+    """
     cells_folder = cells_folder or os.path.join(ROOT, "cells")
+    paths = [detector or os.path.join(cells_folder, DETECTOR + ".spice")]
+    paths += [os.path.join(cells_folder, name + ".spice") for name in SLICES]
+    names = [os.path.splitext(os.path.basename(path))[0] for path in paths]
     texts = []
-    for name in SCHEMATICS:
-        path = os.path.join(cells_folder, name + ".spice")
+    for path in paths:
         try:
             with open(path) as handle:
                 texts.append(handle.read())
@@ -111,7 +119,7 @@ def schematic_netlist(folder, cells_folder=None):
     os.makedirs(folder, exist_ok=True)
     netlist = os.path.join(folder, "schematic.spice")
     with open(netlist, "w") as handle:
-        handle.write("* schematics of " + ", ".join(SCHEMATICS) + ", joined by benches/detector_sweep.py\n")
+        handle.write("* schematics of " + ", ".join(names) + ", joined by benches/detector_sweep.py\n")
         handle.write("\n".join(texts))
     return netlist
 
@@ -280,23 +288,27 @@ def estimate(bench, voltages=None):
 
 
 # figures
-def figures(bench, schematic_bench):
+def figures(bench, schematic_bench, detector=DETECTOR, stages=CONTROL_STAGES, hand=True):
+    """Both sweeps, and the hand estimate unless hand is False; stages is the length the estimate is
+    compared at."""
     found = {}
     spent = cellbench.core_minutes()
     for label, runner in (("extracted", bench), ("schematic", schematic_bench)):
         try:
-            trip, points = Sweep(runner, label).trips()
+            trip, points = Sweep(runner, label, detector).trips()
         except trips.TripError as error:
             raise cellbench.BenchError(f"{label}: {error}") from None
         found[label] = trip
         found[f"points_{label}"] = points
         found[f"core_minutes_{label}"] = cellbench.core_minutes() - spent
         spent = cellbench.core_minutes()
+    if not hand:
+        return found
 
     table, offset_table = estimate(bench)
     found["stages"], found["offsets"] = table, offset_table
     found["hand"] = {}
-    for count in LENGTHS:
+    for count in sorted({*LENGTHS, stages}):
         try:
             found["hand"][count] = trips.predict(table, offset_table, count)
         except trips.TripError as error:
@@ -305,8 +317,9 @@ def figures(bench, schematic_bench):
     return found
 
 
-def report(found, vdd):
-    """The printed lines, as (name, value) pairs, and the messages for stderr."""
+def report(found, vdd, stages=CONTROL_STAGES):
+    """The printed lines, as (name, value) pairs, and the messages for stderr; the hand estimate's
+    lines only when found holds it."""
     lines, messages = [], []
     extracted, schematic = found["extracted"], found["schematic"]
     for output in trips.OUTPUTS:
@@ -318,31 +331,35 @@ def report(found, vdd):
     for output in trips.OUTPUTS:
         lines.append((f"{output}_shift_mv", f"{shifts[output]:.1f}"))
     lines.append(("detect_first", str(int(trips.order(extracted)[0] == "detect"))))
+    parts = ["extracted", "schematic"]
 
-    own = found["hand"][CONTROL_STAGES]
-    if isinstance(own, str):
-        raise cellbench.BenchError(f"hand estimate for N = {CONTROL_STAGES}: {own}")
-    error, agrees = trips.compare(own, extracted)
-    lines.append(("hand_error_mv", f"{error * 1e3:.1f}"))
-    lines.append(("hand_order_agrees", str(int(trips.order(own) == trips.order(extracted)))))
-    lines.append(("hand_agrees", str(int(agrees))))
-    for count in LENGTHS:
-        predicted = found["hand"][count]
-        if isinstance(predicted, str):
-            messages.append(f"detector_sweep: hand estimate for N = {count}: {predicted}")
-            continue
-        for output in trips.OUTPUTS:
-            lines.append((f"{output}_hand_ratio_n{count}", f"{predicted[output] / vdd:.5f}"))
+    if "hand" in found:
+        own = found["hand"][stages]
+        if isinstance(own, str):
+            raise cellbench.BenchError(f"hand estimate for N = {stages}: {own}")
+        error, agrees = trips.compare(own, extracted)
+        lines.append(("hand_error_mv", f"{error * 1e3:.1f}"))
+        lines.append(("hand_order_agrees", str(int(trips.order(own) == trips.order(extracted)))))
+        lines.append(("hand_agrees", str(int(agrees))))
+        for count in sorted(found["hand"]):
+            predicted = found["hand"][count]
+            if isinstance(predicted, str):
+                messages.append(f"detector_sweep: hand estimate for N = {count}: {predicted}")
+                continue
+            for output in trips.OUTPUTS:
+                lines.append((f"{output}_hand_ratio_n{count}", f"{predicted[output] / vdd:.5f}"))
 
-    top = found["offsets"][0]
-    lag = trips.line_lag(found["stages"][0], CONTROL_STAGES)
-    lines.append(("calibrate_offset_ps", f"{top.calibrate * 1e12:.1f}"))
-    lines.append(("detect_offset_ps", f"{top.detect * 1e12:.1f}"))
-    lines.append(("equal_lag_ps", f"{lag * 1e12:.1f}"))
+        top = found["offsets"][0]
+        lag = trips.line_lag(found["stages"][0], stages)
+        lines.append(("calibrate_offset_ps", f"{top.calibrate * 1e12:.1f}"))
+        lines.append(("detect_offset_ps", f"{top.detect * 1e12:.1f}"))
+        lines.append(("equal_lag_ps", f"{lag * 1e12:.1f}"))
+        parts.append("estimate")
+
     for name in ("points_extracted", "points_schematic"):
         lines.append((name, str(found[name])))
-    for name in ("core_minutes_extracted", "core_minutes_schematic", "core_minutes_estimate"):
-        lines.append((name, f"{found[name]:.3f}"))
+    for part in parts:
+        lines.append((f"core_minutes_{part}", f"{found[f'core_minutes_{part}']:.3f}"))
     return lines, messages
 
 
@@ -356,17 +373,36 @@ def tables(found):
     return "\n".join(rows) + "\n"
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.detector_sweep",
+                                     description="Trips of the droop detector under a falling VDDT; runs under signoff.")
+    parser.add_argument("--stages", default=str(CONTROL_STAGES),
+                        help=f"line length N, even, {floorplan.SHORTEST} to {floorplan.LONGEST} (default {CONTROL_STAGES})")
+    parser.add_argument("--schematic", help="the detector's schematic (default cells/odds_detector_N.spice)")
+    parser.add_argument("--sweep-only", action="store_true",
+                        help="leave out the hand estimate, which predicts every length from one run")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    try:
+        plan = floorplan.detector(args.stages)
+    except floorplan.FloorplanError as error:
+        print(f"error: detector_sweep: {error}", file=sys.stderr)
+        return 1
+    schematic = args.schematic or os.path.join(ROOT, "cells", plan.name + ".spice")
     try:
         bench = cellbench.from_signoff()
         bench.tolerances = TOLERANCES
         folder = os.path.join(bench.folder, "schematic")
-        schematic_bench = cellbench.Bench(bench.header, schematic_netlist(folder), bench.vdd, folder,
-                                          corner=bench.corner, tolerances=TOLERANCES)
-        found = figures(bench, schematic_bench)
-        lines, messages = report(found, bench.vdd)
-        with open(os.path.join(bench.folder, "hand_estimate.txt"), "w") as handle:
-            handle.write(tables(found))
+        schematic_bench = cellbench.Bench(bench.header, schematic_netlist(folder, detector=schematic), bench.vdd,
+                                          folder, corner=bench.corner, tolerances=TOLERANCES)
+        found = figures(bench, schematic_bench, plan.name, plan.stages, hand=not args.sweep_only)
+        lines, messages = report(found, bench.vdd, plan.stages)
+        if "hand" in found:
+            with open(os.path.join(bench.folder, "hand_estimate.txt"), "w") as handle:
+                handle.write(tables(found))
     except (cellbench.BenchError, ngspice.SimulationError, trips.TripError) as error:
         print(f"error: detector_sweep: {error}", file=sys.stderr)
         return 1

@@ -40,6 +40,18 @@ def test_point_deck_starts_from_equal_supplies_and_reads_the_last_two_edges(benc
     assert ".tran 20p 8.02e-09" in lines
 
 
+def test_point_deck_of_another_length(tmp_path):
+    netlist = tmp_path / "flat12.spice"
+    netlist.write_text(FLAT.read_text().replace("odds_detector_8", "odds_detector_12"))
+    header = cellbench.header(str(tmp_path / "header.spice"), "tt", 25, PDK_ROOT)
+    other = cellbench.Bench(header, str(netlist), 1.2, str(tmp_path / "run"), PDK_ROOT)
+    lines = bench_module.Sweep(other, "extracted", "odds_detector_12").lines(1.1)
+    assert any(line.startswith("xdut ") and line.endswith(" odds_detector_12") for line in lines)
+    eight = cellbench.Bench(header, str(FLAT), 1.2, str(tmp_path / "run8"), PDK_ROOT)
+    with pytest.raises(BenchError, match="no .subckt odds_detector_12"):
+        bench_module.Sweep(eight, "extracted", "odds_detector_12")
+
+
 def test_probe_of_a_log(bench, monkeypatch):
     monkeypatch.setattr(bench_module.ngspice, "run", lambda deck, folder: (CASES / "point.log").read_text())
     assert bench_module.Sweep(bench, "extracted").probe(1.08) == {"calibrate": True, "detect": True}
@@ -70,6 +82,16 @@ def test_schematic_netlist_holds_every_slice(tmp_path):
     assert set(bench_module.SCHEMATICS) <= set(found)
     nets = bench_module.equal.inner_nets(netlist)
     assert nets["xcalibrate.s1"] == "xdut.xcalibrate.s1"
+
+
+def test_schematic_netlist_of_another_length_takes_the_slices_from_cells(tmp_path):
+    detector = tmp_path / "odds_detector_12.spice"
+    detector.write_text((ROOT / "cells" / "odds_detector_8.spice").read_text().replace("odds_detector_8", "odds_detector_12"))
+    netlist = bench_module.schematic_netlist(str(tmp_path / "out"), detector=str(detector))
+    assert open(netlist).readline().startswith("* schematics of odds_detector_12, odds_delay_1,")
+    found = ngspice.subcircuits(netlist)
+    assert "odds_detector_12" in found and "odds_detector_8" not in found
+    assert set(bench_module.SLICES) <= set(found)
 
 
 def test_schematic_netlist_without_a_slice_fails(tmp_path):
@@ -190,6 +212,27 @@ def test_report_picks_the_larger_shift_in_both_orders():
     assert dict(bench_module.report(found, 1.2)[0])["trip_shift_mv"] == "20.1"
     found["schematic"] = {"calibrate": 1.0794 - 0.0201, "detect": 1.0844 + 0.003}
     assert dict(bench_module.report(found, 1.2)[0])["trip_shift_mv"] == "20.1"
+
+
+def test_report_without_the_estimate_prints_the_sweeps_only():
+    found = {key: value for key, value in found_figures().items()
+             if key not in ("hand", "stages", "offsets", "core_minutes_estimate")}
+    lines, messages = bench_module.report(found, 1.2, 12)
+    names = [name for name, _ in lines]
+    assert names == ["calibrate_trip_ratio", "detect_trip_ratio", "calibrate_trip_ratio_schematic",
+                     "detect_trip_ratio_schematic", "trip_shift_mv", "calibrate_shift_mv", "detect_shift_mv",
+                     "detect_first", "points_extracted", "points_schematic", "core_minutes_extracted",
+                     "core_minutes_schematic"]
+    assert not messages
+
+
+def test_report_compares_the_estimate_at_the_bench_length():
+    found = found_figures()
+    found["extracted"] = {"calibrate": 1.115 + 0.002, "detect": 1.119 - 0.001}
+    values = dict(bench_module.report(found, 1.2, 12)[0])
+    assert values["hand_error_mv"] == "2.0"
+    # the lag of 12 and 10 stages: 74.5 + 8 x 50 - 74 - 10 x 49.5 ps
+    assert values["equal_lag_ps"] == "-94.5"
 
 
 def test_report_without_the_own_estimate_fails():
