@@ -18,11 +18,12 @@ DETECTOR_STAGES := 8
 STICKS := $(CELLS:%=cells/%.stick)
 GDS := $(CELLS:%=build/gds/%.gds)
 PICTURES := $(CELLS:%=build/pictures/%.png)
-SOURCES := $(wildcard odds/*.py)
+# the trip study draws nothing of the library, so a change to it rebuilds nothing
+SOURCES := $(filter-out odds/trip_study.py,$(wildcard odds/*.py))
 
-.PHONY: all build views pictures check test signoff clean hdl21-python
+.PHONY: all build views pictures check test signoff clean hdl21-python study
 
-all: build views pictures
+all: build views pictures build/trip_study.png
 
 build: build/gds/.done build/cells/.done build/lib/.done
 
@@ -100,6 +101,15 @@ signoff: build build/verilog/.done build/datasheets/.done build/block/6_final.od
 	$(call TIMED,signoff)signoff run signoff/odds.toml
 
 check: test signoff
+
+# The trip study sweeps N = 6, 8, 12 and 16 at tt and ss, runs outside CI and rewrites its
+# committed data; the plot is drawn from that data.
+study: $(VENV)/.done $(HDL21)/.done build/gds/.done
+	$(call TIMED,study)$(PY) -m odds.trip_study run --out build/study --data doc/trip_study.csv \
+		--times doc/trip_study_times.csv --hdl21 $(HDL21)/bin/python
+
+build/trip_study.png: $(VENV)/.done doc/trip_study.csv odds/trip_study.py
+	$(PY) -m odds.trip_study plot doc/trip_study.csv --out $@
 
 clean:
 	rm -rf build
