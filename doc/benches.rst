@@ -370,13 +370,13 @@ detect_shift_mv
 detect_first                1 when detect changes at a higher VDDT than
                             calibrate, extracted
 hand_error_mv               larger difference between the estimate and the
-                            extracted trips, N = 8
+                            extracted trips, at the bench's N
 hand_order_agrees           1 when the estimate changes the same output first
 hand_agrees                 1 when both of the above hold
 \*_hand_ratio_nN            the estimate's trips for N = 6, 8, 12 and 16
 calibrate_offset_ps,        the stand-in's offsets at VDDT = VDD
 detect_offset_ps
-equal_lag_ps                the lag at equal supplies, N = 8
+equal_lag_ps                the lag at equal supplies, at the bench's N
 points_extracted,           transients of each sweep
 points_schematic
 core_minutes_\*             processor time of each part, and of all
@@ -414,3 +414,17 @@ A failed simulation, a missing or garbled measurement, an output that never
 changes and a stand-in whose sampler does not change within 600 ps either way
 all make the bench exit with 1 and print no figure. An estimate for N other
 than 8 that has no trip in the range is reported on stderr.
+
+Other line lengths
+~~~~~~~~~~~~~~~~~~
+
+signoff runs the bench on odds_detector_8, and that is its N. The same code
+sweeps a detector of any even N from 4 to 24 when it is given
+``--stages N``, with ``--schematic`` naming that detector's schematic, since
+``cells/`` holds only the signed-off one. The slices' schematics still come
+from ``cells/``. With ``--sweep-only`` the bench leaves out the hand
+estimate and prints the sweeps' figures alone. The estimate predicts every
+length from one set of tables, so the trip study (document "Trip voltage
+against line length") runs it once per corner, in the bench's usual run on
+odds_detector_8. An odd or out-of-range N makes the bench exit with 1 before
+it simulates anything.

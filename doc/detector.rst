@@ -180,6 +180,10 @@ N               tt detect   tt cal.     ss detect   ss cal.
 16              0.94898     0.94623     0.95357     0.95038
 ==============  ==========  ==========  ==========  ==========
 
+The trip study (document "Trip voltage against line length") draws,
+extracts and sweeps these four lengths and sets their trips beside these
+estimates.
+
 A detector that has tripped does not clear at the same VDDT. Each sampler
 near its trip keeps the level it stored, so the outputs return to their
 equal-supply levels only some 20 to 40 mV above the trips (benches document,

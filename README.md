@@ -32,6 +32,9 @@ Every cell also has the VDD and VSS rails on Metal1. odds_detector_8 is a
 block (LEF CLASS BLOCK) of two mirrored rows that share VSS, with VDD at its
 bottom and top edges. [The droop detector](doc/detector.rst) describes its
 floorplan and its generator, which draws any even line length from 4 to 24.
+[Trip voltage against line length](doc/trip_study.rst) sweeps N = 6, 8, 12
+and 16 at tt and ss and shows how a longer line trips at a smaller droop
+(`make study`, outside CI).
 What is not built yet is listed, with its reason, in `signoff/pending`, and
 `tests/test_readme.py` checks that the table above holds every cell of
 `signoff/odds.toml` at the size of its LEF.
@@ -115,7 +118,7 @@ OpenROAD-flow-scripts design.
 
 | Path | Holds |
 |---|---|
-| odds/ | template, primitives, stick parser and compiler, PCell library, the detector's floorplan and assembler, LEF writer, hdl21 netlists, characteriser, Liberty, Verilog and datasheet writers, layout pictures |
+| odds/ | template, primitives, stick parser and compiler, PCell library, the detector's floorplan and assembler, LEF writer, hdl21 netlists, characteriser, Liberty, Verilog and datasheet writers, layout pictures, the trip study |
 | cells/ | one stick diagram (`.stick`) and one schematic (`.spice`, written by `odds/netlists.py`) per cell |
 | lef/ | LEF abstracts, written by `odds/lef.py` from the drawn layout |
 | lib/ | Liberty at tt and ss, written by `odds/characterise.py` |
@@ -123,7 +126,7 @@ OpenROAD-flow-scripts design.
 | benches/ | our ngspice benches, run by signoff once per corner: `sample_tau` (tau of odds_sample_1), `kit_compare` (our cells beside sg13g2_buf_1 and sg13g2_dfrbp_1), `detector_equal` (the detector at equal supplies) and `detector_sweep` (its trips under a falling VDDT, with the hand estimate) |
 | block/ | the OpenROAD-flow-scripts block that signoff's routed check reads |
 | klayout/ | the autorun macro of the PCell library |
-| signoff/ | `odds.toml`, the locked `odds.limits.toml`, and `pending` |
+| signoff/ | `odds.toml`, the locked `odds.limits.toml`, `pending`, and `trip_study.toml` for the trip study's other line lengths |
 | tools/ | `hdl21_python.sh`, the Makefile's pick of an interpreter for `build/hdl21` |
-| tests/ | pytest; `cases/` holds inputs we write, `faults/` the planted faults |
-| doc/ | the guide `using.md`, design notes (`stick.rst`, `detector.rst`, `characterisation.rst`, `benches.rst`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |
+| tests/ | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere (signoff's printed figures), `faults/` the planted faults |
+| doc/ | the guide `using.md`, design notes (`stick.rst`, `detector.rst`, `characterisation.rst`, `benches.rst`), the trip study `trip_study.rst` with its data (`trip_study.csv`, written by `odds/trip_study.py`), the design review table, and one datasheet per cell in `datasheets/` (written by `odds/datasheet.py`) |
