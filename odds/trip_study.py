@@ -1,6 +1,7 @@
 """Trip voltage of the droop detector against its line length N: the runs of `make study`, its data and plot."""
 
 import argparse
+import math
 import os
 import resource
 import subprocess
@@ -26,7 +27,7 @@ SOURCES = ("extracted", "schematic", "hand")
 SIGNED_OFF = floorplan.SIGNED_OFF
 REFERENCES = ("detector_sweep_extracted", "detector_sweep_schematic")
 # Both runs sweep the same drawing with the same deck, so they must agree to the bisection's
-# 1 mV. Detect and calibrate of N = 8 lie 5 mV apart, so a swapped output stands out.
+# 1 mV. Detect and calibrate of N = 8 lie at least 5 mV apart, so a swapped output stands out.
 AGREEMENT_MV = 1.0
 
 HEADER = "stages,corner,vdd,source,calibrate,detect"
@@ -88,15 +89,19 @@ def read_data(path):
             stages = floorplan.line_length(text_stages)
         except floorplan.FloorplanError as error:
             raise StudyError(f"{where}: {error}") from None
+        if stages not in LENGTHS:
+            raise StudyError(f"{where}: N = {stages} is not a length of the study")
         if corner not in CORNERS:
             raise StudyError(f"{where}: unknown corner {corner!r}")
-        if source not in SOURCES + REFERENCES:
-            raise StudyError(f"{where}: unknown source {source!r}")
+        if source not in SOURCES + REFERENCES or (source in REFERENCES and stages != SIGNED_OFF):
+            raise StudyError(f"{where}: unknown source {source!r} for N = {stages}")
         try:
             supply, values = float(text_vdd), [float(ratio) for ratio in ratios]
         except ValueError:
             raise StudyError(f"{where}: {line!r} holds a field that is no number") from None
-        if vdd.setdefault(corner, supply) != supply or not supply > 0:
+        if not (math.isfinite(supply) and supply > 0):
+            raise StudyError(f"{where}: VDD {supply:g} V")
+        if vdd.setdefault(corner, supply) != supply:
             raise StudyError(f"{where}: VDD {supply:g} V at {corner}, where the file also gives {vdd[corner]:g} V")
         if not all(0 < value <= 1 for value in values):
             raise StudyError(f"{where}: a trip ratio outside 0 to 1")
@@ -177,7 +182,10 @@ class Job:
         """(return code, wall s, core-minutes of the command and everything it started)."""
         start = time.monotonic()
         with open(os.path.join(folder, self.name + ".log"), "w") as handle:
-            process = subprocess.Popen(self.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+            try:
+                process = subprocess.Popen(self.command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+            except OSError as error:
+                raise StudyError(f"{self.name}: {error}") from None
             _, status, usage = os.wait4(process.pid, 0)
         return os.waitstatus_to_exitcode(status), time.monotonic() - start, (usage.ru_utime + usage.ru_stime) / 60
 

@@ -52,6 +52,10 @@ def test_a_missing_file_fails(tmp_path):
     ("8,tt,1.2,extracted,0.895,O.9", "no number"),
     ("8,ff,1.32,extracted,0.895,0.9", "unknown corner"),
     ("8,tt,1.2,measured,0.895,0.9", "unknown source"),
+    ("10,tt,1.2,extracted,0.91,0.915", "N = 10 is not a length of the study"),
+    ("8,tt,-1.2,extracted,0.895,0.9", "VDD -1.2 V"),
+    ("8,tt,inf,extracted,0.895,0.9", "VDD inf V"),
+    ("8,tt,1.2,extracted,nan,0.9", "outside 0 to 1"),
     ("8,tt,1.2,extracted,0.895,1.001", "outside 0 to 1"),
     ("8,tt,1.2,extracted,0,0.9", "outside 0 to 1"),
     ("7,tt,1.2,extracted,0.895,0.9", "even whole number"),
@@ -68,6 +72,12 @@ def test_a_wrong_header_fails(tmp_path):
     lines = case_lines()
     lines[1] = "stages,corner,vdd,source,detect,calibrate"
     with pytest.raises(StudyError, match="first line after the comments"):
+        study.read_data(written(tmp_path, lines))
+
+
+def test_a_reference_row_of_another_length_fails(tmp_path):
+    lines = case_lines() + ["12,tt,1.2,detector_sweep_extracted,0.92900,0.93300"]
+    with pytest.raises(StudyError, match="unknown source 'detector_sweep_extracted' for N = 12"):
         study.read_data(written(tmp_path, lines))
 
 
@@ -229,6 +239,11 @@ def test_a_job_reports_its_exit_and_processor_time(tmp_path):
     assert code == 3
     assert 0.25 / 60 < core < wall / 60 + 0.1 / 60
     assert job.output(str(tmp_path)) == "spun\n"
+
+
+def test_a_job_that_cannot_start_fails(tmp_path):
+    with pytest.raises(StudyError, match="missing: .*no-such-command"):
+        study.Job("missing", [str(tmp_path / "no-such-command")]).run(str(tmp_path))
 
 
 # line length of the bench

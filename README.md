@@ -51,6 +51,7 @@ ngspice at tt and ss, and copies LEF, schematics and Liberty into the
 committed views. It then writes the Verilog models and the datasheets from the
 committed Liberty and LEF, and draws a picture of each cell's layout with
 KLayout under build/pictures (`make pictures`), which the datasheets link to.
+It also plots the trip study's committed data into build/trip_study.png.
 `make check` builds into build/ only and never touches the committed views, so
 the sign-off compares them with what was just built. CI runs `make check`
 (`.ci/run`), and then prints the wall and processor time of each heavy step,
