@@ -520,7 +520,7 @@ class Bench:
 
         leakage gives the supplies' static power in W for each state (CLK, D, Q).
         """
-        vdd, slots = self.vdd, self.grid_slots(slew, load)
+        slots = self.grid_slots(slew, load)
         figures = {}
         for role, pin in (("q", self.output), ("qn", self.inverted)):
             for table in lib.TIMING_TABLES:
@@ -529,24 +529,10 @@ class Bench:
                     raise SequentialError(f"{source}: {pin} {table} is {value} ns")
                 figures[(pin, table)] = value
 
-        energy = {}
-        for slot, (_, length, pin, level, state) in enumerate(slots):
-            if slot < 2:
-                continue
-            charge = sum(values[f"supply{slot}_{self.node(name)}"] for name in self.supplies)
-            energy[slot] = -charge * vdd - leakage[state] * length * 1e-9
-            if GRID_EVENTS[slot][2]:
-                energy[slot] -= load * 1e-12 * vdd**2
-            moved = values[f"input{slot}"]
-            key = (pin, "rise_capacitance" if level else "fall_capacitance")
-            figures.setdefault(key, []).append((-moved if level else moved) / vdd * 1e12)
-        for key in [key for key in figures if key[1].endswith("capacitance")]:
-            if min(figures[key]) <= 0:
-                raise SequentialError(f"{source}: {key[0]} {key[1]} is {min(figures[key])} pF")
-            figures[key] = sum(figures[key]) / len(figures[key])
+        picojoules, capacitance = self.slot_figures(values, slots, load, leakage, source, first=2)
+        figures.update(capacitance)
 
         # both outputs switch on a capturing edge, so each carries half of its energy
-        picojoules = {slot: value * 1e12 for slot, value in energy.items()}
         figures[(self.output, "rise_power")] = picojoules[3] / 2
         figures[(self.output, "fall_power")] = picojoules[6] / 2
         figures[(self.inverted, "rise_power")] = picojoules[6] / 2
@@ -562,6 +548,29 @@ class Bench:
         figures[(self.data, "rise_power", self.clock)] = picojoules[7]
         figures[(self.data, "fall_power", self.clock)] = picojoules[4]
         return figures
+
+    def slot_figures(self, values, slots, load, leakage, source, first=0):
+        """({slot: energy in pJ}, {(pin, capacitance table): pF}) of a grid point's slots from first on.
+
+        A slot's energy is what the supplies gave beyond leakage, less the load's CV^2 where an
+        output rose, and each input's capacitance is the mean charge over swing of its edges.
+        """
+        vdd, events = self.vdd, self.grid_events()
+        energy, charges = {}, {}
+        for slot, (_, length, pin, level, state) in enumerate(slots):
+            if slot < first:
+                continue
+            charge = sum(values[f"supply{slot}_{self.node(name)}"] for name in self.supplies)
+            energy[slot] = (-charge * vdd - leakage[state] * length * 1e-9) * 1e12
+            if events[slot][2]:
+                energy[slot] -= load * vdd**2
+            moved = values[f"input{slot}"]
+            key = (pin, "rise_capacitance" if level else "fall_capacitance")
+            charges.setdefault(key, []).append((-moved if level else moved) / vdd * 1e12)
+        for key, found in charges.items():
+            if min(found) <= 0:
+                raise SequentialError(f"{source}: {key[0]} {key[1]} is {min(found)} pF")
+        return energy, {key: sum(found) / len(found) for key, found in charges.items()}
 
     def clock_whens(self):
         """When the clock's energy is its own, and when a falling clock also lets a changed D into the master."""
@@ -725,7 +734,7 @@ class ToggleBench(Bench):
         arcs, and (pin, table, when) for an input's own energy. leakage gives the
         supplies' static power in W for each state (CLK, RN, Q).
         """
-        vdd, slots = self.vdd, self.grid_slots(slew, load)
+        slots = self.grid_slots(slew, load)
         figures = {}
 
         def delay(name):
@@ -746,19 +755,8 @@ class ToggleBench(Bench):
             for table, value in zip(tables, found[slower]):
                 figures[(pin, table, self.reset)] = value
 
-        energy = {}
-        for slot, (_, length, pin, level, state) in enumerate(slots):
-            charge = sum(values[f"supply{slot}_{self.node(name)}"] for name in self.supplies)
-            energy[slot] = (-charge * vdd - leakage[state] * length * 1e-9) * 1e12
-            if TOGGLE_EVENTS[slot][2]:
-                energy[slot] -= load * vdd**2
-            moved = values[f"input{slot}"]
-            key = (pin, "rise_capacitance" if level else "fall_capacitance")
-            figures.setdefault(key, []).append((-moved if level else moved) / vdd * 1e12)
-        for key in [key for key in figures if key[1].endswith("capacitance")]:
-            if min(figures[key]) <= 0:
-                raise SequentialError(f"{source}: {key[0]} {key[1]} is {min(figures[key])} pF")
-            figures[key] = sum(figures[key]) / len(figures[key])
+        energy, capacitance = self.slot_figures(values, slots, load, leakage, source)
+        figures.update(capacitance)
 
         def mean(numbers):
             return sum(energy[slot] for slot in numbers) / len(numbers)
@@ -868,7 +866,7 @@ class DetectorBench(Bench):
 
         leakage gives the supplies' static power in W for each state (CLK, CAL).
         """
-        vdd, slots = self.vdd, self.grid_slots(slew, load)
+        slots = self.grid_slots(slew, load)
         figures = {}
         for role, pin, tables in (("cal", self.output, ("cell_rise", "rise_transition")),
                                   ("det", self.inverted, ("cell_fall", "fall_transition"))):
@@ -878,20 +876,9 @@ class DetectorBench(Bench):
                     raise SequentialError(f"{source}: {pin} {table} is {value} ns")
                 figures[(pin, table)] = value
 
-        energy = {}
-        for slot, (_, length, pin, level, state) in enumerate(slots):
-            charge = sum(values[f"supply{slot}_{self.node(name)}"] for name in self.supplies)
-            energy[slot] = (-charge * vdd - leakage[state] * length * 1e-9) * 1e12
-            # CAL rises and charges its load; DET falls and returns nothing to the supplies
-            if DETECTOR_EVENTS[slot][2]:
-                energy[slot] -= load * vdd**2
-            moved = values[f"input{slot}"]
-            key = (pin, "rise_capacitance" if level else "fall_capacitance")
-            figures.setdefault(key, []).append((-moved if level else moved) / vdd * 1e12)
-        for key in [key for key in figures if key[1].endswith("capacitance")]:
-            if min(figures[key]) <= 0:
-                raise SequentialError(f"{source}: {key[0]} {key[1]} is {min(figures[key])} pF")
-            figures[key] = sum(figures[key]) / len(figures[key])
+        # CAL rises and charges its load in the switching slot, and DET falls, which draws nothing
+        energy, capacitance = self.slot_figures(values, slots, load, leakage, source)
+        figures.update(capacitance)
 
         # both outputs switch on the first edge, so each carries half of its energy
         figures[(self.output, "rise_power")] = energy[DETECTOR_SWITCH] / 2
