@@ -429,6 +429,18 @@ with the clock low and then visits ``CLK&CAL&!DET`` and ``!CLK&CAL&!DET``. A
 state with the clock high and CAL low cannot be reached from power-up, so it
 has no leakage entry. Every figure counts VDDT's current with VDD's.
 
+signoff's arcs check simulates the detector's delays, slews, CLK capacitance,
+CLK energy and leakage again. It notes that it does not simulate CAL's and
+DET's own energy, because no input sequence makes either output switch both
+ways. ``tests/test_detector_model.py`` therefore holds the sum of CAL's
+``rise_power`` and DET's ``fall_power`` at the first grid point (18.6 ps, 1 fF,
+tt) to a deck of its own, within 3 %. That deck starts the detector at
+power-up, gives it one rising clock, integrates both supplies over 4 ns with
+ngspice's default integration, and takes off the leakage and CAL's
+CV\ :sup:`2`. Run on the tree of a12e803, the deck gave 0.19491 pJ against
+0.19495 pJ from the tables. CLK's own rising energy with CAL high, 0.15524 pJ,
+and half or twice the sum all lie outside the 3 %.
+
 The Verilog model takes its specify delays at the kit's second slew and load
 (96.6 ps and 23.4 fF), the point of every other cell's specify block, by
 interpolation in the 3 by 3 tables.
@@ -436,9 +448,9 @@ interpolation in the 3 by 3 tables.
 Run time
 ~~~~~~~~
 
-Both corners of odds_detector_8 took 2.75 core-minutes with four workers
-(18 grid decks and two leakage walks), run on their own from the extracted
-netlist of the base build of this change.
+Both corners of odds_detector_8 took 2.75 core-minutes of ngspice (18 grid
+decks and two leakage walks), as the characteriser printed it when run on the
+detector alone with four workers, on the code of 9243bde.
 
 Run folders
 -----------

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from odds import characterise
+from odds import cellbench, characterise, ngspice
 from odds import liberty as lib
 from odds import sequential as seq
 from odds import verilog
@@ -283,3 +283,66 @@ def test_block_area_keeps_its_digits(tmp_path):
     path = tmp_path / "odds_test.lib"
     lib.write_liberty(detector_library(), path)
     assert "    area : 246.7584;" in path.read_text().splitlines()
+
+
+# The arcs check notes that it cannot show CAL's and DET's own energies, since no input sequence
+# makes either output switch both ways. Their sum at the first grid point is held here to a
+# deck of its own: the detector from power-up, one rising clock, a longer window than the grid's,
+# ngspice's default integration, and the supplies' charge less leakage and CAL's CV^2.
+ENERGY_AGREEMENT = 0.03
+
+
+def first_edge_energy(tmp_path, corner_name="tt"):
+    limits = {entry["name"]: entry for entry in characterise.corners(ROOT / "signoff" / "odds.limits.toml")}
+    corner = limits[corner_name]
+    vdd, slew_ns, load_pf = corner["vdd"], lib.BLOCK_SLEWS_NS[0], lib.BLOCK_LOADS_PF[0]
+    netlist = ROOT / "build" / "extracted" / "odds_detector_8.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing, run make first")
+    header = cellbench.header(str(tmp_path / "header.spice"), corner["process"], corner["temp"])
+    ngspice.prepare(str(tmp_path))
+    start, window = 0.5e-9, 4.0e-9
+    ramp = slew_ns / 0.6 * 1e-9
+    stored = {"xcalibrate": {"s1": 1, "s2": 0, "sf": 1}, "xdetect": {"s1": 0, "s2": 1, "sf": 0}}
+    deck = tmp_path / "first_edge.sp"
+    deck.write_text("\n".join([
+        "* odds_detector_8 from power-up, one rising clock",
+        f".include '{header}'",
+        f".include '{netlist}'",
+        f"vdd vdd 0 {vdd}",
+        f"vddt vddt 0 {vdd}",
+        "vss vss 0 0",
+        f"vclk clk 0 pwl(0 0 {start} 0 {start + ramp:.6g} {vdd})",
+        "xdut clk cal det vdd vss vddt odds_detector_8",
+        f"ccal cal 0 {load_pf}p",
+        f"cdet det 0 {load_pf}p",
+        ".ic " + " ".join(f"v(xdut.{sampler}_{net})={level * vdd}" for sampler, nets in stored.items()
+                          for net, level in nets.items()),
+        f".tran 1p {start + window + 10e-12:.6g}",
+        f".meas tran charge integ i(vdd) from={start} to={start + window:.6g}",
+        f".meas tran charge_test integ i(vddt) from={start} to={start + window:.6g}",
+        f".meas tran cal_end find v(cal) at={start + window:.6g}",
+        f".meas tran det_end find v(det) at={start + window:.6g}",
+        ".end",
+    ]) + "\n")
+    values = ngspice.measures(ngspice.run(str(deck), str(tmp_path)), ("charge", "charge_test", "cal_end", "det_end"))
+    assert values["cal_end"] > 0.9 * vdd and values["det_end"] < 0.1 * vdd, values
+
+    group = lib.find_group(lib.read_liberty(ROOT / "lib" / f"{lib.corner_name(corner)}.lib"), "cell", "odds_detector_8")
+    leakage = next(lib.number(entry, "value") for entry in group.get_groups("leakage_power")
+                   if lib.attribute(entry, "when") == "CLK&CAL&!DET") * 1e-12
+    joules = -(values["charge"] + values["charge_test"]) * vdd - leakage * window - load_pf * 1e-12 * vdd**2
+    table = sum(lib.read_power(lib.find_group(group, "pin", pin), name, "CLK").values[0][0]
+                for pin, name in (("CAL", "rise_power"), ("DET", "fall_power")))
+    return joules * 1e12, table
+
+
+def test_first_edge_energy_against_a_deck_of_its_own(tmp_path):
+    deck, table = first_edge_energy(tmp_path)
+    assert deck == pytest.approx(table, rel=ENERGY_AGREEMENT)
+
+    # the clock's own rising energy with CAL high is about a fifth lower, and half or twice the sum is far off
+    group = lib.find_group(lib.read_liberty(ROOT / "lib" / "odds_tt_1p20V_25C.lib"), "cell", "odds_detector_8")
+    passive = lib.read_power(lib.find_group(group, "pin", "CLK"), "rise_power", when="CAL&!DET").values[0][0]
+    for wrong in (passive, table / 2, table * 2):
+        assert deck != pytest.approx(wrong, rel=ENERGY_AGREEMENT)
