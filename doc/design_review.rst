@@ -148,7 +148,17 @@ part it needs stands on ``signoff/pending``.
        and 36 min 45 s under ``taskset -c 0,1``: characterisation 29.9 /
        36.2, the block 1.9 / 2.2, ``signoff run`` 26.0 / 24.1 (detector_sweep
        10.0 / 10.7 and detector_equal 0.7 / 0.7 of it, as the benches
-       printed), the tests 2.4 / 2.6.
+       printed), the tests 2.4 / 2.6. In issue 16, which added the
+       detector's Liberty and Verilog and bench detector_points (30
+       mismatch samples), a clean clone of a12e803 took 20 min 3 s on
+       8 cores, and one of 33fae44 (a12e803 and one more test) 48 min 27 s
+       under ``taskset -c 0,1``: characterisation 39.9 / 41.2, the block
+       2.3 / 2.5, ``signoff run`` 34.5 / 38.5, the tests 3.4 / 3.8. The
+       benches printed 25.4 / 28.8 of ``signoff run`` (detector_points
+       5.3 / 5.8, detector_sweep 10.3 / 12.6), so on two cores they missed
+       their budget of 28 (``plan:budget:benches``). Characterisation met
+       the plan's budget of 45 in both runs, and the row that held it to an
+       earlier budget of 40 is closed.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
@@ -283,7 +293,9 @@ not built yet, so its rule stands here and on the part's row of
        signoff/odds.toml --only spec -j 4`` on commit 31f7bf4 gave the same
        figures in 4.36 core-minutes. The benches document,
        section "Detector points under mismatch", gives the spread of the lag
-       between the lines over the samples.
+       between the lines over the samples. In the CI runs of a12e803 (8
+       cores) and 33fae44 (under ``taskset -c 0,1``) the rows printed 1 and
+       1 again, and the 30 samples took 5.3 and 5.8 core-minutes.
    * - R2-4
      - The budget lines did not scale with Release 2's counts of nine
        sequential and about eighteen combinational cell-corners, and batching
@@ -295,3 +307,71 @@ not built yet, so its rule stands here and on the part's row of
        process counts and core-minutes per cell kind come with the batched
        characteriser (row ``plan:method:batched_characterisation``).
 
+Release 3 review
+----------------
+
+When the droop step, the remaining Release 2 cells and Release 3 were filed,
+the changed plan was read once more against the figures measured so far,
+among them a probe of the droop monitor routed on Metal1 and Metal2. Four
+cases held, and one claim did not. The parts that R3-1, R3-2 and R3-4 concern
+are not built yet, so each rule stands here and on the part's row of
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - What goes wrong
+     - What we do
+     - Covered by
+   * - R3-1
+     - A droop monitor that decodes CAL 0 with DET 0 as a fault raises a false
+       alarm on a slow recovery, because detect returns before calibrate, and
+       after reset, because the kit's flip-flops clear to 0.
+     - The monitor has no fault output. DROOP is the synchronised DET and
+       DEEP the synchronised inverse of CAL, and every register resets to the
+       no-droop code. The monitor's bench has both trips and both release
+       points.
+     - Release 3 (the monitor's bench with a slow recovery and a reset inside
+       a droop; row ``plan:block:release3_detector``), and detector_step's
+       release ratios (rows ``odds:spec:step_*``).
+   * - R3-2
+     - The metastability estimate gave every stage more than 3T/4 of
+       resolution, but the stage that goes metastable is the detector's own
+       sampler, which is clocked late and leaves about 0.55 T at ss.
+     - The estimate is worked out stage by stage, with the sampler's in-place
+       delays and odds_sample_1's tau and the kit flip-flop's tau for each
+       synchroniser stage.
+     - Release 3 (the estimate's table, its inputs named by run; row
+       ``plan:block:release3_detector``).
+   * - R3-3
+     - The budget projection left out odds_divider and odds_pline_8, whose
+       Liberty at every corner puts characterisation at 30 to 55
+       core-minutes and the whole run past the 2-core hour.
+     - Both blocks are counted, blocks are characterised on reduced grids,
+       and each issue prints its core-minutes. A 2-core miss stands on
+       ``signoff/pending`` with its figures.
+     - odds_detector_8 is characterised on 3 by 3 slews and loads (the
+       characterisation document, section "Droop detector"). CI times in row
+       DR8 and in each closing note; the benches' 2-core miss of 33fae44 is
+       ``plan:budget:benches``.
+   * - R3-4
+     - Eight step phases 312.5 ps apart put a droop step inside the
+       experimental line's flight only once or twice, never at the time when
+       the in-flight edge reaches a sampler at its trip, and outputs read only
+       at clock edges miss a runt pulse.
+     - Step times are spread over the flight at least one per stage delay,
+       one more per sampler is bisected to its trip, and reversals are
+       counted as crossings of VDD/2 at any time.
+     - Release 2 (bench detector_step at tt and ss; rows
+       ``odds:spec:step_latency``, ``odds:spec:step_reversals`` and
+       ``odds:spec:step_release``).
+   * - R3-5
+     - Claim: with equal lines both samplers keep a stored 0, so
+       short_experimental no longer fails detect_equal.
+     - Not a fault of the design: detector_equal runs from both stored
+       states, and the fault fails detect_equal from the stored-high start
+       and calibrate_equal from the stored-low start.
+     - signoff's faults check, six entries, passed in the CI runs of a12e803
+       and 33fae44.

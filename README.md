@@ -10,13 +10,15 @@ Release 1 is complete except for the items on `signoff/pending`. Its five
 cells are drawn, characterised at tt and ss and placed in the routed block, and
 every check of `signoff run` passes for them. Release 2 (the droop detector, the
 phase divider, the programmable delay and more cells) is under way. Its first
-parts are the fill slice odds_fill_1 and the droop detector odds_detector_8,
-which is drawn, passes signoff's drawn checks, reads correctly at equal
-supplies at tt and ss (bench `detector_equal`) and trips as VDDT droops (bench
-`detector_sweep`: detect at 0.904 and calibrate at 0.899 of VDD at tt,
-extracted, in the CI run of ec421cb). Its Liberty at tt and ss and its Verilog model describe it at
-equal supplies, as a register that takes CAL to 1 and DET to 0 on every
-rising CLK, so that a block can place it as a macro. The run ends in
+parts are the fill slice odds_fill_1 and the droop detector odds_detector_8.
+The detector is drawn and passes signoff's drawn checks. It reads correctly at
+equal supplies at tt and ss (bench `detector_equal`) and trips as VDDT droops
+(bench `detector_sweep`: detect at 0.904 and calibrate at 0.899 of VDD at tt,
+extracted, in the CI run of ec421cb). Under mismatch all 30 samples at tt hold
+at 0.97 of VDD and flip by 0.8 of VDD (bench `detector_points`, CI run of
+a12e803). Its Liberty at tt and ss, its Verilog model and its datasheet
+describe it at equal supplies, as a register that takes CAL to 1 and DET to 0
+on every rising CLK, so that a block can place it as a macro. The run ends in
 `SIGNOFF OPEN` rather than `SIGNOFF PASS` because the rest of Release 2 is
 still open.
 
