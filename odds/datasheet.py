@@ -211,7 +211,8 @@ def largest(tables, first_point=False):
 
 
 # page
-def _table(header, rows):
+def rst_table(header, rows):
+    """A simple reStructuredText table, as lines."""
     widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     line = lambda row: "  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip()
@@ -362,7 +363,7 @@ def _pins(macro, groups, block=False):
         kind = data["use"].lower() if data["use"] in ("POWER", "GROUND") else data["direction"].lower()
         rows.append([pin, kind, layer, track, side] + capacitance)
     place = "y (um)" if block else "Track"
-    return _heading("Pins") + _table(["Pin", "Direction", "Layer", place, "Side", "C tt (fF)", "C ss (fF)"],
+    return _heading("Pins") + rst_table(["Pin", "Direction", "Layer", place, "Side", "C tt (fF)", "C ss (fF)"],
                                      rows) + [""]
 
 
@@ -428,7 +429,7 @@ def _delays(cell, groups, kits):
         if kits:
             header += [f"{cell.kit_equivalent} {DELAY_COLUMNS[name].lower()}" for name in kit_tables["tt"]]
         lines += [_arc_title(arc), ""]
-        lines += _table(header, rows) + [""]
+        lines += rst_table(header, rows) + [""]
     return lines
 
 
@@ -471,7 +472,7 @@ def _summary(cell, groups, kits, found):
                "both pins have their fastest slew, and the full tables follow. " if found else "")
             + "The last column says where the worst value was found")
     text += ", and the kit's figure is picked in the same way from its own table." if kits else "."
-    return _heading("Timing summary") + [text, ""] + _table(header, rows) + [""]
+    return _heading("Timing summary") + [text, ""] + rst_table(header, rows) + [""]
 
 
 def _constraint_tables(groups, found):
@@ -503,7 +504,7 @@ def _constraint_tables(groups, found):
             title = f"{CONSTRAINTS[kind]} of {pin} against the {kind.split('_')[1]} edge of {related}:"
             header = ["Corner", f"{pin} edge", f"{pin} slew"]
         header += [_ps(value) for value in columns]
-        lines += [title, ""] + _table(header, rows) + [""]
+        lines += [title, ""] + rst_table(header, rows) + [""]
     return lines
 
 
@@ -520,7 +521,7 @@ def _leakage(cell, groups):
         if set(values) != set(CORNERS):
             raise DatasheetError(f"{cell.name}: leakage state {when} is missing at a corner")
         table.append([when, f"{values['tt']:.1f}", f"{values['ss']:.1f}"])
-    return _heading("Leakage") + _table(["Inputs", "tt (pW)", "ss (pW)"], table) + [""]
+    return _heading("Leakage") + rst_table(["Inputs", "tt (pW)", "ss (pW)"], table) + [""]
 
 
 def main(argv=None):

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import floorplan
+from . import datasheet, floorplan
 
 GENERATOR = "odds/trip_study.py"
 ROOT = Path(__file__).resolve().parent.parent
@@ -338,11 +338,7 @@ def tables(study):
             output, error = largest_difference(study.trips[(stages, corner, "hand")],
                                                study.trips[(stages, corner, "extracted")], study.vdd[corner])
             rows.append([str(stages), corner, *cells, f"{error:+.1f} mV ({output[:3]}.)"])
-    widths = [max(len(row[column]) for row in [head] + rows) for column in range(len(head))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(head, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule]) + "\n"
+    return "\n".join(datasheet.rst_table(head, rows)) + "\n"
 
 
 def main(argv=None):
