@@ -24,6 +24,8 @@ class FlipFlop:
     next_state: str = ""
     # active-low asynchronous clear, if any
     clear: str = ""
+    # the clock edge that stores: "rising" or "falling"
+    edge: str = "rising"
 
 
 @dataclass(frozen=True)
@@ -99,6 +101,17 @@ CATALOG = {
               Arc("RN", "Q", "positive_unate", "clear"), Arc("RN", "QN", "negative_unate", "preset")),
         kit_equivalent="sg13g2_dfrbp_1",
         flipflop=FlipFlop(data="", next_state="IQN", clear="RN"),
+    ),
+    "odds_dffn_1": CellInfo(
+        name="odds_dffn_1",
+        description="D flip-flop: stores D on the falling edge of CLK, asynchronous active-low reset RN; "
+                    "the divider's 90 degree stage.",
+        inputs=("CLK", "D", "RN"),
+        outputs={"Q": "IQ", "QN": "IQN"},
+        arcs=(Arc("CLK", "Q", "non_unate", "falling_edge"), Arc("CLK", "QN", "non_unate", "falling_edge"),
+              Arc("RN", "Q", "positive_unate", "clear"), Arc("RN", "QN", "negative_unate", "preset")),
+        kit_equivalent="sg13g2_dfrbp_1",
+        flipflop=FlipFlop(clear="RN", edge="falling"),
     ),
     "odds_detector_8": CellInfo(
         name="odds_detector_8",
