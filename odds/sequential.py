@@ -94,8 +94,17 @@ class Stimulus:
         self._add(pin, middle + width + length / 2, old)
         return middle + width + length / 2
 
-    def pwl(self, pin, vdd):
-        return "pwl(" + " ".join(f"{time:.6g}n {value * vdd:.6g}" for time, value in self.points[pin]) + ")"
+    def pwl(self, pin, vdd, inverted=False):
+        return "pwl(" + " ".join(self.pairs(pin, vdd, inverted)) + ")"
+
+    def pairs(self, pin, vdd, inverted=False):
+        """The waveform's points as "time value" terms; inverted turns it upside down."""
+        return [f"{time:.6g}n {((1 - value) if inverted else value) * vdd:.6g}" for time, value in self.points[pin]]
+
+    def rises(self, pin):
+        """How many times the waveform crosses half way upwards."""
+        values = [value for _, value in self.points[pin]]
+        return sum(1 for low, high in zip(values, values[1:]) if low < 0.5 <= high)
 
 
 @dataclass
@@ -341,6 +350,8 @@ class Bench:
     output: str = "Q"
     inverted: str = "QN"
     ties: dict = field(default_factory=dict)
+    # a cell that stores on the falling clock sees every schedule's clock upside down
+    falling: bool = False
 
     # leakage states that state_steps visits
     STATES = 8
@@ -360,20 +371,38 @@ class Bench:
     def schedule(self, tests, data_slew, clock_slew):
         return schedule(tests, data_slew, clock_slew, self.clock, self.data)
 
+    def role_pin(self, role):
+        """The pin of an event's role in the grid and state tables."""
+        return self.clock if role == "CLK" else self.inputs[1]
+
+    def physical(self, pin, level):
+        """The level at the pin of a level in terms of the stored edge."""
+        return 1 - level if self.falling and pin == self.clock else level
+
+    def trigger(self):
+        """The clock's stored edge as a measurement trigger."""
+        return f"v({self.node(self.clock)}) val={self.vdd * MID} {'fall' if self.falling else 'rise'}=1"
+
+    def cycles(self, stimulus):
+        """Simulated cycles of a transient: the stored edges of its clock."""
+        return stimulus.rises(self.clock)
+
     def node(self, port):
         return "vss" if port == "VSS" else port.lower()
 
-    def header(self, title):
+    def header(self, title, sources=True):
         lines = [
             f"* {self.cell} {title}, {self.corner['name']}",
             *ngspice.model_lines(self.corner["process"], self.pdk_root),
             f".include '{self.netlist}'",
             f".temp {self.corner['temp']}",
-            *(f"v{self.node(name)} {self.node(name)} 0 {self.vdd}" for name in self.supplies),
-            "vss vss 0 0",
-            *(f"v{self.node(port)} {self.node(port)} 0 {self.vdd if level else 0}"
-              for port, level in self.ties.items()),
         ]
+        if sources:
+            lines += [f"v{self.node(name)} {self.node(name)} 0 {self.vdd}" for name in self.supplies]
+        lines.append("vss vss 0 0")
+        if sources:
+            lines += [f"v{self.node(port)} {self.node(port)} 0 {self.vdd if level else 0}"
+                      for port, level in self.ties.items()]
         wanted = (*self.supplies, "VSS", *self.ties, *self.inputs, self.output, self.inverted)
         missing = [port for port in wanted if port not in self.ports]
         if missing:
@@ -387,17 +416,18 @@ class Bench:
         """Lines that set the power-up state of a transient; a cell whose first events set it needs none."""
         return []
 
-    def run(self, folder, stem, text):
+    def run(self, folder, stem, text, cycles=0):
         deck = os.path.join(folder, stem + ".sp")
         with open(deck, "w") as handle:
             handle.write(text)
-        log = ngspice.run(deck, folder)
+        log = ngspice.run(deck, folder, cycles=cycles)
         ngspice.check(log, deck)
         return log
 
     # constraint runs
     def sources(self, stimulus):
-        return [f"v{self.node(pin)} {self.node(pin)} 0 {stimulus.pwl(pin, self.vdd)}" for pin in self.inputs]
+        return [f"v{self.node(pin)} {self.node(pin)} 0 "
+                f"{stimulus.pwl(pin, self.vdd, self.physical(pin, 1) == 0)}" for pin in self.inputs]
 
     def constraint_deck(self, title, stimulus, stop, load, stem):
         lines = self.header(title) + [
@@ -427,7 +457,8 @@ class Bench:
             stimulus, records, stop = self.schedule(tests, data_slew, clock_slew)
             name = f"{stem}_{next(runs)}"
             title = f"constraint run, data slew {data_slew} ns, clock slew {clock_slew} ns, load {load} pF"
-            self.run(folder, name, self.constraint_deck(title, stimulus, stop + MARGIN_NS, load, name))
+            self.run(folder, name, self.constraint_deck(title, stimulus, stop + MARGIN_NS, load, name),
+                     self.cycles(stimulus))
             columns = ngspice.waves(os.path.join(folder, name + ".dat"), ("time", f"v({self.node(self.output)})"))
             times, values = columns["time"], columns[f"v({self.node(self.output)})"]
             found = {key: [] for key in asked}
@@ -445,7 +476,7 @@ class Bench:
         for role, level, switching in self.grid_events():
             length = edge + self.QUIET_NS + (40.0 * load if switching else 0.0)
             state = self.next_state(state, role, level)
-            slots.append((now, length, self.inputs[0] if role == "CLK" else self.inputs[1], level, state))
+            slots.append((now, length, self.role_pin(role), level, state))
             now += length
         return slots
 
@@ -461,14 +492,19 @@ class Bench:
             return level, data, data if level and not clock else stored
         return clock, level, stored
 
-    def grid_deck(self, slew, load, options=None, max_step_ps=MAX_STEP_PS):
-        """One grid point's deck; options and max_step_ps replace the grid's own for a reference run."""
+    def grid_point(self, slew, load):
+        """(stimulus, stop in ns, measurement lines) of one grid point."""
         edge = ramp(slew)
         slots = self.grid_slots(slew, load)
         stimulus = Stimulus(self.inputs)
         for start, _, pin, level, _ in slots:
             stimulus.edge(pin, start, edge, level)
         stop = slots[-1][0] + slots[-1][1]
+        return stimulus, stop, self.arc_lines(slots) + self.charge_measures(slots, first=self.first_charged_slot)
+
+    def grid_deck(self, slew, load, options=None, max_step_ps=MAX_STEP_PS):
+        """One grid point's deck; options and max_step_ps replace the grid's own for a reference run."""
+        stimulus, stop, measures = self.grid_point(slew, load)
         out, outn = self.node(self.output), self.node(self.inverted)
         lines = self.header(f"{self.grid_title}, slew {slew} ns, load {load} pF") + [
             options or GRID_OPTIONS,
@@ -479,9 +515,45 @@ class Bench:
             f"coutn {outn} 0 {load}p",
             f".tran {PRINT_STEP_PS}p {stop:.6g}n 0 {max_step_ps}p",
         ]
-        lines += self.arc_lines(slots)
-        lines += self.charge_measures(slots, first=self.first_charged_slot)
-        return "\n".join(lines + [".end"]) + "\n"
+        return "\n".join(lines + measures + [".end"]) + "\n"
+
+    def grid_row_deck(self, slew, loads):
+        """(deck, cycles) of one slew's grid points in one run of ngspice.
+
+        A control loop sets the loads and the sources of each point in turn and reruns the
+        transient, and each point's measurements carry the suffix _J of its place in loads.
+        """
+        out, outn = self.node(self.output), self.node(self.inverted)
+        first, _, _ = self.grid_point(slew, loads[0])
+        lines = self.header(f"{self.grid_title}, slew {slew} ns, loads {' '.join(map(str, loads))} pF") + [
+            GRID_OPTIONS,
+            *self.sources(first),
+            self.instance(),
+            *self.initial_conditions(),
+            f"cout {out} 0 {loads[0]}p",
+            f"coutn {outn} 0 {loads[0]}p",
+            ".control",
+        ]
+        cycles = 0
+        for number, load in enumerate(loads):
+            stimulus, stop, measures = self.grid_point(slew, load)
+            cycles += self.cycles(stimulus)
+            lines += [f"alter cout = {load}p", f"alter coutn = {load}p"]
+            lines += [f"alter @v{self.node(pin)}[pwl] = [ "
+                      + " ".join(stimulus.pairs(pin, self.vdd, self.physical(pin, 1) == 0)) + " ]"
+                      for pin in self.inputs]
+            lines.append(f"tran {PRINT_STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p")
+            for line in measures:
+                command, analysis, name, rest = line.split(None, 3)
+                if command != ".meas":
+                    raise SequentialError(f"a grid measurement reads {line!r}")
+                lines.append(f"meas {analysis} {name}_{number} {rest}")
+        return "\n".join(lines + [".endc", ".end"]) + "\n", cycles
+
+    @staticmethod
+    def row_values(values, names, count):
+        """A row run's measurements split into one dict per point, by the suffix of each name."""
+        return [{name: values[f"{name}_{number}"] for name in names} for number in range(count)]
 
     # the first two slots set the state up, so their charge is not measured
     grid_title = "clock to output"
@@ -489,11 +561,10 @@ class Bench:
 
     def arc_lines(self, slots):
         out, outn, vdd = self.node(self.output), self.node(self.inverted), self.vdd
-        rising_clock = f"v({self.node(self.clock)}) val={vdd * MID} rise=1"
         lines = []
         for name, node, slot, edge_name in (("q", out, 3, "rise"), ("q", out, 6, "fall"),
                                             ("qn", outn, 3, "fall"), ("qn", outn, 6, "rise")):
-            lines += arc_measures(f"{name}_", rising_clock, node, slots[slot][0], edge_name, vdd)
+            lines += arc_measures(f"{name}_", self.trigger(), node, slots[slot][0], edge_name, vdd)
         return lines
 
     def charge_measures(self, slots, first=0):
@@ -564,7 +635,7 @@ class Bench:
             energy[slot] = (-charge * vdd - leakage[state] * length * 1e-9) * 1e12
             if events[slot][2]:
                 energy[slot] -= load * vdd**2
-            moved = values[f"input{slot}"]
+            moved, level = values[f"input{slot}"], self.physical(pin, level)
             key = (pin, "rise_capacitance" if level else "fall_capacitance")
             charges.setdefault(key, []).append((-moved if level else moved) / vdd * 1e12)
         for key, found in charges.items():
@@ -584,7 +655,7 @@ class Bench:
         stimulus = Stimulus(self.inputs)
         now, marks = START_NS, []
         for pin, level, state in self.state_steps():
-            stimulus.edge(self.clock if pin == "CLK" else self.inputs[1], now, edge, level)
+            stimulus.edge(self.role_pin(pin), now, edge, level)
             now += edge + HOLD_NS
             marks.append((state, now))
         lines = self.header("states for leakage") + [
@@ -616,58 +687,73 @@ class Bench:
             steps.append((pin, level, (clock, data, stored)))
         return steps
 
-    def nodesets(self, columns, when):
-        """Every net of the cell and its outputs, at time when (ns), as .nodeset terms."""
+    def nodesets(self, columns, when, instance="xdut", suffix=""):
+        """Every net of the cell and its outputs at time when (ns) of the walk, as .nodeset terms
+        for an instance of that name whose outputs carry the suffix."""
         times = columns["time"]
         nets = [name for name in columns if re.fullmatch(r"xdut\.[^.\s]+", name)]
-        nets += [self.node(self.output), self.node(self.inverted)]
-        return " ".join(f"v({net})={_at(times, columns[net], when * 1e-9):.6g}" for net in nets)
+        terms = [(instance + net[4:], net) for net in nets]
+        terms += [(self.node(pin) + suffix, self.node(pin)) for pin in (self.output, self.inverted)]
+        return " ".join(f"v({net})={_at(times, columns[column], when * 1e-9):.6g}" for net, column in terms)
 
-    def leakage_deck(self, state, nodeset):
-        levels = {self.node(pin): level for pin, level in zip(self.inputs, state)}
-        vdd = self.vdd
-        sources = [f"v{self.node(name)}" for name in self.supplies]
-        sources += [f"v{self.node(port)}" for port, level in self.ties.items() if level]
-        lines = self.header(f"leakage with {self.when(state)}") + [
-            *(f"v{node} {node} 0 {vdd if level else 0}" for node, level in levels.items()),
-            self.instance(),
-            f".nodeset {nodeset}",
-            ".op",
-            ".control",
-            "run",
-            "let leakage = 0" + "".join(f" - i({source}) * {vdd}" for source in sources)
-            + "".join(f" - i(v{node}) * {vdd}" for node, level in levels.items() if level),
-            "let supply = 0" + "".join(f" - i(v{self.node(name)}) * {vdd}" for name in self.supplies),
-            f"let level = v({self.node(self.output)})",
-            "print leakage supply level",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
+    def leakage_deck(self, states, columns):
+        """One operating point of every state of the walk, each on an instance with sources of its own.
+
+        states is {state: time in ns of the walk at which the cell stands in it}.
+        """
+        vdd, lines = self.vdd, self.header("leakage of every state", sources=False)
+        printed = []
+        for number, (state, when) in enumerate(states.items()):
+            suffix = f"_{number}"
+            levels = {self.node(pin): self.physical(pin, level) for pin, level in zip(self.inputs, state)}
+            levels.update({self.node(port): level for port, level in self.ties.items()})
+            nodes = {self.node(port): self.node(port) + suffix for port in self.ports if port != "VSS"}
+            nodes["vss"] = "vss"
+            lines.append(f"* {self.when(state)}")
+            lines += [f"v{nodes[self.node(name)]} {nodes[self.node(name)]} 0 {vdd}" for name in self.supplies]
+            lines += [f"v{nodes[node]} {nodes[node]} 0 {vdd if level else 0}" for node, level in levels.items()]
+            lines.append(f"xstate{number} {' '.join(nodes[self.node(port)] for port in self.ports)} {self.cell}")
+            lines.append(f".nodeset {self.nodesets(columns, when, f'xstate{number}', suffix)}")
+            supplies = [f"v{nodes[self.node(name)]}" for name in self.supplies]
+            driven = [f"v{nodes[node]}" for node, level in levels.items() if level]
+            printed.append((number, supplies, driven, nodes[self.node(self.output)]))
+        lines += [".op", ".control", "run"]
+        for number, supplies, driven, output in printed:
+            lines.append(f"let leakage{number} = 0" + "".join(f" - i({source}) * {vdd}" for source in supplies + driven))
+            lines.append(f"let supply{number} = 0" + "".join(f" - i({source}) * {vdd}" for source in supplies))
+            lines.append(f"let level{number} = v({output})")
+        lines.append("print " + " ".join(f"leakage{number} supply{number} level{number}" for number, *_ in printed))
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
 
     def when(self, state):
         stored = state[-1]
-        terms = [*zip(self.inputs, state), (self.output, stored), (self.inverted, 1 - stored)]
+        terms = [(pin, self.physical(pin, level)) for pin, level in zip(self.inputs, state)]
+        terms += [(self.output, stored), (self.inverted, 1 - stored)]
         return "&".join(pin if level else "!" + pin for pin, level in terms)
 
     def leakage(self, folder, stem):
-        """{(CLK, D, Q): {"leakage": W from every source, "supply": W from the supplies}}."""
+        """{(CLK, D, Q): {"leakage": W from every source, "supply": W from the supplies}}: a walk through
+        the states, then one operating point of all of them, each started from its place in the walk."""
         text, marks = self.state_deck(stem)
-        self.run(folder, stem, text)
+        walk = sum(1 for pin, level, _ in self.state_steps() if pin == "CLK" and level)
+        self.run(folder, stem, text, walk)
         columns = ngspice.waves(os.path.join(folder, stem + ".dat"))
-        found = {}
+        states = {}
         for state, when in marks:
-            if state in found:
-                continue
-            name = f"{stem}_{''.join(map(str, state))}"
-            log = self.run(folder, name, self.leakage_deck(state, self.nodesets(columns, when)))
-            values = ngspice.measures(log, ("leakage", "supply", "level"), name)
-            if abs(values["level"] - self.vdd * state[-1]) > SETTLED * self.vdd:
-                raise SequentialError(f"{name}: the operating point lost the state, "
-                                      f"{self.output} is at {values['level']:.3f} V")
-            found[state] = {"leakage": values["leakage"], "supply": values["supply"]}
-        if len(found) != self.STATES:
-            raise SequentialError(f"{stem}: {len(found)} of the {self.STATES} states were visited")
+            states.setdefault(state, when)
+        if len(states) != self.STATES:
+            raise SequentialError(f"{stem}: {len(states)} of the {self.STATES} states were visited")
+        name = f"{stem}_op"
+        log = self.run(folder, name, self.leakage_deck(states, columns))
+        names = [f"{kind}{number}" for number in range(len(states)) for kind in ("leakage", "supply", "level")]
+        values = ngspice.measures(log, names, name)
+        found = {}
+        for number, state in enumerate(states):
+            level = values[f"level{number}"]
+            if abs(level - self.vdd * state[-1]) > SETTLED * self.vdd:
+                raise SequentialError(f"{name}: the operating point of {self.when(state)} lost the state, "
+                                      f"{self.output} is at {level:.3f} V")
+            found[state] = {"leakage": values[f"leakage{number}"], "supply": values[f"supply{number}"]}
         return found
 
 
@@ -706,7 +792,7 @@ class ToggleBench(Bench):
 
     def arc_lines(self, slots):
         out, outn, vdd = self.node(self.output), self.node(self.inverted), self.vdd
-        rising_clock = f"v({self.node(self.clock)}) val={vdd * MID} rise=1"
+        rising_clock = self.trigger()
         falling_reset = f"v({self.node(self.reset)}) val={vdd * MID} fall=1"
         lines = []
         for name, node, slot, edge_name in (("q", out, TOGGLE_RISE, "rise"), ("q", out, TOGGLE_FALL, "fall"),
@@ -805,6 +891,162 @@ class ToggleBench(Bench):
 
 
 @dataclass
+class ResetBench(Bench):
+    """A D flip-flop with an active-low reset that clears the output to 0.
+
+    Setup, hold and the clock's pulses run the D flip-flop's schedule with the reset held
+    high, and recovery, removal and the reset's pulse run the toggle schedule with D held
+    high, since one stored edge then takes the output to 1 as a toggle from reset does.
+    """
+
+    reset: str = "RN"
+
+    STATES = 12
+
+    @property
+    def inputs(self):
+        return self.clock, self.data, self.reset
+
+    def role_pin(self, role):
+        return {"CLK": self.clock, "D": self.data, "RN": self.reset}[role]
+
+    def schedule(self, tests, first_slew, clock_slew):
+        kinds = {key[0] for key, _ in tests}
+        if kinds <= {"setup", "hold", "high", "low"}:
+            stimulus, records, stop = schedule(tests, first_slew, clock_slew, self.clock, self.data)
+            held = self.reset
+        elif kinds <= {"recovery", "removal", "clear"}:
+            stimulus, records, stop = toggle_schedule(tests, first_slew, clock_slew, self.clock, self.reset)
+            held = self.data
+        else:
+            raise SequentialError(f"tests {sorted(kinds)} do not share one schedule")
+        # the held pin rises once before the first edge of the schedule, at START_NS
+        stimulus.points[held] = [(0.0, 0.0), (START_NS / 4, 0.0), (START_NS / 2, 1.0)]
+        return stimulus, records, stop
+
+    # clock-to-output and clear grid points
+    @staticmethod
+    def grid_events():
+        return RESET_EVENTS
+
+    @staticmethod
+    def next_state(state, role, level):
+        """(CLK, D, RN, Q) after one event, the clock in terms of the stored edge."""
+        clock, data, reset, stored = state
+        if role == "CLK":
+            return level, data, reset, data if level and not clock and reset else stored
+        if role == "D":
+            return clock, level, reset, stored
+        return clock, data, level, stored if level else 0
+
+    POWER_UP = (0, 0, 0, 0)
+    grid_title = "clock to output and clear"
+    first_charged_slot = 0
+
+    def arc_lines(self, slots):
+        out, outn, vdd = self.node(self.output), self.node(self.inverted), self.vdd
+        falling_reset = f"v({self.node(self.reset)}) val={vdd * MID} fall=1"
+        lines = []
+        for name, node, slot, edge_name in (("q", out, RESET_RISE, "rise"), ("q", out, RESET_FALL, "fall"),
+                                            ("qn", outn, RESET_RISE, "fall"), ("qn", outn, RESET_FALL, "rise")):
+            lines += arc_measures(f"{name}_", self.trigger(), node, slots[slot][0], edge_name, vdd)
+        for slot in RESET_CLEAR_SLOTS:
+            lines += arc_measures(f"q_clear{slot}_", falling_reset, out, slots[slot][0], "fall", vdd)
+            lines += arc_measures(f"qn_clear{slot}_", falling_reset, outn, slots[slot][0], "rise", vdd)
+        return lines
+
+    def grid_measures(self):
+        names = [f"{name}_cell_{edge}" for name in ("q", "qn") for edge in ("rise", "fall")]
+        names += [f"{name}_{edge}_transition" for name in ("q", "qn") for edge in ("rise", "fall")]
+        for slot in RESET_CLEAR_SLOTS:
+            names += [f"q_clear{slot}_cell_fall", f"q_clear{slot}_fall_transition",
+                      f"qn_clear{slot}_cell_rise", f"qn_clear{slot}_rise_transition"]
+        for slot in range(len(RESET_EVENTS)):
+            names += [f"supply{slot}_{self.node(name)}" for name in self.supplies] + [f"input{slot}"]
+        return tuple(names)
+
+    def grid_figures(self, values, slew, load, leakage, source):
+        """Liberty figures of one grid point (ns, pF, pJ).
+
+        Keys are (pin, table) for the clock's arcs, (pin, table, reset) for the clear arcs,
+        and (pin, table, when) for an input's own energy, with table and when in the pins'
+        own levels. leakage gives the supplies' static power in W for each state (CLK, D, RN, Q).
+        """
+        slots = self.grid_slots(slew, load)
+        figures = {}
+
+        def delay(name):
+            value = values[name] * 1e9
+            if value <= 0:
+                raise SequentialError(f"{source}: {name} is {value} ns")
+            return value
+
+        for role, pin in (("q", self.output), ("qn", self.inverted)):
+            for table in lib.TIMING_TABLES:
+                figures[(pin, table)] = delay(f"{role}_{table}")
+
+        # the clear takes the slower of its two clock levels, slew and all
+        for role, pin, edge in (("q", self.output, "fall"), ("qn", self.inverted, "rise")):
+            tables = (f"cell_{edge}", f"{edge}_transition")
+            found = {slot: [delay(f"{role}_clear{slot}_{table}") for table in tables] for slot in RESET_CLEAR_SLOTS}
+            slower = max(RESET_CLEAR_SLOTS, key=lambda slot: found[slot][0])
+            for table, value in zip(tables, found[slower]):
+                figures[(pin, table, self.reset)] = value
+
+        energy, capacitance = self.slot_figures(values, slots, load, leakage, source)
+        figures.update(capacitance)
+
+        def mean(numbers):
+            return sum(energy[slot] for slot in numbers) / len(numbers)
+
+        # both outputs switch on a stored edge and on a clear, so each carries half of its energy
+        figures[(self.output, "rise_power")] = energy[RESET_RISE] / 2
+        figures[(self.inverted, "fall_power")] = energy[RESET_RISE] / 2
+        figures[(self.output, "fall_power")] = energy[RESET_FALL] / 2
+        figures[(self.inverted, "rise_power")] = energy[RESET_FALL] / 2
+        clear = mean(RESET_CLEAR_SLOTS) / 2
+        figures[(self.output, "fall_power", self.reset)] = clear
+        figures[(self.output, "rise_power", self.reset)] = 0.0
+        figures[(self.inverted, "rise_power", self.reset)] = clear
+        figures[(self.inverted, "fall_power", self.reset)] = 0.0
+        for (role, edge, when), numbers in RESET_PASSIVE_SLOTS.items():
+            pin = self.role_pin(role)
+            # a stored edge of the clock is the edge of the pin that the cell's sense gives
+            if self.physical(pin, 1) == 0:
+                edge = "fall" if edge == "rise" else "rise"
+            figures[(pin, f"{edge}_power", self.passive_when(when))] = mean(numbers) if numbers else 0.0
+        return figures
+
+    def passive_when(self, when):
+        """A when of RESET_PASSIVE_SLOTS, whose clock level is in terms of the stored edge, in the
+        cell's own pin names and levels."""
+        names = {"D": self.data, "RN": self.reset, "Q": self.output}
+        inverted = self.physical(self.clock, 1) == 0
+
+        def clock(match):
+            negated = bool(match.group(1)) != inverted
+            return ("!" if negated else "") + self.clock
+
+        when = re.sub(r"(!?)\bCLK\b", clock, when)
+        return re.sub(r"\b(D|RN|Q)\b", lambda match: names[match.group(1)], when)
+
+    def passive_whens(self, pin):
+        """The whens of a pin's own energy, in the order of RESET_PASSIVE_SLOTS."""
+        return list(dict.fromkeys(self.passive_when(when) for role, _, when in RESET_PASSIVE_SLOTS
+                                  if self.role_pin(role) == pin))
+
+    # leakage
+    @staticmethod
+    def state_steps():
+        """[(pin, level, (CLK, D, RN, Q) after it)], visiting the twelve states that the reset allows."""
+        steps, state = [], ResetBench.POWER_UP
+        for role, level in RESET_STATE_STEPS:
+            state = ResetBench.next_state(state, role, level)
+            steps.append((role, level, state))
+        return steps
+
+
+@dataclass
 class DetectorBench(Bench):
     """The droop detector at equal supplies, as a register whose next state is always 1.
 
@@ -850,7 +1092,7 @@ class DetectorBench(Bench):
 
     def arc_lines(self, slots):
         vdd = self.vdd
-        rising_clock = f"v({self.node(self.clock)}) val={vdd * MID} rise=1"
+        rising_clock = self.trigger()
         return (arc_measures("cal_", rising_clock, self.node(self.output), slots[DETECTOR_SWITCH][0], "rise", vdd)
                 + arc_measures("det_", rising_clock, self.node(self.inverted), slots[DETECTOR_SWITCH][0], "fall",
                                vdd))
@@ -988,3 +1230,61 @@ DETECTOR_STATE_LEVELS = (0, 1, 0)
 # slave latch of odds_sample_1 holding Q high, in shares of VDD: Q is not s1, QN is not s2,
 # and the keeper's node sf equals s1
 SAMPLER_STORED_HIGH = {"s1": 0, "s2": 1, "sf": 0}
+
+
+# The grid point of a D flip-flop with reset, from reset with the clock at its idle level. CLK
+# levels are in terms of the stored edge: 1 after it, 0 after the other.
+RESET_EVENTS = (
+    ("RN", 1, False),   # 0: out of reset, clock idle
+    ("D", 1, False),    # 1: data energy, clock idle
+    ("CLK", 1, True),   # 2: Q rises, QN falls
+    ("D", 0, False),    # 3: data energy, clock stored
+    ("CLK", 0, False),  # 4: the master takes the changed D
+    ("CLK", 1, True),   # 5: Q falls, QN rises
+    ("D", 1, False),    # 6: data energy, clock stored
+    ("CLK", 0, False),  # 7: the master takes the changed D
+    ("D", 0, False),    # 8: data energy, clock idle
+    ("CLK", 1, False),  # 9: stored edge alone, D = Q = 0
+    ("CLK", 0, False),  # 10: idle edge alone, D = Q = 0
+    ("D", 1, False),    # 11: data energy, clock idle
+    ("CLK", 1, True),   # 12: Q rises
+    ("RN", 0, True),    # 13: clear, clock stored
+    ("RN", 1, False),   # 14: out of reset, clock stored
+    ("CLK", 0, False),  # 15: the master takes D = 1 with Q low
+    ("CLK", 1, True),   # 16: Q rises
+    ("CLK", 0, False),  # 17: idle edge alone, D = Q = 1
+    ("RN", 0, True),    # 18: clear, clock idle
+    ("CLK", 1, False),  # 19: stored edge in reset
+    ("CLK", 0, False),  # 20: idle edge in reset
+    ("RN", 1, False),   # 21: out of reset, clock idle
+    ("RN", 0, False),   # 22: into reset with Q low, clock idle
+    ("CLK", 1, False),  # 23: stored edge in reset
+    ("RN", 1, False),   # 24: out of reset, clock stored
+    ("RN", 0, False),   # 25: into reset with Q low, clock stored
+    ("CLK", 0, False),  # 26: idle edge in reset
+)
+RESET_RISE, RESET_FALL = 2, 5
+RESET_CLEAR_SLOTS = (13, 18)
+# an input's own energy: (pin, edge, when) and the slots that give it, with the clock's edge and
+# level in terms of the stored edge; a stored edge with D unlike Q always switches the outputs,
+# whose tables hold its energy
+RESET_SAME = "RN&((D&Q)|(!D&!Q))"
+RESET_DIFFER = "RN&((D&!Q)|(!D&Q))"
+RESET_PASSIVE_SLOTS = {
+    ("CLK", "rise", RESET_SAME): (9,),
+    ("CLK", "fall", RESET_SAME): (10, 17),
+    ("CLK", "rise", RESET_DIFFER): (),
+    ("CLK", "fall", RESET_DIFFER): (4, 7, 15),
+    ("CLK", "rise", "!RN"): (19, 23),
+    ("CLK", "fall", "!RN"): (20, 26),
+    ("D", "rise", "RN&!CLK"): (1, 11),
+    ("D", "fall", "RN&!CLK"): (8,),
+    ("D", "rise", "RN&CLK"): (6,),
+    ("D", "fall", "RN&CLK"): (3,),
+    ("RN", "rise", "!CLK&!Q"): (0, 21),
+    ("RN", "fall", "!CLK&!Q"): (22,),
+    ("RN", "rise", "CLK&!Q"): (14, 24),
+    ("RN", "fall", "CLK&!Q"): (25,),
+}
+RESET_STATE_STEPS = (("CLK", 0), ("D", 1), ("CLK", 1), ("D", 0), ("RN", 1), ("D", 1), ("CLK", 0), ("CLK", 1),
+                     ("D", 0), ("CLK", 0), ("D", 1), ("D", 0), ("CLK", 1), ("CLK", 0))

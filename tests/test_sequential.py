@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -461,3 +462,162 @@ def test_toggle_ranges_hold_both_ends():
     for slew in lib.CONSTRAINT_SLEWS_NS:
         for low, high in seq.clear_ranges(slew).values():
             assert 0 < low < 0.01 and high > seq.ramp(slew)
+
+
+# D flip-flop with reset, on the falling clock
+def reset_bench(**roles):
+    corner = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+    roles.setdefault("falling", True)
+    return seq.ResetBench("odds_dffn_1", "cells/odds_dffn_1.spice", ["CLK", "D", "RN", "Q", "QN", "VDD", "VSS"],
+                          corner, **roles)
+
+
+def test_reset_slots():
+    slots = reset_bench().grid_slots(0.0966, 0.0234)
+    states = [state for *_, state in slots]
+    assert states[seq.RESET_RISE] == (1, 1, 1, 1) and states[seq.RESET_FALL] == (1, 0, 1, 0)
+    # each clear starts from Q high, once after the stored edge and once after the other
+    assert [(states[slot - 1][0], states[slot - 1][3], states[slot][3]) for slot in seq.RESET_CLEAR_SLOTS] == \
+        [(1, 1, 0), (0, 1, 0)]
+    for slot, (role, level, switching) in enumerate(seq.RESET_EVENTS):
+        before = states[slot - 1] if slot else seq.ResetBench.POWER_UP
+        assert (before[3] != states[slot][3]) == switching, slot
+    for (role, edge, when), numbers in seq.RESET_PASSIVE_SLOTS.items():
+        for slot in numbers:
+            _, _, moved, level, state = slots[slot]
+            before = states[slot - 1] if slot else seq.ResetBench.POWER_UP
+            assert moved == reset_bench().role_pin(role) and level == (edge == "rise")
+            assert not seq.RESET_EVENTS[slot][2] and before[3] == state[3], slot
+            names = dict(zip(("CLK", "D", "RN", "Q"), before))
+            assert holds(when, names), (slot, when)
+
+
+def holds(when, names):
+    """A Liberty when of & | ! and brackets, at these levels of its names."""
+    expression = when.replace("&", " and ").replace("|", " or ").replace("!", " not ")
+    expression = re.sub(r"\b[A-Z]+\b", lambda match: str(bool(names[match.group(0)])), expression)
+    return eval(expression)
+
+
+def test_holds():
+    assert holds("RN&((D&Q)|(!D&!Q))", {"RN": 1, "D": 0, "Q": 0})
+    assert not holds("RN&((D&Q)|(!D&!Q))", {"RN": 1, "D": 1, "Q": 0})
+    assert not holds("!CLK&!Q", {"CLK": 1, "Q": 0})
+
+
+def test_reset_states_and_whens():
+    steps = seq.ResetBench.state_steps()
+    assert len({state for *_, state in steps}) == seq.ResetBench.STATES == 12
+    assert all(state[3] == 0 for *_, state in steps if not state[2])
+    # the stored level of a falling clock is low
+    assert reset_bench().when((1, 0, 1, 1)) == "!CLK&!D&RN&Q&!QN"
+    assert reset_bench(falling=False).when((1, 0, 1, 1)) == "CLK&!D&RN&Q&!QN"
+
+
+def test_reset_passive_whens_in_pin_levels():
+    falling, rising = reset_bench(), reset_bench(falling=False)
+    assert falling.passive_when("RN&!CLK") == "RN&CLK" and rising.passive_when("RN&!CLK") == "RN&!CLK"
+    assert falling.passive_when("CLK&!Q") == "!CLK&!Q"
+    assert falling.passive_whens("RN") == ["CLK&!Q", "!CLK&!Q"]
+    assert falling.passive_whens("CLK") == [seq.RESET_SAME, seq.RESET_DIFFER, "!RN"]
+
+
+def reset_values(falling=True, **changes):
+    """Made-up measurements of a grid point; each input draws 4 fC on its pin's rising edges and gives
+    back 3 fC on its falling ones, at a falling clock too, whose stored edge is a fall."""
+    values = {name: 2.5e-10 for name in reset_bench().grid_measures() if not name.startswith(("supply", "input"))}
+    values.update(q_cell_rise=2.6e-10, qn_cell_fall=2.9e-10)
+    for slot, (role, level, _) in enumerate(seq.RESET_EVENTS):
+        values[f"supply{slot}_vdd"] = -slot * 1e-15
+        rises = (1 - level) if falling and role == "CLK" else level
+        values[f"input{slot}"] = -4e-15 if rises else 3e-15
+    values.update(changes)
+    return values
+
+
+RESET_STATES = {state for *_, state in seq.ResetBench.state_steps()}
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_reset_figures_turn_the_clock_edges(falling):
+    flop, slew, load = reset_bench(falling=falling), 0.0966, 0.0234
+    leakage = {state: 1e-9 for state in RESET_STATES}
+    values = reset_values(falling)
+    figures = flop.grid_figures(values, slew, load, leakage, "synthetic")
+    slots = flop.grid_slots(slew, load)
+
+    def energy(slot):
+        _, length, _, _, state = slots[slot]
+        joules = slot * 1e-15 * VDD - leakage[state] * length * 1e-9
+        return (joules - (load * 1e-12 * VDD**2 if seq.RESET_EVENTS[slot][2] else 0)) * 1e12
+
+    stored, idle = ("fall", "rise") if falling else ("rise", "fall")
+    assert figures[("CLK", f"{stored}_power", seq.RESET_SAME)] == pytest.approx(energy(9))
+    assert figures[("CLK", f"{idle}_power", seq.RESET_SAME)] == pytest.approx((energy(10) + energy(17)) / 2)
+    assert figures[("CLK", f"{stored}_power", seq.RESET_DIFFER)] == 0
+    assert figures[("CLK", "rise_capacitance")] == pytest.approx(4e-15 / VDD * 1e12)
+    assert figures[("CLK", "fall_capacitance")] == pytest.approx(3e-15 / VDD * 1e12)
+    data_high = "RN&!CLK" if falling else "RN&CLK"
+    assert figures[("D", "rise_power", data_high)] == pytest.approx(energy(6))
+    assert figures[("Q", "rise_power")] == pytest.approx(energy(seq.RESET_RISE) / 2)
+    assert figures[("Q", "fall_power", "RN")] == pytest.approx((energy(13) + energy(18)) / 4)
+
+
+@pytest.mark.parametrize("slower", seq.RESET_CLEAR_SLOTS)
+def test_reset_figures_take_the_slower_clear(slower):
+    other = next(slot for slot in seq.RESET_CLEAR_SLOTS if slot != slower)
+    changes = {f"q_clear{slower}_cell_fall": 3.1e-10, f"q_clear{other}_cell_fall": 2.7e-10,
+               f"q_clear{slower}_fall_transition": 1.3e-10, f"q_clear{other}_fall_transition": 1.7e-10}
+    leakage = {state: 1e-9 for state in RESET_STATES}
+    figures = reset_bench().grid_figures(reset_values(**changes), 0.0966, 0.0234, leakage, "synthetic")
+    assert figures[("Q", "cell_fall", "RN")] == pytest.approx(0.31)
+    assert figures[("Q", "fall_transition", "RN")] == pytest.approx(0.13)
+
+
+@pytest.mark.parametrize("name, value", [("q_clear13_cell_fall", 0.0), ("q_cell_fall", -1e-12), ("input1", 1e-15)])
+def test_reset_figures_refuse(name, value):
+    leakage = {state: 1e-9 for state in RESET_STATES}
+    with pytest.raises(SequentialError):
+        reset_bench().grid_figures(reset_values(**{name: value}), 0.0966, 0.0234, leakage, "synthetic")
+
+
+def test_reset_deck_inverts_the_clock_and_triggers_on_its_fall():
+    flop = reset_bench()
+    deck = flop.grid_deck(0.0966, 0.0234)
+    clock = next(line for line in deck.splitlines() if line.startswith("vclk clk 0 pwl("))
+    # power-up: the clock stands at its idle level, high
+    assert clock.split("pwl(")[1].split()[:2] == ["0n", "1.2"]
+    arc = next(line for line in deck.splitlines() if " q_cell_rise " in line)
+    assert "trig v(clk) val=0.6 fall=1" in arc
+    names = [line.split()[2] for line in deck.splitlines() if line.startswith(".meas")]
+    assert sorted(names) == sorted(flop.grid_measures())
+
+
+def test_reset_schedules():
+    flop = reset_bench()
+    stimulus, records, _ = flop.schedule([(("setup", "rise"), 0.1), (("hold", "fall"), 0.05)], 0.0186, 0.0186)
+    assert stimulus.points["RN"][-1] == (seq.START_NS / 2, 1.0) and [r.level for r in records] == [1, 1]
+    stimulus, records, _ = flop.schedule([(seq.RECOVERY_KEY, 0.1), (("clear", 1), 0.2)], 0.0186, 0.0186)
+    assert stimulus.points["D"][-1] == (seq.START_NS / 2, 1.0) and [r.level for r in records] == [1, 0]
+    with pytest.raises(SequentialError, match="one schedule"):
+        flop.schedule([(("setup", "rise"), 0.1), (seq.RECOVERY_KEY, 0.1)], 0.0186, 0.0186)
+
+
+def test_row_deck_holds_each_point():
+    flop, loads = reset_bench(), (0.001, 0.0234, 0.3)
+    deck, cycles = flop.grid_row_deck(0.0966, loads)
+    lines = deck.splitlines()
+    assert cycles == 3 * sum(1 for role, level, _ in seq.RESET_EVENTS if role == "CLK" and level)
+    assert [line for line in lines if line.startswith("tran ")] and not any(line.startswith(".tran") for line in lines)
+    assert [line for line in lines if line.startswith("alter cout =")] == [f"alter cout = {load}p" for load in loads]
+    for number, _ in enumerate(loads):
+        names = {line.split()[2] for line in lines if line.startswith("meas ") and line.split()[2].endswith(f"_{number}")}
+        assert names == {f"{name}_{number}" for name in flop.grid_measures()}
+    # each point's stimulus is its own: the load lengthens the switching slots
+    sources = [line for line in lines if line.startswith("alter @vclk[pwl]")]
+    assert len(sources) == 3 and len(set(sources)) == 3
+    values = {f"{name}_{number}": float(number) for number in range(3) for name in ("a", "b")}
+    assert seq.Bench.row_values(values, ("a", "b"), 3)[2] == {"a": 2.0, "b": 2.0}
+    del values["b_1"]
+    with pytest.raises(KeyError):
+        seq.Bench.row_values(values, ("a", "b"), 3)
