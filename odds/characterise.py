@@ -218,7 +218,7 @@ def run_jobs(jobs, workers, work):
                 deck = os.path.join(folder, job["deck"])
                 with open(deck, "w") as handle:
                     handle.write(job["text"])
-                results.append((job, ngspice.run(deck, folder)))
+                results.append((job, ngspice.run(deck, folder, cycles=job.get("cycles", 0))))
             except Exception:
                 stop.set()
                 raise
@@ -261,7 +261,10 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
 
     leakage, measured, flipflops = {}, [], {}
     for job, result in run_jobs(jobs, workers, work):
-        if "part" in job:
+        if job.get("chain"):
+            for part, found in result.items():
+                flipflops[(job["corner"]["name"], job["cell"].name, part)] = (job, found)
+        elif "part" in job:
             flipflops[(job["corner"]["name"], job["cell"].name, job["part"])] = (job, result)
         elif "state" in job:
             leakage[(job["corner"]["name"], job["cell"].name, job["state"])] = leakage_figures(result, job["deck"])
@@ -330,6 +333,8 @@ def power_pins(cell):
 # under the tenth of clock-to-Q by which signoff steps short of a limit, so that
 # its step lands below the greatest offset that failed here
 RESOLUTION_NS = 0.008
+# removal has no delay to push out: the output must hold its 0
+RECOVERY_PUSHOUTS = {sequential.RECOVERY_KEY: constraint.PUSHOUT, sequential.REMOVAL_KEY: None}
 
 
 def flipflop_bench(base, corner):
@@ -347,10 +352,16 @@ def flipflop_bench(base, corner):
                                     f"and have a clear ({register.clear!r})")
         return sequential.ToggleBench(*ports, None, outputs[register.state], outputs[register.inverted],
                                       reset=register.clear)
-    if register.clear or register.next_state:
-        raise CharacteriseError(f"{cell.name}: D flip-flops with a clear or a next state of their own "
-                                "are not characterised yet")
-    return sequential.Bench(*ports, register.data, outputs[register.state], outputs[register.inverted])
+    if register.next_state:
+        raise CharacteriseError(f"{cell.name}: D flip-flops with a next state of their own are not characterised yet")
+    if register.edge not in ("rising", "falling"):
+        raise CharacteriseError(f"{cell.name}: a flip-flop stores on a rising or a falling edge, not {register.edge!r}")
+    falling = register.edge == "falling"
+    if register.clear:
+        return sequential.ResetBench(*ports, register.data, outputs[register.state], outputs[register.inverted],
+                                     falling=falling, reset=register.clear)
+    return sequential.Bench(*ports, register.data, outputs[register.state], outputs[register.inverted],
+                            falling=falling)
 
 
 def flipflop_jobs(base, corner):
@@ -359,56 +370,89 @@ def flipflop_jobs(base, corner):
     stem = f"{base['cell'].name}_{corner['name']}"
     common = dict(base, corner=corner, bench=bench)
     jobs = [dict(common, part=("leakage",), weight=3, task=lambda folder: bench.leakage(folder, f"{stem}_leak"))]
-    for i, j in grid_points(base["cell"]):
-        jobs.append(dict(common, part=("grid", i, j), deck=f"{stem}_grid_{i}{j}.sp",
-                         text=bench.grid_deck(lib.SLEWS_NS[i], lib.LOADS_PF[j])))
+    for i, loads in grid_rows(base["cell"]):
+        text, cycles = bench.grid_row_deck(lib.SLEWS_NS[i], [lib.LOADS_PF[j] for j in loads])
+        jobs.append(dict(common, part=("grid", i), deck=f"{stem}_grid_{i}.sp", text=text, cycles=cycles,
+                         weight=5 * len(loads)))
     if isinstance(bench, sequential.DetectorBench):
         return jobs
     if isinstance(bench, sequential.ToggleBench):
         return jobs + toggle_jobs(bench, common, stem)
-    light = lib.LOADS_PF[0]
-    for (i, data_slew), (j, clock_slew) in itertools.product(enumerate(lib.CONSTRAINT_SLEWS_NS), repeat=2):
-        def task(folder, data_slew=data_slew, clock_slew=clock_slew, name=f"{stem}_setup_{i}{j}"):
-            measure = bench.measure(folder, name, data_slew, clock_slew, light)
-            ranges = sequential.setup_ranges(data_slew, clock_slew)
-            return constraint.find_all(measure, ranges, resolution=RESOLUTION_NS)
-        jobs.append(dict(common, part=("setup", i, j), weight=20, task=task))
-    for j, clock_slew in enumerate(lib.CONSTRAINT_SLEWS_NS):
-        def task(folder, clock_slew=clock_slew, name=f"{stem}_pulse_{j}"):
-            measure = bench.measure(folder, name, lib.CONSTRAINT_SLEWS_NS[0], clock_slew, light)
-            return constraint.find_all(measure, sequential.pulse_ranges(clock_slew), pushout=None,
-                                       resolution=RESOLUTION_NS)
-        jobs.append(dict(common, part=("pulse", j), weight=15, task=task))
+    jobs += setup_jobs(bench, common, stem)
+    if isinstance(bench, sequential.ResetBench):
+        jobs += reset_jobs(bench, common, stem)
     return jobs
+
+
+def chain(common, part, steps, weight):
+    """One job that runs searches in turn, each from the limits that the one before found, and
+    gives {part of each step: its limits}. steps is [(part, search(folder, start))]."""
+    def task(folder):
+        found, start = {}, None
+        for step, search in steps:
+            found[step] = search(folder, start)
+            start = {key: limit.value for key, limit in found[step].items()}
+        return found
+    return dict(common, part=part, chain=True, weight=weight * len(steps), task=task)
+
+
+def searcher(bench, name, first_slew, clock_slew, ranges, pushout):
+    """A search at one pair of slews, at the lightest load, from a guess or from a whole bracket."""
+    def search(folder, start):
+        measure = bench.measure(folder, name, first_slew, clock_slew, lib.LOADS_PF[0])
+        return constraint.find_all(measure, ranges, pushout=pushout, resolution=RESOLUTION_NS, start=start)
+    return search
+
+
+def grid_chains(bench, common, stem, kind, ranges, pushout):
+    """One chain for each slew of the constrained pin, over the clock's slews."""
+    slews = lib.CONSTRAINT_SLEWS_NS
+    return [chain(common, (kind, i), [((kind, i, j), searcher(bench, f"{stem}_{kind}_{i}{j}", first, clock,
+                                                                ranges(first, clock), pushout))
+                                      for j, clock in enumerate(slews)], 20)
+            for i, first in enumerate(slews)]
+
+
+def pulse_chain(bench, common, stem, kind, ranges, first=None):
+    """One chain over the slews for pulse widths, whose first pin takes the clock's slew unless first gives one."""
+    return chain(common, (kind,), [((kind, j), searcher(bench, f"{stem}_{kind}_{j}", first or slew, slew,
+                                                        ranges(slew), None))
+                                   for j, slew in enumerate(lib.CONSTRAINT_SLEWS_NS)], 15)
+
+
+def setup_jobs(bench, common, stem):
+    """Setup and hold for each pair of slews, and the clock's pulse widths for each slew."""
+    return grid_chains(bench, common, stem, "setup", sequential.setup_ranges, constraint.PUSHOUT) + [
+        pulse_chain(bench, common, stem, "pulse", sequential.pulse_ranges, lib.CONSTRAINT_SLEWS_NS[0])]
 
 
 def toggle_jobs(bench, common, stem):
     """Recovery and removal for each pair of slews, and the pulse widths of clock and reset for each slew."""
-    jobs, light = [], lib.LOADS_PF[0]
-    for (i, reset_slew), (j, clock_slew) in itertools.product(enumerate(lib.CONSTRAINT_SLEWS_NS), repeat=2):
-        def task(folder, reset_slew=reset_slew, clock_slew=clock_slew, name=f"{stem}_recovery_{i}{j}"):
-            ranges = sequential.recovery_ranges(reset_slew, clock_slew)
-            # removal has no delay to push out: the output must hold its 0, so the two take runs of their own
-            found = {}
-            for key, pushout in ((sequential.RECOVERY_KEY, constraint.PUSHOUT), (sequential.REMOVAL_KEY, None)):
-                measure = bench.measure(folder, f"{name}_{key[0]}", reset_slew, clock_slew, light)
-                found.update(constraint.find_all(measure, {key: ranges[key]}, pushout=pushout,
-                                                 resolution=RESOLUTION_NS))
-            return found
-        jobs.append(dict(common, part=("recovery", i, j), weight=20, task=task))
-    for j, slew in enumerate(lib.CONSTRAINT_SLEWS_NS):
-        def task(folder, slew=slew, name=f"{stem}_pulse_{j}"):
-            measure = bench.measure(folder, name, slew, slew, light)
-            ranges = {**sequential.pulse_ranges(slew), **sequential.clear_ranges(slew)}
-            return constraint.find_all(measure, ranges, pushout=None, resolution=RESOLUTION_NS)
-        jobs.append(dict(common, part=("pulse", j), weight=15, task=task))
-    return jobs
+    def pulses(slew):
+        return {**sequential.pulse_ranges(slew), **sequential.clear_ranges(slew)}
+
+    return grid_chains(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS) + [
+        pulse_chain(bench, common, stem, "pulse", pulses)]
+
+
+def reset_jobs(bench, common, stem):
+    """Recovery and removal for each pair of slews, and the reset's pulse width for each slew."""
+    return grid_chains(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS) + [
+        pulse_chain(bench, common, stem, "clear", sequential.clear_ranges)]
 
 
 def grid_points(cell):
     """(slew index, load index) of every grid point: the kit's grid, or the reduced one of a block."""
     points = lib.BLOCK_POINTS if cell.block else range(len(lib.SLEWS_NS))
     return list(itertools.product(points, points if cell.block else range(len(lib.LOADS_PF))))
+
+
+def grid_rows(cell):
+    """[(slew index, [load index, ...])]: the grid points by slew, each row one run of ngspice."""
+    rows = {}
+    for i, j in grid_points(cell):
+        rows.setdefault(i, []).append(j)
+    return list(rows.items())
 
 
 def pulse_width(found, kind):
@@ -430,10 +474,14 @@ class Measured:
         grid = grid_points(info(name))
         self.slews = sorted({i for i, _ in grid})
         self.loads = sorted({j for _, j in grid})
-        for i, j in grid:
-            job, text = self.result("grid", i, j)
-            values = ngspice.measures(text, bench.grid_measures(), job["deck"])
-            self.points[(i, j)] = bench.grid_figures(values, lib.SLEWS_NS[i], lib.LOADS_PF[j], supply, job["deck"])
+        names = bench.grid_measures()
+        for i, loads in grid_rows(info(name)):
+            job, text = self.result("grid", i)
+            values = ngspice.measures(text, [f"{name}_{number}" for number in range(len(loads)) for name in names],
+                                      job["deck"])
+            for j, point in zip(loads, bench.row_values(values, names, len(loads))):
+                self.points[(i, j)] = bench.grid_figures(point, lib.SLEWS_NS[i], lib.LOADS_PF[j], supply,
+                                                         job["deck"])
 
     def result(self, *part):
         return self.results[(self.corner["name"], self.name, part)]
@@ -455,11 +503,11 @@ class Measured:
         fall = sum(figures[(pin, "fall_capacitance")] for figures in points.values()) / len(points)
         return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
 
-    def widths(self, tables):
+    def widths(self, tables, part="pulse"):
         """min_pulse_width tables over the constraint index, from {table: kind of pulse}."""
         slews = range(len(lib.CONSTRAINT_SLEWS_NS))
         return {edge: lib.Table(lib.CONSTRAINT_SLEWS_NS, None,
-                                (tuple(pulse_width(self.result("pulse", j)[1], kind) for j in slews),))
+                                (tuple(pulse_width(self.result(part, j)[1], kind) for j in slews),))
                 for edge, kind in tables.items()}
 
 
@@ -472,6 +520,8 @@ def flipflop_cell(name, corner, lefs, results):
         return detector_cell(cell, area, measured)
     if isinstance(measured.bench, sequential.ToggleBench):
         return toggle_cell(cell, area, measured)
+    if isinstance(measured.bench, sequential.ResetBench):
+        return reset_cell(cell, area, measured)
     result, bench, grid, passive, capacitance = (measured.result, measured.bench, measured.grid, measured.passive,
                                                  measured.capacitance)
 
@@ -557,6 +607,62 @@ def toggle_cell(cell, area, measured):
         out.timings.append(lib.Timing(register.clear, sense, tables, kind))
         out.power[register.clock] = {kind: grid(pin, kind) for kind in lib.POWER_TABLES}
         out.power[register.clear] = {kind: grid(pin, kind, register.clear) for kind in lib.POWER_TABLES}
+        output.pins.append(out)
+    return output
+
+
+def reset_cell(cell, area, measured):
+    """The Liberty cell of a D flip-flop with an active-low reset, on either clock edge."""
+    register, bench, grid, passive = cell.flipflop, measured.bench, measured.grid, measured.passive
+    falling = register.edge == "falling"
+    suffix, clocked_on = ("falling", "!" + register.clock) if falling else ("rising", register.clock)
+    output = lib.Cell(cell.name, area, power_pins=power_pins(cell),
+                      register=lib.Register(register.state, register.inverted, clocked_on, register.data,
+                                            "!" + register.clear))
+    output.leakage += measured.leakage_states()
+
+    def energy(pin):
+        return [lib.Power({kind: passive(pin, kind, when) for kind in lib.POWER_TABLES}, when)
+                for when in bench.passive_whens(pin)]
+
+    def pin(name, timings, **extra):
+        return lib.Pin(name, "input", **measured.capacitance(name), max_transition=lib.SLEWS_NS[-1],
+                       related_power=cell.power_of(name), timings=timings, passive=energy(name), **extra)
+
+    slews = range(len(lib.CONSTRAINT_SLEWS_NS))
+
+    def limit(part, key):
+        return lib.Table(lib.CONSTRAINT_SLEWS_NS, lib.CONSTRAINT_SLEWS_NS,
+                         tuple(tuple(measured.result(part, i, j)[1][key].value for j in slews) for i in slews))
+
+    # the schedules' high pulse follows the stored edge, which is a low pulse at a falling clock
+    pulses = {"rise_constraint": "low", "fall_constraint": "high"} if falling else \
+        {"rise_constraint": "high", "fall_constraint": "low"}
+    clock = pin(register.clock, [lib.Timing(register.clock, None, measured.widths(pulses), "min_pulse_width")],
+                clock=True)
+    data = pin(register.data, [lib.Timing(register.clock, None, {f"{edge}_constraint": limit("setup", (kind, edge))
+                                                                 for edge in ("rise", "fall")}, f"{kind}_{suffix}")
+                               for kind in ("hold", "setup")], nextstate_type="data")
+    reset = pin(register.clear, [
+        lib.Timing(register.clock, None, {"rise_constraint": limit("recovery", sequential.RECOVERY_KEY)},
+                   f"recovery_{suffix}"),
+        lib.Timing(register.clock, None, {"rise_constraint": limit("recovery", sequential.REMOVAL_KEY)},
+                   f"removal_{suffix}"),
+        lib.Timing(register.clear, None, measured.widths({"fall_constraint": "clear"}, "clear"), "min_pulse_width")])
+    output.pins += [clock, data, reset]
+
+    # the reset clears Q (positive unate, falling) and presets QN (negative unate, rising)
+    for name, sense, kind, edge in ((bench.output, "positive_unate", "clear", "fall"),
+                                    (bench.inverted, "negative_unate", "preset", "rise")):
+        out = lib.Pin(name, "output", function=cell.outputs[name], max_capacitance=lib.LOADS_PF[-1],
+                      related_power=cell.power_of(name))
+        out.timings.append(lib.Timing(register.clock, "non_unate", {table: grid(name, table)
+                                                                    for table in lib.TIMING_TABLES},
+                                      f"{suffix}_edge"))
+        tables = {table: grid(name, table, register.clear) for table in (f"cell_{edge}", f"{edge}_transition")}
+        out.timings.append(lib.Timing(register.clear, sense, tables, kind))
+        out.power[register.clock] = {kind: grid(name, kind) for kind in lib.POWER_TABLES}
+        out.power[register.clear] = {kind: grid(name, kind, register.clear) for kind in lib.POWER_TABLES}
         output.pins.append(out)
     return output
 

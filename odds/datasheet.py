@@ -331,6 +331,9 @@ def _register_text(cell, group):
     if roles(group).get(flipflop.clock) != "clock":
         raise DatasheetError(f"{cell.name}: {flipflop.clock} is not the clock in the Liberty (clock : true)")
     edge = "falling" if register.clocked_on.startswith("!") else "rising"
+    if edge != flipflop.edge:
+        raise DatasheetError(f"{cell.name}: the catalog stores on the {flipflop.edge} edge and the ff group "
+                             f"on the {edge} edge")
     text = f"The state {register.state} takes ``{register.next_state}`` on each {edge} edge of {flipflop.clock}"
     if register.next_state == register.inverted:
         text += ", so the flip-flop toggles"
@@ -384,6 +387,16 @@ def _check_arcs(cell, groups):
                                  f"is only in {where}")
 
 
+def kit_kind(kit, kind):
+    """The timing type of the kit cell's arc that matches one of ours: a kit cell that stores on
+    the rising edge stands beside our falling-edge arcs and constraints edge for edge."""
+    if kind.startswith("falling") or kind.endswith("_falling"):
+        if lib.register(kit).clocked_on.startswith("!"):
+            return kind
+        return kind.replace("falling", "rising")
+    return kind
+
+
 def _kit_arc(group, kit, arc):
     """Our arc's pins on the kit cell, matched by role."""
     ours = roles(group)
@@ -416,7 +429,7 @@ def _delays(cell, groups, kits):
         kit_tables = {}
         for corner, kit in kits.items():
             pin, related = _kit_arc(groups[corner], kit, arc)
-            kit_tables[corner] = arc_tables(kit, pin, related, arc.kind, DELAY_EDGES)
+            kit_tables[corner] = arc_tables(kit, pin, related, kit_kind(kit, arc.kind), DELAY_EDGES)
         rows = []
         for corner in CORNERS:
             for j in LOAD_INDICES:
@@ -444,7 +457,8 @@ def _summary(cell, groups, kits, found):
             row = [figure, f"{arc.related} to {arc.pin}", corner, _ps(delay)]
             if kits:
                 pin, related = _kit_arc(groups[corner], kits[corner], arc)
-                row.append(_ps(slower_edge(arc_tables(kits[corner], pin, related, arc.kind, DELAY_EDGES),
+                row.append(_ps(slower_edge(arc_tables(kits[corner], pin, related, kit_kind(kits[corner], arc.kind),
+                                                      DELAY_EDGES),
                                            slew, load)[0]))
             rows.append(row + [f"{arc.pin} {edge}"])
     for kind, pin, related in found:
@@ -456,7 +470,8 @@ def _summary(cell, groups, kits, found):
             if kits:
                 ours = roles(groups[corner])
                 kit_tables = arc_tables(kits[corner], kit_pin(kits[corner], ours[pin]),
-                                        kit_pin(kits[corner], ours[related]), kind, lib.CONSTRAINT_TABLES)
+                                        kit_pin(kits[corner], ours[related]), kit_kind(kits[corner], kind),
+                                        lib.CONSTRAINT_TABLES)
                 row.append(_ps(largest(kit_tables, first_point=True)[0]))
             if second is None:
                 where = f"{PULSES[name]} pulse, {pin} at {_ps(first)} ps"
@@ -472,6 +487,10 @@ def _summary(cell, groups, kits, found):
                "both pins have their fastest slew, and the full tables follow. " if found else "")
             + "The last column says where the worst value was found")
     text += ", and the kit's figure is picked in the same way from its own table." if kits else "."
+    if kits and lib.register(groups["tt"]).clocked_on.startswith("!") \
+            and not lib.register(kits["tt"]).clocked_on.startswith("!"):
+        text += (f" {cell.kit_equivalent} stores on the rising edge of its clock, so each of its figures stands "
+                 "beside ours for the edge that stores, and the pulse widths stand level for level.")
     return _heading("Timing summary") + [text, ""] + rst_table(header, rows) + [""]
 
 

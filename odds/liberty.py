@@ -20,7 +20,8 @@ BLOCK_SLEWS_NS = tuple(SLEWS_NS[i] for i in BLOCK_POINTS)
 BLOCK_LOADS_PF = tuple(LOADS_PF[i] for i in BLOCK_POINTS)
 BLOCK_TEMPLATES = {DELAY_TEMPLATE: "TIMING_DELAY_3x3ds1", POWER_TEMPLATE: "POWER_3x3ds1",
                    PASSIVE_TEMPLATE: "passive_POWER_3x1ds1"}
-CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                    "setup_falling", "hold_falling", "recovery_falling", "removal_falling", "min_pulse_width")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_THRESHOLD_PCT = 50
 SLEW_LOWER_PCT = 20
@@ -236,7 +237,7 @@ def _header(library):
     for name in _extra_supplies(library):
         lines.insert(lines.index("  voltage_map (VSS, 0);") + 1, f"  voltage_map ({name}, {_format(library.voltage)});")
     kinds = {timing.kind for cell in library.cells for pin in cell.pins for timing in pin.timings}
-    if kinds & {"setup_rising", "hold_rising", "recovery_rising", "removal_rising"}:
+    if kinds & (set(CONSTRAINT_KINDS) - {"min_pulse_width"}):
         lines += [
             f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
             "    variable_1 : constrained_pin_transition;",

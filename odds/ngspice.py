@@ -46,7 +46,7 @@ def prepare(folder, pdk_root=None):
         handle.write(spiceinit(pdk_root))
 
 
-def run(deck, folder):
+def run(deck, folder, cycles=0):
     """Run one deck in batch mode inside its folder and return the log text.
 
     HOME points at the folder, so a .spiceinit in the caller's home is never read.

@@ -100,7 +100,7 @@ def delays(cell_group, arc):
     return (rise.values[SPECIFY_SLEW_INDEX][SPECIFY_LOAD_INDEX], fall.values[SPECIFY_SLEW_INDEX][SPECIFY_LOAD_INDEX])
 
 
-def limits(cell_group, data, clock):
+def limits(cell_group, data, clock, suffix="rising"):
     """{data edge: (setup, hold)}, read at the specify slew on both axes.
 
     The constraint tables have an index of their own, so the slew of the delays is
@@ -111,7 +111,7 @@ def limits(cell_group, data, clock):
     checks = {}
     for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
         checks[edge] = tuple(lib.read_table(cell_group, data, clock, table, kind).at(slew, slew)
-                             for kind in ("setup_rising", "hold_rising"))
+                             for kind in (f"setup_{suffix}", f"hold_{suffix}"))
     return checks
 
 
@@ -122,23 +122,26 @@ def widths(cell_group, clock):
             for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint"))}
 
 
-def recovery(cell_group, reset, clock):
+def recovery(cell_group, reset, clock, suffix="rising"):
     """(recovery, removal) of the reset against the clock, and the width of a reset pulse, at the specify slew."""
     slew = lib.SLEWS_NS[SPECIFY_SLEW_INDEX]
     limits = tuple(lib.read_table(cell_group, reset, clock, "rise_constraint", kind).at(slew, slew)
-                   for kind in ("recovery_rising", "removal_rising"))
+                   for kind in (f"recovery_{suffix}", f"removal_{suffix}"))
     return limits, lib.read_table(cell_group, reset, reset, "fall_constraint", "min_pulse_width").at(slew)
 
 
 def flipflop_body(cell, cell_group):
     """The register, its outputs and its timing, from the Liberty ff group."""
     register, flipflop = lib.register(cell_group), cell.flipflop
-    expected = (flipflop.clock, flipflop.next_state or flipflop.data, "!" + flipflop.clear if flipflop.clear else None)
+    falling = flipflop.edge == "falling"
+    expected = ("!" * falling + flipflop.clock, flipflop.next_state or flipflop.data,
+                "!" + flipflop.clear if flipflop.clear else None)
     if (register.clocked_on, register.next_state, register.clear) != expected:
         raise VerilogError(f"{cell.name}: the ff group is clocked on {register.clocked_on} with next state "
                            f"{register.next_state} and clear {register.clear}, where the catalog has "
                            f"{expected[0]}, {expected[1]} and {expected[2]}")
-    state, clock = register.state, register.clocked_on
+    state, clock = register.state, flipflop.clock
+    edge, suffix = ("negedge", "falling") if falling else ("posedge", "rising")
     constant = register.next_state in ("0", "1")
 
     def own(function):
@@ -148,12 +151,12 @@ def flipflop_body(cell, cell_group):
 
     lines = [f"  reg {state};", ""]
     if flipflop.clear:
-        lines += [f"  always @(posedge {clock} or negedge {flipflop.clear})",
+        lines += [f"  always @({edge} {clock} or negedge {flipflop.clear})",
                   f"    if (!{flipflop.clear}) {state} <= 1'b0;",
                   f"    else {state} <= {own(register.next_state)};", ""]
     else:
         lines += ["  // power-up state, since there is no reset", f"  initial {state} = 1'b{flipflop.power_up};", "",
-                  f"  always @(posedge {clock}) {state} <= {own(register.next_state)};", ""]
+                  f"  always @({edge} {clock}) {state} <= {own(register.next_state)};", ""]
     functions = {pin: lib.attribute(lib.find_group(cell_group, "pin", pin), "function") for pin in cell.outputs}
     for pin, function in functions.items():
         lines.append(f"  assign {pin} = {own(function)};")
@@ -170,7 +173,7 @@ def flipflop_body(cell, cell_group):
         for arc in cell.arcs:
             level = int(register.next_state) if functions[arc.pin] == state else 1 - int(register.next_state)
             delay = lib.read_table(cell_group, arc.pin, arc.related, "cell_rise" if level else "cell_fall", arc.kind)
-            lines.append(f"    (posedge {arc.related} => ({arc.pin} : 1'b{level})) = {delay.at(*point):.3f};")
+            lines.append(f"    ({edge} {arc.related} => ({arc.pin} : 1'b{level})) = {delay.at(*point):.3f};")
         return lines
     for arc in cell.arcs:
         if arc.kind in lib.ASYNC_TABLES:
@@ -181,15 +184,15 @@ def flipflop_body(cell, cell_group):
             continue
         source = flipflop.data or next(pin for pin in functions if pin != arc.pin)
         rise, fall = delays(cell_group, arc)
-        lines.append(f"    (posedge {arc.related} => ({arc.pin} : {source})) = ({rise:.3f}, {fall:.3f});")
+        lines.append(f"    ({edge} {arc.related} => ({arc.pin} : {source})) = ({rise:.3f}, {fall:.3f});")
     if flipflop.data:
-        for edge, (setup, hold) in limits(cell_group, flipflop.data, clock).items():
-            lines.append(f"    $setuphold(posedge {clock}, {edge} {flipflop.data}, {setup:.3f}, {hold:.3f});")
+        for data_edge, (setup, hold) in limits(cell_group, flipflop.data, clock, suffix).items():
+            lines.append(f"    $setuphold({edge} {clock}, {data_edge} {flipflop.data}, {setup:.3f}, {hold:.3f});")
     if flipflop.clear:
-        (recover, remove), reset_width = recovery(cell_group, flipflop.clear, clock)
-        lines.append(f"    $recrem(posedge {flipflop.clear}, posedge {clock}, {recover:.3f}, {remove:.3f});")
-    for edge, width in widths(cell_group, clock).items():
-        lines.append(f"    $width({edge} {clock}, {width:.3f});")
+        (recover, remove), reset_width = recovery(cell_group, flipflop.clear, clock, suffix)
+        lines.append(f"    $recrem(posedge {flipflop.clear}, {edge} {clock}, {recover:.3f}, {remove:.3f});")
+    for pulse_edge, width in widths(cell_group, clock).items():
+        lines.append(f"    $width({pulse_edge} {clock}, {width:.3f});")
     if flipflop.clear:
         lines.append(f"    $width(negedge {flipflop.clear}, {reset_width:.3f});")
     return lines

@@ -312,7 +312,7 @@ def test_flipflop_bench_ports():
     assert (bench.clock, bench.data, bench.output, bench.inverted) == ("CLK", "D", "Q", "QN")
     jobs = char.flipflop_jobs(base, tt_corner())
     parts = [job["part"][0] for job in jobs]
-    assert parts.count("grid") == 49 and parts.count("setup") == 16 and parts.count("pulse") == 4
+    assert parts.count("grid") == 7 and parts.count("setup") == 4 and parts.count("pulse") == 1
     assert parts.count("leakage") == 1
 
 
@@ -330,12 +330,13 @@ def test_toggle_bench_ports():
     assert (bench.clock, bench.reset, bench.output, bench.inverted) == ("CLK", "RN", "Q", "QN")
     jobs = char.flipflop_jobs(toggle_base(), tt_corner())
     parts = [job["part"][0] for job in jobs]
-    assert parts.count("grid") == 49 and parts.count("recovery") == 16 and parts.count("pulse") == 4
+    assert parts.count("grid") == 7 and parts.count("recovery") == 4 and parts.count("pulse") == 1
     assert parts.count("leakage") == 1 and "setup" not in parts
 
 
 @pytest.mark.parametrize("flipflop", [FlipFlop(data="", next_state="IQN"), FlipFlop(data="", clear="RN"),
-                                      FlipFlop(clear="RN")], ids=["no_clear", "holds", "data_and_clear"])
+                                      FlipFlop(next_state="IQN"), FlipFlop(clear="RN", edge="double")],
+                         ids=["no_clear", "holds", "data_and_next_state", "unknown_edge"])
 def test_flipflop_bench_refuses(flipflop):
     cell = dataclasses.replace(info("odds_tff_1"), flipflop=flipflop)
     with pytest.raises(char.CharacteriseError):
@@ -513,7 +514,8 @@ def synthetic_results(corner):
         for slot in range(2, len(sequential.GRID_EVENTS)):
             values[f"supply{slot}_vdd"] = -1e-14 * slot
             values[f"input{slot}"] = -3e-15 if sequential.GRID_EVENTS[slot][1] else 3e-15
-        results[("grid", i, j)] = (dict(deck=f"grid_{i}{j}"), "\n".join(f"{k} = {v}" for k, v in values.items()))
+        row = results.setdefault(("grid", i), (dict(deck=f"grid_{i}"), ""))
+        results[("grid", i)] = (row[0], row[1] + "".join(f"{k}_{j} = {v}\n" for k, v in values.items()))
     codes = {key: 0.001 * k for k, key in enumerate(sequential.SETUP_KEYS)}
     for i, j in itertools.product(range(4), repeat=2):
         results[("setup", i, j)] = (job, {key: constraint.Limit(0.1 * i + 0.01 * j + code, 0, 0.13, 0.14, 3)
@@ -617,7 +619,8 @@ def toggle_results(corner):
         for slot in range(len(sequential.TOGGLE_EVENTS)):
             values[f"supply{slot}_vdd"] = -1e-14 * slot
             values[f"input{slot}"] = -3e-15 if sequential.TOGGLE_EVENTS[slot][1] else 3e-15
-        results[("grid", i, j)] = (dict(deck=f"grid_{i}{j}"), "\n".join(f"{k} = {v}" for k, v in values.items()))
+        row = results.setdefault(("grid", i), (dict(deck=f"grid_{i}"), ""))
+        results[("grid", i)] = (row[0], row[1] + "".join(f"{k}_{j} = {v}\n" for k, v in values.items()))
     for i, j in itertools.product(range(4), repeat=2):
         results[("recovery", i, j)] = (job, {
             sequential.RECOVERY_KEY: constraint.Limit(0.1 * i + 0.01 * j, 0, 0.13, 0.14, 3),
@@ -667,3 +670,19 @@ def test_toggle_cell_assembly(tmp_path):
     clock = lib.find_group(group, "pin", "CLK")
     assert lib.read_power(clock, "rise_power", when="RN").values[0] == (0,) * 7
     assert lib.read_power(lib.find_group(group, "pin", "RN"), "fall_power", when="CLK&!Q").values[0][0] > 0
+
+
+def test_chain_starts_each_search_from_the_one_before():
+    seen = []
+
+    def search(offset):
+        def run(folder, start):
+            seen.append(start)
+            return {("setup", "rise"): constraint.Limit(offset, offset - 0.008, 0.1, 0.11, 2)}
+        return run
+
+    job = char.chain({}, ("setup", 0), [(("setup", 0, j), search(0.05 * j)) for j in range(3)], 20)
+    found = job["task"]("folder")
+    assert job["chain"] and job["weight"] == 60 and list(found) == [("setup", 0, j) for j in range(3)]
+    assert seen == [None, {("setup", "rise"): 0.0}, {("setup", "rise"): 0.05}]
+    assert found[("setup", 0, 2)][("setup", "rise")].value == pytest.approx(0.1)

@@ -278,3 +278,88 @@ def test_toggle_without_recovery(tmp_path):
     library = toggle_liberty(tmp_path / "tff.lib", recovery=False)
     with pytest.raises(lib.LibertyError, match="recovery_rising"):
         verilog.model(library, "tff.lib", "odds_tff_1")
+
+
+# D flip-flop with an active-low clear, on the falling clock
+def reset_liberty(path, clocked_on="!CLK"):
+    index = lib.CONSTRAINT_SLEWS_NS
+    clock = lib.Pin("CLK", "input", 0.0037, 0.0036, 0.0038, clock=True, timings=[lib.Timing("CLK", None, {
+        "rise_constraint": lib.Table(index, None, ((0.1, 0.3, 0.5, 0.7),)),
+        "fall_constraint": lib.Table(index, None, ((0.07, 0.27, 0.47, 0.67),))}, "min_pulse_width")])
+    data = lib.Pin("D", "input", 0.002, 0.002, 0.002, nextstate_type="data", timings=[
+        lib.Timing("CLK", None, {"rise_constraint": constraint(-0.02), "fall_constraint": constraint(-0.01)},
+                   "hold_falling"),
+        lib.Timing("CLK", None, {"rise_constraint": constraint(0.06), "fall_constraint": constraint(0.08)},
+                   "setup_falling")])
+    reset = lib.Pin("RN", "input", 0.0054, 0.0053, 0.0055, timings=[
+        lib.Timing("CLK", None, {"rise_constraint": constraint(0.03)}, "recovery_falling"),
+        lib.Timing("CLK", None, {"rise_constraint": constraint(-0.05)}, "removal_falling"),
+        lib.Timing("RN", None, {"fall_constraint": lib.Table(index, None, ((0.12, 0.32, 0.52, 0.72),))},
+                   "min_pulse_width")])
+    outputs = []
+    for pin, state, offset, sense, kind, edge in (("Q", "IQ", 0.2, "positive_unate", "clear", "fall"),
+                                                  ("QN", "IQN", 0.25, "negative_unate", "preset", "rise")):
+        tables = {"cell_rise": delays(offset), "cell_fall": delays(offset + 0.02),
+                  "rise_transition": delays(0.05), "fall_transition": delays(0.04)}
+        clear = {f"cell_{edge}": delays(offset + 0.1), f"{edge}_transition": delays(0.06)}
+        outputs.append(lib.Pin(pin, "output", function=state, timings=[
+            lib.Timing("CLK", "non_unate", tables, "falling_edge"), lib.Timing("RN", sense, clear, kind)]))
+    cell = lib.Cell("odds_dffn_1", 70.0, pins=[clock, data, reset, *outputs],
+                    register=lib.Register("IQ", "IQN", clocked_on, "D", "!RN"),
+                    power_pins=(("VDD", "primary_power"), ("VSS", "primary_ground")))
+    lib.write_liberty(lib.Library("odds_test", "tt", 1.2, 25, cells=[cell]), path)
+    return lib.read_liberty(path)
+
+
+def test_falling_model(tmp_path):
+    lines = verilog.model(reset_liberty(tmp_path / "dffn.lib"), "dffn.lib", "odds_dffn_1").splitlines()
+    assert "module odds_dffn_1 (Q, QN, CLK, D, RN);" in lines
+    assert "  always @(negedge CLK or negedge RN)" in lines and "    else IQ <= D;" in lines
+    i, j = verilog.SPECIFY_SLEW_INDEX, verilog.SPECIFY_LOAD_INDEX
+    point = 0.01 * i + 0.001 * j
+    assert f"    (negedge CLK => (Q : D)) = ({0.2 + point:.3f}, {0.22 + point:.3f});" in lines
+    assert f"    (negedge RN => (Q : 1'b0)) = {0.3 + point:.3f};" in lines
+    slew = SEVEN[i]
+    share = (slew - lib.CONSTRAINT_SLEWS_NS[0]) / (lib.CONSTRAINT_SLEWS_NS[1] - lib.CONSTRAINT_SLEWS_NS[0])
+    step = 0.11 * share
+    assert f"    $setuphold(negedge CLK, posedge D, {0.06 + step:.3f}, {-0.02 + step:.3f});" in lines
+    assert f"    $setuphold(negedge CLK, negedge D, {0.08 + step:.3f}, {-0.01 + step:.3f});" in lines
+    assert f"    $recrem(posedge RN, negedge CLK, {0.03 + step:.3f}, {-0.05 + step:.3f});" in lines
+    # the pulse widths stay level for level: a high pulse starts at the rising clock
+    assert f"    $width(posedge CLK, {0.1 + 0.2 * share:.3f});" in lines
+    assert f"    $width(negedge CLK, {0.07 + 0.2 * share:.3f});" in lines
+    assert f"    $width(negedge RN, {0.12 + 0.2 * share:.3f});" in lines
+
+
+def test_falling_model_simulates(tmp_path):
+    library = reset_liberty(tmp_path / "dffn.lib")
+    (tmp_path / "odds_dffn_1.v").write_text(verilog.model(library, "dffn.lib", "odds_dffn_1"))
+    (tmp_path / "bench.v").write_text("\n".join([
+        "`timescale 1ns/1ps",
+        "module bench;",
+        "  reg CLK = 1, D = 1, RN = 1;",
+        "  wire Q, QN;",
+        "  odds_dffn_1 dut (.Q(Q), .QN(QN), .CLK(CLK), .D(D), .RN(RN));",
+        "  initial begin",
+        '    #1 $display("%b%b", Q, QN);',
+        '    CLK = 0; #5 $display("%b%b", Q, QN);',
+        '    D = 0; #5 CLK = 1; #5 $display("%b%b", Q, QN);',
+        '    CLK = 0; #5 $display("%b%b", Q, QN);',
+        '    D = 1; #5 CLK = 1; #5 CLK = 0; #5 $display("%b%b", Q, QN);',
+        '    RN = 0; #5 $display("%b%b", Q, QN);',
+        '    CLK = 1; #5 CLK = 0; #5 $display("%b%b", Q, QN);',
+        "    $finish;",
+        "  end",
+        "endmodule",
+    ]) + "\n")
+    run = simulate(tmp_path, "odds_dffn_1")
+    # unknown until the first falling clock takes D; a rising clock changes nothing; the clear holds
+    # through a falling clock
+    assert re.findall(r"^[01x]{2}$", run.stdout, re.MULTILINE) == ["xx", "10", "10", "01", "10", "01", "01"]
+
+
+@pytest.mark.parametrize("clocked_on", ["CLK", "!RN"])
+def test_falling_model_against_catalog(tmp_path, clocked_on):
+    library = reset_liberty(tmp_path / "dffn.lib", clocked_on)
+    with pytest.raises((verilog.VerilogError, lib.LibertyError)):
+        verilog.model(library, "dffn.lib", "odds_dffn_1")
