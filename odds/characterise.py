@@ -195,7 +195,7 @@ def run_jobs(jobs, workers, work):
 
     A worker takes the next job as soon as it is free, the heaviest first. A job is a
     deck (text), whose log comes back, or a task run in the worker's folder, whose
-    result comes back.
+    result comes back. Every ngspice run of a job is charged to its cell and corner.
     """
     waiting = queue.SimpleQueue()
     for job in sorted(jobs, key=lambda job: -job.get("weight", 1)):
@@ -212,13 +212,14 @@ def run_jobs(jobs, workers, work):
             except queue.Empty:
                 break
             try:
-                if "task" in job:
-                    results.append((job, job["task"](folder)))
-                    continue
-                deck = os.path.join(folder, job["deck"])
-                with open(deck, "w") as handle:
-                    handle.write(job["text"])
-                results.append((job, ngspice.run(deck, folder)))
+                with ngspice.account((job["cell"].name, job["corner"]["name"])):
+                    if "task" in job:
+                        results.append((job, job["task"](folder)))
+                        continue
+                    deck = os.path.join(folder, job["deck"])
+                    with open(deck, "w") as handle:
+                        handle.write(job["text"])
+                    results.append((job, ngspice.run(deck, folder, job.get("cycles", 0))))
             except Exception:
                 stop.set()
                 raise
@@ -254,7 +255,7 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
                 jobs.append(job)
             for arc in base["cell"].arcs:
                 for (i, slew), (j, load) in itertools.product(enumerate(lib.SLEWS_NS), enumerate(lib.LOADS_PF)):
-                    job = dict(base, corner=corner, arc=arc, slew=slew, load=load, i=i, j=j,
+                    job = dict(base, corner=corner, arc=arc, slew=slew, load=load, i=i, j=j, cycles=1,
                                deck=f"{name}_{corner['name']}_{arc.related}_{arc.pin}_{i}{j}.sp")
                     job["text"] = transient_deck(job)
                     jobs.append(job)
@@ -592,6 +593,47 @@ def ngspice_version():
     return f"ngspice-{match.group(1)}"
 
 
+COST_HEADER = ("cell", "corner", "processes", "cycles", "core_minutes")
+
+
+def cost_rows(usage):
+    """(cell, corner, processes, cycles, core-minutes) per account, in order; runs outside any account last."""
+    keyed = sorted(((key, figures) for key, figures in usage.items() if key is not None), key=lambda item: item[0])
+    if None in usage:
+        keyed.append((("(none)", "(none)"), usage[None]))
+    return [(cell, corner, figures.processes, figures.cycles, figures.seconds / 60)
+            for (cell, corner), figures in keyed]
+
+
+def write_cost(rows, path):
+    lines = [f"# written by {GENERATOR}: ngspice processes, simulated cycles and core-minutes per cell and corner",
+             ",".join(COST_HEADER)]
+    lines += [f"{cell},{corner},{processes},{cycles},{minutes:.4f}" for cell, corner, processes, cycles, minutes in rows]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_cost(path):
+    """{(cell, corner): (processes, cycles, core-minutes)} of a cost file."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error}") from error
+    if not lines or tuple(lines[0].split(",")) != COST_HEADER:
+        raise CharacteriseError(f"{path}: no header {','.join(COST_HEADER)}")
+    found = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            if len(fields) != len(COST_HEADER):
+                raise ValueError
+            found[(fields[0], fields[1])] = (int(fields[2]), int(fields[3]), float(fields[4]))
+        except ValueError:
+            raise CharacteriseError(f"{path}: cannot read row {number}: {line!r}") from None
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="+")
@@ -605,6 +647,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     start = time.monotonic()
+    ngspice.reset_usage()
     try:
         libraries = characterise(args.cells, corners(args.limits), args.netlists, args.lef,
                                  os.path.abspath(args.work), max(1, args.jobs), args.pdk_root)
@@ -617,6 +660,14 @@ def main(argv=None):
             sequential.SequentialError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    rows = cost_rows(ngspice.usage())
+    print(f"{'cell':<18} {'corner':<6} {'processes':>9} {'cycles':>7} {'core-min':>8}")
+    for cell, corner, processes, cycles, minutes in rows:
+        print(f"{cell:<18} {corner:<6} {processes:>9} {cycles:>7} {minutes:>8.3f}")
+    path = os.path.join(args.out, "cost.csv")
+    write_cost(rows, path)
+    print("wrote", path)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"characterised {len(args.cells)} cells in {time.monotonic() - start:.1f} s wall, "
           f"{(usage.ru_utime + usage.ru_stime) / 60:.2f} core-minutes of ngspice, {args.jobs} workers")

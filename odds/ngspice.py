@@ -1,8 +1,11 @@
 """Running ngspice on the kit's models, and reading what it measured."""
 
+import contextlib
 import os
 import re
 import subprocess
+import threading
+from dataclasses import dataclass
 
 from . import kit
 
@@ -46,22 +49,77 @@ def prepare(folder, pdk_root=None):
         handle.write(spiceinit(pdk_root))
 
 
-def run(deck, folder):
+@dataclass(frozen=True)
+class Usage:
+    processes: int = 0
+    cycles: int = 0
+    seconds: float = 0.0
+
+
+_usage = {}
+_usage_lock = threading.Lock()
+_thread = threading.local()
+
+
+@contextlib.contextmanager
+def account(key):
+    """Charge every run of the calling thread inside the block to key."""
+    previous = getattr(_thread, "key", None)
+    _thread.key = key
+    try:
+        yield
+    finally:
+        _thread.key = previous
+
+
+def usage():
+    """{key: Usage} of every run so far; runs outside an account are under None."""
+    with _usage_lock:
+        return dict(_usage)
+
+
+def reset_usage():
+    with _usage_lock:
+        _usage.clear()
+
+
+def _charge(cycles, seconds):
+    key = getattr(_thread, "key", None)
+    with _usage_lock:
+        old = _usage.get(key, Usage())
+        _usage[key] = Usage(old.processes + 1, old.cycles + cycles, old.seconds + seconds)
+
+
+def run(deck, folder, cycles=0):
     """Run one deck in batch mode inside its folder and return the log text.
 
     HOME points at the folder, so a .spiceinit in the caller's home is never read.
+    cycles is the number of input or clock cycles that the deck simulates; the run,
+    its cycles and its own CPU time go to the calling thread's account, failed or not.
     """
     env = {key: value for key, value in os.environ.items() if key not in ("PDK", "SPICE_LIB_DIR")}
     env.update(HOME=os.path.abspath(folder), OMP_NUM_THREADS="1")
     name = os.path.basename(deck)
     log = os.path.join(folder, os.path.splitext(name)[0] + ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        try:
+            process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=env,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise SimulationError(f"{deck}: ngspice did not start: {error}") from error
+        # wait4 rather than wait, for this child's own rusage; RUSAGE_CHILDREN mixes every thread's runs
+        try:
+            _, status, rusage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    _charge(cycles, rusage.ru_utime + rusage.ru_stime)
     with open(log) as handle:
         text = handle.read()
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}, see {log}")
     return text
 
 

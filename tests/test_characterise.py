@@ -296,13 +296,14 @@ def test_jobs_and_tasks(tmp_path):
     def fail(folder):
         raise char.CharacteriseError("a task that fails")
 
-    jobs = [dict(pdk_root=PDK_ROOT, name=k, weight=k, task=lambda folder, k=k: (k, os.path.basename(folder)))
+    common = dict(pdk_root=PDK_ROOT, cell=info("odds_delay_1"), corner={"name": "tt"})
+    jobs = [dict(common, name=k, weight=k, task=lambda folder, k=k: (k, os.path.basename(folder)))
             for k in range(5)]
     results = char.run_jobs(jobs, 2, str(tmp_path))
     assert sorted(result[0] for _, result in results) == list(range(5))
     assert {result[1] for _, result in results} <= {"worker0", "worker1"}
     with pytest.raises(char.CharacteriseError, match="fails"):
-        char.run_jobs(jobs + [dict(pdk_root=PDK_ROOT, weight=9, task=fail)], 2, str(tmp_path))
+        char.run_jobs(jobs + [dict(common, weight=9, task=fail)], 2, str(tmp_path))
 
 
 def test_flipflop_bench_ports():
