@@ -16,6 +16,8 @@ def test_catalog_gives_directions():
     assert build.directions(sample) == {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT"}
     delay = stick.parse(CELLS / "odds_delay_1.stick")
     assert build.directions(delay) == {"A": "INPUT", "Y": "OUTPUT"}
+    dffn = stick.parse(CELLS / "odds_dffn_1.stick")
+    assert build.directions(dffn) == {"CLK": "INPUT", "D": "INPUT", "RN": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT"}
 
 
 def test_slice_outside_the_catalog_counts_diffusions():

@@ -372,3 +372,47 @@ def test_tff_stacks_share_their_series_diffusions(tff):
     assert len(row_activ(layout, cell, 0.30, 1.75)) == 11
     assert len(row_activ(layout, cell, 1.75, 3.60)) == 11
     assert cell.child_instances() == 28
+
+
+@pytest.fixture(scope="module")
+def dffn():
+    return compiler.compile_stick(str(CELLS / "odds_dffn_1.stick"))
+
+
+def test_dffn_pins(dffn):
+    width = template.width_for_sites(27)
+    found = pin_boxes(*dffn)
+    assert sorted(found) == ["CLK", "D", "Q", "QN", "RN"]
+    for name, track in (("CLK", 5), ("RN", 7), ("D", 1), ("Q", 2), ("QN", 3)):
+        assert (found[name].bottom, found[name].top) == pytest.approx(track_band(track))
+        assert found[name].width() >= template.PIN_MIN_LENGTH - 1e-9
+    for name in ("CLK", "RN"):
+        assert (found[name].left, found[name].right) == pytest.approx((0, width))
+    for name in ("D", "Q", "QN"):
+        assert found[name].left >= template.M2_SIDE_CLEARANCE - 1e-9
+        assert found[name].right <= width - template.M2_SIDE_CLEARANCE + 1e-9
+
+
+def test_dffn_keeps_metal2_on_tracks(dffn):
+    layout, cell = dffn
+    assert_metal2_on_tracks(layout, cell, template.width_for_sites(27))
+
+
+def test_dffn_metal1_keeps_off_the_sides(dffn):
+    layout, cell = dffn
+    assert_metal1_off_the_sides(layout, cell, template.width_for_sites(27))
+
+
+def test_dffn_metal3_only_joins_the_buses(dffn):
+    layout, cell = dffn
+    pieces = boxes(region(layout, cell, "Metal3"))
+    assert len(boxes(region(layout, cell, "Via2"))) == 4
+    spans = sorted((round(box.bottom, 3), round(box.top, 3)) for box in pieces)
+    assert spans == [(1.37, 3.25), (1.79, 2.41)]
+
+
+def test_dffn_stacks_share_their_series_diffusions(dffn):
+    layout, cell = dffn
+    assert len(row_activ(layout, cell, 0.30, 1.75)) == 11
+    assert len(row_activ(layout, cell, 1.75, 3.60)) == 11
+    assert cell.child_instances() == 28

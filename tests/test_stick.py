@@ -90,3 +90,26 @@ def test_tff_1():
     assert {pin.name: pin.track for pin in tff.pins} == {"CLK": 5, "RN": 7, "QN": 3, "Q": 2}
     for bus in ("CLK", "RN"):
         assert (tff.pin(bus).x1, tff.pin(bus).x2) == (0, tff.width)
+
+
+def test_dffn_1():
+    dffn = stick.parse(ROOT / "cells" / "odds_dffn_1.stick")
+    assert dffn.sites == 27
+    assert len(dffn.devices) == 28
+    assert {pin.name: pin.track for pin in dffn.pins} == {"CLK": 5, "RN": 7, "D": 1, "QN": 3, "Q": 2}
+    for bus in ("CLK", "RN"):
+        assert (dffn.pin(bus).x1, dffn.pin(bus).x2) == (0, dffn.width)
+
+
+def test_dffn_1_gates_take_the_other_clock_phase():
+    dffn = stick.parse(ROOT / "cells" / "odds_dffn_1.stick")
+    tff = stick.parse(ROOT / "cells" / "odds_tff_1.stick")
+
+    def gates(diagram):
+        return {(device.column, device.kind): device.gate for device in diagram.devices}
+
+    swapped = {"clkb": "clkp", "clkp": "clkb"}
+    for key in ((column, kind) for column in ("mf", "si", "sf", "mi") for kind in ("nmos", "pmos")):
+        assert gates(dffn)[key] == swapped[gates(tff)[key]]
+    mi = [device for device in dffn.devices if device.column == "mi"]
+    assert {device.left for device in mi} == {"D"}
