@@ -163,6 +163,55 @@ class odds_tff_1:
     pqn = PMOS(d=QN, g=s2, s=VDD, b=VDD)
 
 
+# Falling-edge D flip-flop with an asynchronous active-low reset: odds_tff_1's latches with D into
+# the master's input gate, and every transmission gate on the other clock phase, so that the master
+# is open while CLK is high and the slave takes its value when CLK falls.
+@h.module
+class odds_dffn_1:
+    CLK, D, RN = h.Inputs(3)
+    Q, QN = h.Outputs(2)
+    VDD, VSS = h.Inouts(2)
+    clkb, clkp = h.Signals(2)
+    m1, m2, mf, mx = h.Signals(4)
+    s1, s2, sf, sx = h.Signals(4)
+
+    # local clock phases
+    nc1 = NMOS(d=clkb, g=CLK, s=VSS, b=VSS)
+    pc1 = PMOS(d=clkb, g=CLK, s=VDD, b=VDD)
+    nc2 = NMOS(d=clkp, g=clkb, s=VSS, b=VSS)
+    pc2 = PMOS(d=clkp, g=clkb, s=VDD, b=VDD)
+
+    # master: input gate from D, open while CLK is high; NAND with RN; keeper
+    nmi = NMOS(d=m1, g=clkp, s=D, b=VSS)
+    pmi = PMOS(d=m1, g=clkb, s=D, b=VDD)
+    nm = NMOS(d=m2, g=m1, s=mx, b=VSS)
+    nmr = NMOS(d=mx, g=RN, s=VSS, b=VSS)
+    pm = PMOS(d=m2, g=m1, s=VDD, b=VDD)
+    pmr = PMOS(d=m2, g=RN, s=VDD, b=VDD)
+    nmk = NMOS_KEEP(d=mf, g=m2, s=VSS, b=VSS)
+    pmk = PMOS_KEEP(d=mf, g=m2, s=VDD, b=VDD)
+    nmf = NMOS_KEEP(d=m1, g=clkb, s=mf, b=VSS)
+    pmf = PMOS_KEEP(d=m1, g=clkp, s=mf, b=VDD)
+
+    # slave: input gate, open while CLK is low; inverter; keeper NAND with RN
+    nsi = NMOS(d=s1, g=clkb, s=m2, b=VSS)
+    psi = PMOS(d=s1, g=clkp, s=m2, b=VDD)
+    ns = NMOS(d=s2, g=s1, s=VSS, b=VSS)
+    ps = PMOS(d=s2, g=s1, s=VDD, b=VDD)
+    nsk = NMOS_KEEP(d=sf, g=s2, s=sx, b=VSS)
+    nskr = NMOS_KEEP(d=sx, g=RN, s=VSS, b=VSS)
+    psk = PMOS_KEEP(d=sf, g=s2, s=VDD, b=VDD)
+    pskr = PMOS_KEEP(d=sf, g=RN, s=VDD, b=VDD)
+    nsf = NMOS_KEEP(d=s1, g=clkp, s=sf, b=VSS)
+    psf = PMOS_KEEP(d=s1, g=clkb, s=sf, b=VDD)
+
+    # outputs: Q follows D, QN its complement
+    nq = NMOS(d=Q, g=s1, s=VSS, b=VSS)
+    pq = PMOS(d=Q, g=s1, s=VDD, b=VDD)
+    nqn = NMOS(d=QN, g=s2, s=VSS, b=VSS)
+    pqn = PMOS(d=QN, g=s2, s=VDD, b=VDD)
+
+
 @h.module
 class odds_endtap:
     VDD, VSS = h.Inouts(2)
@@ -227,6 +276,7 @@ CELLS = {
     "odds_tdelay_1": odds_tdelay_1,
     "odds_sample_1": odds_sample_1,
     "odds_tff_1": odds_tff_1,
+    "odds_dffn_1": odds_dffn_1,
     "odds_endtap": odds_endtap,
     "odds_fill_1": odds_fill_1,
     floorplan.detector(floorplan.SIGNED_OFF).name: detector(floorplan.SIGNED_OFF),

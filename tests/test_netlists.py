@@ -71,3 +71,25 @@ def test_garbled_netlist_is_refused():
         read_subckt(text.replace(".ends", ""))
     with pytest.raises(ValueError, match="X instance"):
         read_subckt(text.replace(" sg13_lv_pmos", "", 1))
+
+
+def test_dffn_is_the_tff_with_d_and_the_other_clock_phases():
+    name, ports, devices = read_cell("odds_dffn_1")
+    assert (name, ports) == ("odds_dffn_1", ["CLK", "D", "RN", "Q", "QN", "VDD", "VSS"])
+    _, _, toggle = read_cell("odds_tff_1")
+    assert devices.keys() == toggle.keys()
+
+    swapped = {"clkb": "clkp", "clkp": "clkb"}
+    for device, (nodes, model, params) in toggle.items():
+        drain, gate, source, body = nodes
+        if device in ("xnmi", "xpmi"):
+            assert source == "QN"
+            source = "D"
+        if device[2:] in ("mi", "mf", "si", "sf"):
+            gate = swapped[gate]
+        assert devices[device] == ((drain, gate, source, body), model, params), device
+
+    # the master's input gate conducts while CLK is high: N gate on clkp, the buffered CLK
+    assert devices["xnmi"][0][1] == "clkp"
+    assert devices["xnc2"][0][:2] == ("clkp", "clkb")
+    assert devices["xnc1"][0][:2] == ("clkb", "CLK")
