@@ -28,6 +28,7 @@ still open.
 | odds_tdelay_1 | the same stage with its PMOS sources on the test supply VDDT | 5 sites, 2.40 x 3.78 um | A (track 4, left side), Y (track 4, right side), VDDT (Metal3 strap across the width) |
 | odds_sample_1 | sampling flip-flop, transmission-gate master-slave, no reset | 24 sites, 11.52 x 3.78 um | CLK (track 4, left side), Q (track 4, right side), D (track 2), QN (track 3) |
 | odds_tff_1 | T flip-flop, toggles on the rising edge, asynchronous active-low reset | 27 sites, 12.96 x 3.78 um | CLK (track 5, across), RN (track 7, across), Q (track 2), QN (track 3) |
+| odds_dffn_1 | D flip-flop, stores D on the falling edge, asynchronous active-low reset | 27 sites, 12.96 x 3.78 um | CLK (track 5, across), RN (track 7, across), D (track 1), Q (track 2), QN (track 3) |
 | odds_endtap | end and tap slice: rails, taps and wells, no device | 2 sites, 0.96 x 3.78 um | none |
 | odds_fill_1 | fill slice: rails, wells and implants, no device and no tap | 1 site, 0.48 x 3.78 um | none |
 | odds_detector_8 | droop detector block, two rows: 8 odds_delay_1 and 6 odds_tdelay_1 lines, two odds_sample_1 | 68 sites, 32.64 x 7.56 um | CLK (Metal2, left side), CAL and DET (track 4 of each row, right side), VDDT (Metal3, left side) |
