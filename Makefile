@@ -11,13 +11,10 @@ TIMES := build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f "$(1) %e %U %S" 
 
 CELLS := odds_delay_1 odds_tdelay_1 odds_sample_1 odds_tff_1 odds_dffn_1 odds_endtap odds_fill_1
-# drawn and extracted, but not characterised yet, so they have no Liberty, Verilog or datasheet
-UNCHARACTERISED := odds_dffn_1
-MODELLED := $(filter-out $(UNCHARACTERISED),$(CELLS))
 # blocks of slices, drawn by their assemblers; the detector's N is the signed-off line length
 DETECTOR := odds_detector_8
 DETECTOR_STAGES := 8
-DATASHEETS := $(MODELLED) $(DETECTOR)
+DATASHEETS := $(CELLS) $(DETECTOR)
 STICKS := $(CELLS:%=cells/%.stick)
 GDS := $(CELLS:%=build/gds/%.gds)
 PICTURES := $(DATASHEETS:%=build/pictures/%.png)
@@ -76,12 +73,12 @@ build/extracted/.done: build/gds/.done build/cells/.done
 
 build/lib/.done: build/extracted/.done odds/characterise.py odds/sequential.py odds/constraint.py odds/ngspice.py \
 		odds/liberty.py odds/cells.py odds/lef.py odds/kit.py
-	$(call TIMED,characterise)$(PY) -m odds.characterise --netlists build/extracted --lef build/lef --out build/lib $(MODELLED) $(DETECTOR)
+	$(call TIMED,characterise)$(PY) -m odds.characterise --netlists build/extracted --lef build/lef --out build/lib $(CELLS) $(DETECTOR)
 	touch $@
 
 # Verilog and datasheets are written from the committed Liberty and LEF
 build/verilog/.done: $(VENV)/.done $(wildcard lib/*.lib) odds/verilog.py odds/liberty.py odds/cells.py
-	$(PY) -m odds.verilog --liberty lib/odds_tt_1p20V_25C.lib --out build/verilog $(MODELLED) $(DETECTOR)
+	$(PY) -m odds.verilog --liberty lib/odds_tt_1p20V_25C.lib --out build/verilog $(CELLS) $(DETECTOR)
 	touch $@
 
 build/datasheets/.done: $(VENV)/.done $(wildcard lib/*.lib lef/*.lef) odds/datasheet.py odds/liberty.py odds/cells.py

@@ -1,5 +1,5 @@
-// Routed test block: a core-supply line of odds_delay_1 slices and a test-supply line of odds_tdelay_1 slices, sampled by a kit flip-flop and by odds_sample_1, a divider slice, end taps and a fill slice.
-module odds_block (clk, rst_n, din, dout, tout, tout_n, div, div_n);
+// Routed test block: a core-supply line of odds_delay_1 slices and a test-supply line of odds_tdelay_1 slices, sampled by a kit flip-flop and by odds_sample_1, a divider slice and its 90 degree stage, end taps and a fill slice.
+module odds_block (clk, rst_n, din, dout, tout, tout_n, div, div_n, quarter, quarter_n);
   input clk;
   input rst_n;
   input din;
@@ -8,6 +8,8 @@ module odds_block (clk, rst_n, din, dout, tout, tout_n, div, div_n);
   output tout_n;
   output div;
   output div_n;
+  output quarter;
+  output quarter_n;
 
   wire line_0, line_1, line_2, line_3, line_4;
   wire test_1, test_2, test_3;
@@ -31,6 +33,9 @@ module odds_block (clk, rst_n, din, dout, tout, tout_n, div, div_n);
 
   // divider slice, toggling on every rising clk edge
   odds_tff_1 divide (.CLK(clk), .RN(rst_n), .Q(div), .QN(div_n));
+
+  // the divider's 90 degree stage, taking the slice's Q on every falling clk edge
+  odds_dffn_1 divide_90 (.CLK(clk), .D(div), .RN(rst_n), .Q(quarter), .QN(quarter_n));
 
   odds_endtap endtap_0 ();
   odds_endtap endtap_1 ();

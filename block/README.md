@@ -1,6 +1,6 @@
 # Routed test block
 
-signoff's `routed` check needs a placed and routed block that uses every row cell as it is drawn. This folder holds that block as an OpenROAD-flow-scripts design on the ihp-sg13g2 platform. The netlist (`odds_block.v`) has two lines fed by one sg13g2_buf_1 input buffer. The core-supply line is four odds_delay_1 slices ending in an sg13g2_dfrbp_1 flip-flop (output `dout`). The test-supply line is three odds_tdelay_1 slices, abutted in one row under a VDDT stripe, ending in the sampling flip-flop odds_sample_1 (outputs `tout` and `tout_n`). Two odds_endtap instances and one odds_fill_1 complete the set. The netlist is given to the flow as written (SYNTH_NETLIST_FILES), so Yosys only copies it.
+signoff's `routed` check needs a placed and routed block that uses every row cell as it is drawn. This folder holds that block as an OpenROAD-flow-scripts design on the ihp-sg13g2 platform. The netlist (`odds_block.v`) has two lines fed by one sg13g2_buf_1 input buffer. The core-supply line is four odds_delay_1 slices ending in an sg13g2_dfrbp_1 flip-flop (output `dout`). The test-supply line is three odds_tdelay_1 slices, abutted in one row under a VDDT stripe, ending in the sampling flip-flop odds_sample_1 (outputs `tout` and `tout_n`). The divider slice odds_tff_1 toggles on every rising `clk` (outputs `div` and `div_n`), and its 90 degree stage odds_dffn_1 takes `div` on every falling `clk` (outputs `quarter` and `quarter_n`). Both are cleared by `rst_n`. Two odds_endtap instances and one odds_fill_1 complete the set. The netlist is given to the flow as written (SYNTH_NETLIST_FILES), so Yosys only copies it.
 
 `make block` runs the flow into `build/block/orfs` and copies the results to `build/block/6_final.odb` and `build/block/6_final.gds`, which signoff reads. Each run starts from an empty work folder, because the flow decides what to redo from file times alone. `tests/test_block.py` reads the ODB and checks that every row cell listed in `signoff/odds.toml` is placed, that each slice has a free site on both sides unless it is joined to its neighbour by abutment, that every VDDT pin is on net VDDT with a VDDT block pin, and that the test-supply slices are FIXED.
 
