@@ -71,45 +71,123 @@ def window_ns(slew, load):
     return slew / (HIGH - LOW) + 1.0 + 40.0 * load
 
 
-def transient_deck(job):
-    cell, arc, corner = job["cell"], job["arc"], job["corner"]
-    vdd, slew, load = corner["vdd"], job["slew"], job["load"]
-    ramp = slew / (HIGH - LOW)
+def point_times(slew, load):
+    """Ramp, window, input rise, input fall and stop of one grid point, in ns."""
     window = window_ns(slew, load)
-    rise, fall = START_NS, START_NS + window
-    stop = START_NS + 2 * window
+    return slew / (HIGH - LOW), window, START_NS, START_NS + window, START_NS + 2 * window
+
+
+def point_measures(job, nodes, slew, load, prefix=""):
+    """The measurements of one grid point, without their .meas or meas."""
+    cell, arc, vdd = job["cell"], job["arc"], job["corner"]["vdd"]
+    _, window, rise, fall, stop = point_times(slew, load)
     # the input rises first; a positive-unate output rises with it, a negative-unate one falls
     follows = arc.sense == "positive_unate"
     out_rise_from, out_fall_from = (rise, fall) if follows else (fall, rise)
     input_edge = {"rise": "rise" if follows else "fall", "fall": "fall" if follows else "rise"}
+    a, y = nodes[arc.related], nodes[arc.pin]
+    return [
+        f"tran {prefix}cell_rise trig v({a}) val={vdd * MID} {input_edge['rise']}=1 targ v({y}) val={vdd * MID} rise=1",
+        f"tran {prefix}cell_fall trig v({a}) val={vdd * MID} {input_edge['fall']}=1 targ v({y}) val={vdd * MID} fall=1",
+        f"tran {prefix}rise_transition trig v({y}) val={vdd * LOW} rise=1 targ v({y}) val={vdd * HIGH} rise=1",
+        f"tran {prefix}fall_transition trig v({y}) val={vdd * HIGH} fall=1 targ v({y}) val={vdd * LOW} fall=1",
+        f"tran {prefix}supply_rise integ i(vdd) from={out_rise_from}n to={out_rise_from + window:.6g}n",
+        f"tran {prefix}supply_fall integ i(vdd) from={out_fall_from}n to={out_fall_from + window:.6g}n",
+        *(f"tran {prefix}supply_{edge}_{name.lower()} integ i(v{name.lower()}) from={start}n to={start + window:.6g}n"
+          for name in cell.supplies[1:] for edge, start in (("rise", out_rise_from), ("fall", out_fall_from))),
+        f"tran {prefix}input_rise integ i(vin) from={rise}n to={fall}n",
+        f"tran {prefix}input_fall integ i(vin) from={fall}n to={stop:.6g}n",
+    ]
+
+
+def arc_header(job):
+    cell, corner = job["cell"], job["corner"]
     nodes = {port: port.lower() for port in job["ports"]}
     nodes.update(VDD="vdd", VSS="vss")
-    a, y = nodes[arc.related], nodes[arc.pin]
     lines = [
-        f"* {cell.name} {arc.related} to {arc.pin}, slew {slew} ns, load {load} pF, {corner['name']}",
         *ngspice.model_lines(corner["process"], job["pdk_root"]),
         f".include '{job['netlist']}'",
         f".temp {corner['temp']}",
-        f"vdd vdd 0 {vdd}",
-        *(f"v{name.lower()} {name.lower()} 0 {vdd}" for name in cell.supplies[1:]),
+        f"vdd vdd 0 {corner['vdd']}",
+        *(f"v{name.lower()} {name.lower()} 0 {corner['vdd']}" for name in cell.supplies[1:]),
         "vss vss 0 0",
+    ]
+    return nodes, lines
+
+
+def transient_deck(job):
+    """One grid point of one arc: the reference that the batched grid is held to."""
+    cell, arc, corner = job["cell"], job["arc"], job["corner"]
+    vdd, slew, load = corner["vdd"], job["slew"], job["load"]
+    ramp, _, rise, fall, stop = point_times(slew, load)
+    nodes, header = arc_header(job)
+    a, y = nodes[arc.related], nodes[arc.pin]
+    lines = [
+        f"* {cell.name} {arc.related} to {arc.pin}, slew {slew} ns, load {load} pF, {corner['name']}",
+        *header,
         f"vin {a} 0 pwl(0 0 {rise}n 0 {rise + ramp:.6g}n {vdd} {fall}n {vdd} {fall + ramp:.6g}n 0)",
         f"xdut {' '.join(nodes[port] for port in job['ports'])} {cell.name}",
         f"cload {y} 0 {load}p",
         f".tran {STEP_PS}p {stop:.6g}n",
-        f".meas tran cell_rise trig v({a}) val={vdd * MID} {input_edge['rise']}=1 targ v({y}) val={vdd * MID} rise=1",
-        f".meas tran cell_fall trig v({a}) val={vdd * MID} {input_edge['fall']}=1 targ v({y}) val={vdd * MID} fall=1",
-        f".meas tran rise_transition trig v({y}) val={vdd * LOW} rise=1 targ v({y}) val={vdd * HIGH} rise=1",
-        f".meas tran fall_transition trig v({y}) val={vdd * HIGH} fall=1 targ v({y}) val={vdd * LOW} fall=1",
-        f".meas tran supply_rise integ i(vdd) from={out_rise_from}n to={out_rise_from + window:.6g}n",
-        f".meas tran supply_fall integ i(vdd) from={out_fall_from}n to={out_fall_from + window:.6g}n",
-        *(f".meas tran supply_{edge}_{name.lower()} integ i(v{name.lower()}) from={start}n to={start + window:.6g}n"
-          for name in cell.supplies[1:] for edge, start in (("rise", out_rise_from), ("fall", out_fall_from))),
-        f".meas tran input_rise integ i(vin) from={rise}n to={fall}n",
-        f".meas tran input_fall integ i(vin) from={fall}n to={stop:.6g}n",
+        *(f".meas {line}" for line in point_measures(job, nodes, slew, load)),
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# The one-point deck's 1 ps maximum step spends most of its steps on the settled tail of each
+# window. A 10 ps step with reltol=1e-6 kept every figure of both cells at tt and ss within
+# 1 % or 1 ps of the one-point decks, at about a seventh of their time.
+GRID_MAX_STEP_PS = 10
+GRID_OPTIONS = "reltol=1e-6"
+
+
+def point_prefix(i, j):
+    return f"p{i}{j}_"
+
+
+def grid_deck(job, max_step_ps=GRID_MAX_STEP_PS, options=GRID_OPTIONS):
+    """Every grid point of one arc in one run.
+
+    A .control loop sets the input's ramp and the load, reruns tran and measures under
+    names that carry the point. tools/batch_methods.py sets other steps and options.
+    """
+    cell, arc, corner = job["cell"], job["arc"], job["corner"]
+    vdd = corner["vdd"]
+    nodes, header = arc_header(job)
+    a, y = nodes[arc.related], nodes[arc.pin]
+    lines = [
+        f"* {cell.name} {arc.related} to {arc.pin}, {len(job['points'])} grid points, {corner['name']}",
+        *header,
+        f"vin {a} 0 pwl(0 0 1n 0 2n {vdd} 3n {vdd} 4n 0)",
+        f"xdut {' '.join(nodes[port] for port in job['ports'])} {cell.name}",
+        f"cload {y} 0 {lib.LOADS_PF[0]}p",
+        *([f".option {options}"] if options else []),
+        ".control",
+    ]
+    for i, j in job["points"]:
+        slew, load = lib.SLEWS_NS[i], lib.LOADS_PF[j]
+        ramp, _, rise, fall, stop = point_times(slew, load)
+        # the corners in seconds, rounded as the one-point deck writes them in ns
+        corners_ns = (0, rise, float(f"{rise + ramp:.6g}"), fall, float(f"{fall + ramp:.6g}"))
+        pairs = zip(corners_ns, (0, 0, vdd, vdd, 0))
+        lines += [
+            f"alter @vin[pwl] = [ {' '.join(f'{time * 1e-9:.12g} {level}' for time, level in pairs)} ]",
+            f"alter @cload[capacitance] = {load * 1e-12:.12g}",
+            f"tran {STEP_PS}p {stop:.6g}n" + (f" 0 {max_step_ps}p" if max_step_ps else ""),
+            *(f"meas {line}" for line in point_measures(job, nodes, slew, load, point_prefix(i, j))),
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def grid_values(text, job):
+    """{(i, j): {measurement: value}} of a grid run; one missing or failed point refuses the whole run."""
+    measures = transient_measures(job["cell"])
+    names = tuple(point_prefix(i, j) + name for i, j in job["points"] for name in measures)
+    found = ngspice.measures(text, names, job["deck"])
+    return {(i, j): {name: found[point_prefix(i, j) + name] for name in measures} for i, j in job["points"]}
 
 
 TRANSIENT_MEASURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -148,6 +226,47 @@ def leakage_deck(job):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def leakage_states_deck(job):
+    """Every input state of a cell in one run: a .control loop that sets the inputs and runs .op."""
+    cell, corner, states = job["cell"], job["corner"], job["states"]
+    vdd = corner["vdd"]
+    nodes = {port: port.lower() for port in job["ports"]}
+    nodes.update(VDD="vdd", VSS="vss")
+    lines = [
+        f"* {cell.name} leakage in {len(states)} input states, {corner['name']}",
+        *ngspice.model_lines(corner["process"], job["pdk_root"]),
+        f".include '{job['netlist']}'",
+        f".temp {corner['temp']}",
+        f"vdd vdd 0 {vdd}",
+        *(f"v{name.lower()} {name.lower()} 0 {vdd}" for name in cell.supplies[1:]),
+        "vss vss 0 0",
+        *(f"v{pin.lower()} {nodes[pin]} 0 0" for pin in cell.inputs),
+        f"xdut {' '.join(nodes[port] for port in job['ports'])} {cell.name}",
+        ".control",
+    ]
+    supply = f"-i(vdd) * {vdd}" + "".join(f" - i(v{name.lower()}) * {vdd}" for name in cell.supplies[1:])
+    for number, state in enumerate(states):
+        lines += [
+            *(f"alter v{pin.lower()} dc = {vdd if level else 0}" for pin, level in state),
+            "op",
+            f"let s{number}_leakage = {supply}"
+            + "".join(f" - i(v{pin.lower()}) * {vdd}" for pin, level in state if level),
+            f"let s{number}_supply = {supply}",
+            f"print s{number}_leakage s{number}_supply",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_states_figures(text, job):
+    """{state: {"leakage": W, "supply": W}} of a leakage run; a state without both figures refuses the run."""
+    names = tuple(f"s{number}_{name}" for number in range(len(job["states"])) for name in ("leakage", "supply"))
+    found = ngspice.measures(text, names, job["deck"])
+    return {state: {name: found[f"s{number}_{name}"] for name in ("leakage", "supply")}
+            for number, state in enumerate(job["states"])}
 
 
 def input_states(cell):
@@ -248,27 +367,29 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
             if base["cell"].flipflop:
                 jobs += flipflop_jobs(base, corner)
                 continue
-            for state in input_states(base["cell"]):
-                levels = "".join(str(level) for _, level in state)
-                job = dict(base, corner=corner, state=state, deck=f"{name}_{corner['name']}_leak_{levels}.sp")
-                job["text"] = leakage_deck(job)
-                jobs.append(job)
+            if not base["cell"].signals:
+                continue
+            # one run for every input state, and one per arc for its whole grid
+            stem = f"{name}_{corner['name']}"
+            job = dict(base, corner=corner, states=input_states(base["cell"]), deck=f"{stem}_leak.sp")
+            jobs.append(dict(job, text=leakage_states_deck(job)))
+            grid = list(itertools.product(range(len(lib.SLEWS_NS)), range(len(lib.LOADS_PF))))
             for arc in base["cell"].arcs:
-                for (i, slew), (j, load) in itertools.product(enumerate(lib.SLEWS_NS), enumerate(lib.LOADS_PF)):
-                    job = dict(base, corner=corner, arc=arc, slew=slew, load=load, i=i, j=j, cycles=1,
-                               deck=f"{name}_{corner['name']}_{arc.related}_{arc.pin}_{i}{j}.sp")
-                    job["text"] = transient_deck(job)
-                    jobs.append(job)
+                job = dict(base, corner=corner, arc=arc, points=grid, cycles=len(grid), weight=10,
+                           deck=f"{stem}_{arc.related}_{arc.pin}.sp")
+                jobs.append(dict(job, text=grid_deck(job)))
 
     leakage, measured, flipflops = {}, [], {}
     for job, result in run_jobs(jobs, workers, work):
+        name, corner = job["cell"].name, job["corner"]["name"]
         if "part" in job:
-            flipflops[(job["corner"]["name"], job["cell"].name, job["part"])] = (job, result)
-        elif "state" in job:
-            leakage[(job["corner"]["name"], job["cell"].name, job["state"])] = leakage_figures(result, job["deck"])
+            flipflops[(corner, name, job["part"])] = (job, result)
+        elif "states" in job:
+            for state, figures in leakage_states_figures(result, job).items():
+                leakage[(corner, name, state)] = figures
         else:
-            measures = transient_measures(job["cell"])
-            measured.append((job, ngspice.measures(result, measures, job["deck"])))
+            for (i, j), values in grid_values(result, job).items():
+                measured.append((dict(job, slew=lib.SLEWS_NS[i], load=lib.LOADS_PF[j], i=i, j=j), values))
 
     # energy needs the VDD leakage of the state each window ends in
     points = {}
@@ -608,7 +729,8 @@ def cost_rows(usage):
 def write_cost(rows, path):
     lines = [f"# written by {GENERATOR}: ngspice processes, simulated cycles and core-minutes per cell and corner",
              ",".join(COST_HEADER)]
-    lines += [f"{cell},{corner},{processes},{cycles},{minutes:.4f}" for cell, corner, processes, cycles, minutes in rows]
+    lines += [f"{cell},{corner},{processes},{cycles},{minutes:.4f}"
+              for cell, corner, processes, cycles, minutes in rows]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

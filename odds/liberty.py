@@ -529,3 +529,162 @@ def _read_values(group, what):
     table = Table(index_1, index_2, values)
     table.check(what)
     return table
+
+
+# comparing two libraries
+TABLE_KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew",
+               "rise_power": "energy", "fall_power": "energy"}
+CONSTRAINT_KIND_NAMES = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal",
+                         "min_pulse_width": "pulse width"}
+TIME_KINDS = ("delay", "slew", "setup", "hold", "recovery", "removal", "pulse width")
+
+
+@dataclass(frozen=True)
+class Difference:
+    """The largest differences of one kind of figure in one cell, each with where it lies.
+
+    worst is the largest difference over its allowance (the relative bound, or the
+    absolute floor of a time where that is larger), so a value above 1 is out of bounds.
+    """
+
+    cell: str
+    kind: str
+    values: int
+    relative: float
+    relative_at: str
+    absolute: float
+    absolute_at: str
+    worst: float
+    worst_at: str
+
+
+def _constraint_kind(timing_type, where):
+    for prefix, kind in CONSTRAINT_KIND_NAMES.items():
+        if timing_type.startswith(prefix):
+            return kind
+    raise LibertyError(f"{where}: constraint tables under timing_type {timing_type}")
+
+
+def figures(cell):
+    """{place: (kind, index, value)} of every figure of a parsed cell that characterisation gives."""
+    found = {}
+    name = group_name(cell)
+
+    def add(place, kind, value, index=()):
+        if place in found:
+            raise LibertyError(f"{name}: {place} is given twice")
+        found[place] = (kind, index, value)
+
+    def add_table(where, kind, group):
+        table = _read_values(group, where)
+        rows = table.index_2 if table.index_2 is not None else (None,)
+        for i, row in enumerate(table.values):
+            for j, value in enumerate(row):
+                point = (table.index_1[i], rows[j]) if table.index_2 is not None else (table.index_1[j],)
+                add(f"{where} at {', '.join(f'{x:g}' for x in point)}", kind, value, (table.index_1, table.index_2))
+
+    for group in cell.get_groups("leakage_power"):
+        add(f"leakage when {attribute(group, 'when', 'always')}", "leakage", number(group, "value"))
+    if "cell_leakage_power" in cell:
+        add("cell_leakage_power", "leakage", number(cell, "cell_leakage_power"))
+    for pin in cell.get_groups("pin"):
+        pin_name = group_name(pin)
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if attr in pin:
+                add(f"{pin_name} {attr}", "capacitance", number(pin, attr))
+        for timing in pin.get_groups("timing"):
+            timing_type = attribute(timing, "timing_type", "combinational")
+            arc = f"{pin_name} from {attribute(timing, 'related_pin')} {timing_type}"
+            if "when" in timing:
+                arc += f" when {attribute(timing, 'when')}"
+            for table_name in TIMING_TABLES:
+                for group in timing.get_groups(table_name):
+                    add_table(f"{arc} {table_name}", TABLE_KINDS[table_name], group)
+            for table_name in CONSTRAINT_TABLES:
+                for group in timing.get_groups(table_name):
+                    add_table(f"{arc} {table_name}", _constraint_kind(timing_type, arc), group)
+        for power in pin.get_groups("internal_power"):
+            arc = f"{pin_name} power from {attribute(power, 'related_pin', 'itself')}"
+            if "when" in power:
+                arc += f" when {attribute(power, 'when')}"
+            for table_name in POWER_TABLES:
+                for group in power.get_groups(table_name):
+                    add_table(f"{arc} {table_name}", "energy", group)
+    return found
+
+
+def compare(old, new, cells=None, relative=0.01, floor_ns=0.001):
+    """[Difference] per cell and kind of figure between two libraries (paths or parsed).
+
+    cells names the cells to compare, which both must hold; by default both must hold
+    the same cells. A cell, pin, table or value that only one side has, and tables over
+    different indices, are errors.
+    """
+    old, new = (read_liberty(side) if isinstance(side, (str, bytes)) or hasattr(side, "__fspath__") else side
+                for side in (old, new))
+    old_cells = {group_name(group): group for group in old.get_groups("cell")}
+    new_cells = {group_name(group): group for group in new.get_groups("cell")}
+    if cells is None:
+        if old_cells.keys() != new_cells.keys():
+            raise LibertyError(f"cells only in the old library: {sorted(old_cells.keys() - new_cells.keys())}, "
+                               f"only in the new: {sorted(new_cells.keys() - old_cells.keys())}")
+        cells = sorted(old_cells)
+    differences = []
+    for name in cells:
+        for side, found in (("old", old_cells), ("new", new_cells)):
+            if name not in found:
+                raise LibertyError(f"the {side} library has no cell {name}")
+        before, after = figures(old_cells[name]), figures(new_cells[name])
+        if before.keys() != after.keys():
+            only = sorted(before.keys() - after.keys())[:3], sorted(after.keys() - before.keys())[:3]
+            raise LibertyError(f"{name}: figures only in the old library {only[0]}, only in the new {only[1]}")
+        kinds = {}
+        for place, (kind, index, value) in before.items():
+            if after[place][1] != index:
+                raise LibertyError(f"{name}: {place} lies on other indices in the new library")
+            difference = abs(after[place][2] - value)
+            ratio = difference / abs(value) if value else (0.0 if not difference else math.inf)
+            allowance = max(relative * abs(value), floor_ns if kind in TIME_KINDS else 0.0)
+            over = difference / allowance if allowance else (0.0 if not difference else math.inf)
+            kinds.setdefault(kind, []).append((ratio, difference, over, place))
+        for kind, rows in sorted(kinds.items()):
+            by_ratio = max(rows, key=lambda row: row[0])
+            by_size = max(rows, key=lambda row: row[1])
+            by_over = max(rows, key=lambda row: row[2])
+            differences.append(Difference(name, kind, len(rows), by_ratio[0], by_ratio[3], by_size[1], by_size[3],
+                                          by_over[2], by_over[3]))
+    return differences
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Compare two Liberty files figure by figure.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("compare", help="largest differences per cell and kind of figure")
+    command.add_argument("old")
+    command.add_argument("new")
+    command.add_argument("--cell", action="append", help="compare only this cell (again for more)")
+    command.add_argument("--relative", type=float, default=0.01)
+    command.add_argument("--floor-ps", type=float, default=1.0, help="absolute allowance of times")
+    args = parser.parse_args(argv)
+    try:
+        differences = compare(args.old, args.new, args.cell, args.relative, args.floor_ps / 1000)
+    except LibertyError as error:
+        print(f"error: {error}")
+        return 1
+    print(f"{'cell':<16} {'kind':<12} {'values':>6} {'relative':>9} {'absolute':>10}  worst over allowance")
+    for found in differences:
+        print(f"{found.cell:<16} {found.kind:<12} {found.values:>6} {found.relative * 100:>8.3f}% "
+              f"{found.absolute:>10.3g}  {found.worst:.2f} at {found.worst_at}")
+        print(f"{'':<36} largest relative at {found.relative_at}; largest absolute at {found.absolute_at}")
+    beyond = [found for found in differences if found.worst > 1]
+    print(f"{len(beyond)} of {len(differences)} kinds beyond {args.relative * 100:g} % "
+          f"(times: or {args.floor_ps:g} ps)")
+    return 1 if beyond else 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())
