@@ -33,12 +33,12 @@ constrained pin's slew first and the clock's second), and pulse widths its
 The runs
 --------
 
-Every grid point of every arc is one small ngspice deck. The input is a
+Each grid point is simulated on its own, with its own input edge and load. The input is a
 straight ramp whose 20 % to 80 % time is the index slew, so the whole ramp
 lasts the slew divided by 0.6. It rises first and falls one window later. A
 window is the ramp, 1 ns, and 40 ns per pF of load, which leaves about seven
 output time constants at the largest load for the output and the supply
-current to settle. The load is an ideal capacitor on the output. One deck
+current to settle. The load is an ideal capacitor on the output. Each point
 measures:
 
 ============================  ==================================================
@@ -53,7 +53,7 @@ pin capacitance               charge into the input over its rising and its
                               falling window, divided by VDD
 ============================  ==================================================
 
-A leakage deck per input state runs an operating point and prints the static
+For leakage, every input state gets an operating point of its own, which prints the static
 power drawn from every source, the input drivers included, because gate
 leakage is fed by the driver and not by VDD. Each state goes into Liberty with
 its ``when``, and the cell's figure is their mean. The capacitance of a pin is
@@ -67,6 +67,141 @@ VDDT to the corner's voltage. A and Y both name VDDT as their
 ``related_power_pin``, as the kit's IO cells relate each pin to the supply of
 the stage that it drives or is driven by. signoff's configuration sets
 ``bias = {VDDT = "vdd"}`` on the cell.
+
+Batched runs
+------------
+
+The characteriser runs the whole 7 by 7 grid of an arc in one ngspice
+process. The deck holds the cell, one input source and one load, and a
+``.control`` loop walks through the points. For each point it sets the input's
+ramp (``alter @vin[pwl]``) and the load (``alter @cload[capacitance]``),
+reruns ``tran``, measures with ``meas`` under names that carry the point
+(``p23_cell_rise`` for slew 2 and load 3) and frees the run's vectors with
+``destroy all``. Leakage is done the same way, with one process that sets each
+input state in turn and runs ``op``. A cell with no signal pin (odds_endtap,
+odds_fill_1) gets its area only and runs no ngspice at all. If the measurement
+of any one point is missing, failed or no number, the whole run is refused.
+
+The one-point deck, ``transient_deck``, is kept as the reference. It runs
+with a 1 ps maximum step, which spends most of its steps on the settled tail
+of each window. The batched loop runs with a 10 ps maximum step and
+``reltol=1e-6`` (``GRID_MAX_STEP_PS`` and ``GRID_OPTIONS`` in
+``odds/characterise.py``).
+
+We tried two ways of batching on the A to Y arc of odds_delay_1 at tt: the
+``.control`` loop, and one deck that holds every point as an instance of its
+own with its own input, load and supplies. In the deck of instances every
+input rises at the same time and falls one longest window later, so that the
+busy stretches of all points coincide. The run below was made on the tree of
+4ab7f51 with ``python -m tools.batch_methods --max-step 10`` and four workers.
+Each difference is the largest over all 49 points against the one-point decks.
+For delays and slews it is the point that comes closest to its allowance of
+1 % or 1 ps.
+
+=================================  =====  ======  ====================  =======  ===========
+Run                                Runs   CPU s   Delay or slew         Energy   Capacitance
+=================================  =====  ======  ====================  =======  ===========
+one-point decks                    49     70.4    (the reference)
+loop, 1 ps step                    1      45.9    0                     0.042 %  0.128 %
+instances, 1 ps step               1      104.0   0.025 ps (0.054 %)    0.048 %  0.125 %
+loop, 10 ps, ``reltol=1e-6``       1      6.6     0.47 ps (1.44 %)      0.254 %  0.327 %
+instances, 10 ps, ``reltol=1e-6``  1      15.6    0.28 ps (0.44 %)      0.192 %  0.103 %
+loop, 10 ps                        1      5.3     1.95 ps (12.5 %)      2.52 %   2.86 %
+instances, 10 ps                   1      11.5    2.02 ps (13.0 %)      2.69 %   3.04 %
+=================================  =====  ======  ====================  =======  ===========
+
+With the one-point deck's own step, the loop gives the same figures and only
+saves the loading of the kit's models. The deck of instances solves all 49
+cells at every step of the union of their steps, which costs more than the
+one-point decks together, even with the edges aligned. A 10 ps step with the
+default ``reltol`` moves the fast slews by 2 ps and the energies by over 2 %.
+With ``reltol=1e-6`` the loop stays within the allowance at about a tenth of
+the one-point decks' time and under half the time of the instances. We
+therefore use the loop.
+
+The same loop was then held to the committed Liberty of Release 1, which the
+one-point decks had written (a rerun of them on 998f04a matched it in every
+figure). ``python -m odds.liberty compare OLD NEW --cell odds_delay_1 --cell
+odds_tdelay_1`` reads both files and prints, for each cell and kind of figure,
+the largest relative and absolute difference and where each lies. Taken against
+``lib/`` as of 4ab7f51, the Liberty of both cells that 4ab7f51 wrote at tt and
+ss gave:
+
+==============  ==========================================================
+Kind            Largest difference, both cells, tt and ss
+==============  ==========================================================
+slew            0.51 ps (odds_delay_1, fall_transition at ss, 0.6408 ns
+                and 1 fF); 1.9 % relative (odds_delay_1, rise_transition
+                at tt, 0.3294 ns and 1 fF)
+delay           0.064 % relative, 0.13 ps absolute
+energy          0.28 %
+capacitance     0.062 %
+leakage         0 (the operating points are the same)
+==============  ==========================================================
+
+Every slew that moved by more than 1 % moved by less than 1 ps, so no figure
+lies outside its allowance.
+
+Cost report
+~~~~~~~~~~~
+
+Every ngspice run is charged to the cell and corner of its job.
+``ngspice.run`` reaps its process with ``os.wait4``, so the CPU time counted
+belongs to that process alone even while other workers run. The characteriser
+prints a line per cell and corner with the number of processes, the
+simulated cycles and the core-minutes, and writes the same figures to
+``cost.csv`` next to the Liberty. A grid point counts as one cycle (a rise and
+a fall of the input), and an operating point counts as none.
+The figures for the two combinational cells with four workers were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Processes before
+     - Processes after
+     - Cycles
+     - Core-minutes before
+     - Core-minutes after
+   * - odds_delay_1
+     - tt
+     - 51
+     - 2
+     - 49
+     - 1.490
+     - 0.165
+   * - odds_delay_1
+     - ss
+     - 51
+     - 2
+     - 49
+     - 1.478
+     - 0.158
+   * - odds_tdelay_1
+     - tt
+     - 51
+     - 2
+     - 49
+     - 1.478
+     - 0.153
+   * - odds_tdelay_1
+     - ss
+     - 51
+     - 2
+     - 49
+     - 1.489
+     - 0.161
+
+Before is the tree of 998f04a, after that of 4ab7f51, each run as
+``python -m odds.characterise --netlists build/extracted --lef build/lef
+--out build/lib_before --work build/char_before --jobs 4 odds_delay_1
+odds_tdelay_1`` (``lib_after`` and ``char_after`` for the second). Both cells
+and corners took 95.0 s of wall time before and 9.7 s after.
+``tests/test_batch.py`` reads ``build/lib/cost.csv`` of the build that pytest
+runs after and fixes the count for the combinational cells: one process per
+arc and corner and one for leakage per corner, and none for a cell without
+signals. A change that falls back to one deck per point fails it.
 
 Flip-flops
 ----------
@@ -498,6 +633,19 @@ level an ideal T flip-flop holds before and after each test), the reading of an
 output, a held level and waveform files, the energy split and the choice of
 the slower clear in both orders. The Liberty writer is tested in
 ``tests/test_liberty.py``.
+``tests/test_batch.py`` runs the batched grid at two points of odds_delay_1 at tt,
+one of them the point with the largest relative slew difference of the grid,
+and holds delay, slew, energy and capacitance to the one-point decks within
+1 % or 1 ps (energy and capacitance 1 %), and the leakage of both states to
+the one-state runs. It also refuses batched logs in which one point's
+measurement is missing, failed or garbled, or in which a point is absent.
+``tests/test_cost.py`` runs a stand-in for ngspice that spins for a given CPU
+time, and checks that runs add up per account, that a run outside any account
+and a failed run are counted, and that two overlapping runs of unequal length,
+in both orders, keep their own time. ``tests/test_liberty_compare.py`` checks
+the comparison with a value just past and just short of 1 %, a delay under the
+1 ps floor, the largest of two differences in both orders, and a table, a
+value, a cell or an index that only one side has.
 
 The Verilog models (``odds/verilog.py``) take their specify delays from the tt
 Liberty at the kit's second slew and second load (96.6 ps and 23.4 fF). The

@@ -137,7 +137,7 @@ def transient_deck(job):
 
 # The one-point deck's 1 ps maximum step spends most of its steps on the settled tail of each
 # window. A 10 ps step with reltol=1e-6 kept every figure of both cells at tt and ss within
-# 1 % or 1 ps of the one-point decks, at about a seventh of their time.
+# 1 % or 1 ps of the one-point decks, at about a tenth of their time.
 GRID_MAX_STEP_PS = 10
 GRID_OPTIONS = "reltol=1e-6"
 
