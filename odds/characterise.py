@@ -331,7 +331,7 @@ def run_jobs(jobs, workers, work):
             except queue.Empty:
                 break
             try:
-                with ngspice.account((job["cell"].name, job["corner"]["name"])):
+                with ngspice.account((job["cell"].name, job["corner"]["name"], job_kind(job))):
                     if "task" in job:
                         results.append((job, job["task"](folder)))
                         continue
@@ -820,29 +820,46 @@ def ngspice_version():
     return f"ngspice-{match.group(1)}"
 
 
-COST_HEADER = ("cell", "corner", "processes", "cycles", "core_minutes")
+COST_HEADER = ("cell", "corner", "kind", "processes", "cycles", "core_minutes")
+
+
+def job_kind(job):
+    """What a job measures, for the cost report: its part's first word, or the combinational
+    cells' grid and leakage."""
+    if "part" in job:
+        return job["part"][0]
+    return "leakage" if "states" in job or "state" in job else "grid"
 
 
 def cost_rows(usage):
-    """(cell, corner, processes, cycles, core-minutes) per account, in order; runs outside any account last."""
+    """(cell, corner, kind, processes, cycles, core-minutes) per account, in order; runs outside any account last."""
     keyed = sorted(((key, figures) for key, figures in usage.items() if key is not None), key=lambda item: item[0])
     if None in usage:
-        keyed.append((("(none)", "(none)"), usage[None]))
-    return [(cell, corner, figures.processes, figures.cycles, figures.seconds / 60)
-            for (cell, corner), figures in keyed]
+        keyed.append((("(none)", "(none)", "(none)"), usage[None]))
+    return [(cell, corner, kind, figures.processes, figures.cycles, figures.seconds / 60)
+            for (cell, corner, kind), figures in keyed]
+
+
+def cell_totals(rows):
+    """The cost rows added up over the kinds of each cell and corner, in the same order."""
+    totals = {}
+    for cell, corner, _, processes, cycles, minutes in rows:
+        old = totals.get((cell, corner), (0, 0, 0.0))
+        totals[(cell, corner)] = (old[0] + processes, old[1] + cycles, old[2] + minutes)
+    return [(cell, corner, *figures) for (cell, corner), figures in totals.items()]
 
 
 def write_cost(rows, path):
-    lines = [f"# written by {GENERATOR}: ngspice processes, simulated cycles and core-minutes per cell and corner",
-             ",".join(COST_HEADER)]
-    lines += [f"{cell},{corner},{processes},{cycles},{minutes:.4f}"
-              for cell, corner, processes, cycles, minutes in rows]
+    lines = [f"# written by {GENERATOR}: ngspice processes, simulated cycles and core-minutes per cell, corner "
+             "and kind of run", ",".join(COST_HEADER)]
+    lines += [f"{cell},{corner},{kind},{processes},{cycles},{minutes:.4f}"
+              for cell, corner, kind, processes, cycles, minutes in rows]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 def read_cost(path):
-    """{(cell, corner): (processes, cycles, core-minutes)} of a cost file."""
+    """{(cell, corner, kind): (processes, cycles, core-minutes)} of a cost file."""
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("#")]
@@ -856,7 +873,7 @@ def read_cost(path):
         try:
             if len(fields) != len(COST_HEADER):
                 raise ValueError
-            found[(fields[0], fields[1])] = (int(fields[2]), int(fields[3]), float(fields[4]))
+            found[tuple(fields[:3])] = (int(fields[3]), int(fields[4]), float(fields[5]))
         except ValueError:
             raise CharacteriseError(f"{path}: cannot read row {number}: {line!r}") from None
     return found
@@ -891,8 +908,10 @@ def main(argv=None):
 
     rows = cost_rows(ngspice.usage())
     print(f"{'cell':<18} {'corner':<6} {'processes':>9} {'cycles':>7} {'core-min':>8}")
-    for cell, corner, processes, cycles, minutes in rows:
+    for cell, corner, processes, cycles, minutes in cell_totals(rows):
         print(f"{cell:<18} {corner:<6} {processes:>9} {cycles:>7} {minutes:>8.3f}")
+        for _, _, kind, *figures in (row for row in rows if row[:2] == (cell, corner)):
+            print(f"  {kind:<22} {figures[0]:>9} {figures[1]:>7} {figures[2]:>8.3f}")
     path = os.path.join(args.out, "cost.csv")
     write_cost(rows, path)
     print("wrote", path)

@@ -87,8 +87,9 @@ def find_all(measure, ranges, pushout=PUSHOUT, bracket_points=BRACKET_POINTS, re
             return offset
         return round(rounding(round(offset / resolution, 9)) * resolution, 12)
 
-    # the ends go outwards onto the lattice, so that the reference stays at the safe end or beyond
-    ends = {key: (snap(low, math.floor), snap(high, math.ceil)) for key, (low, high) in spans.items()}
+    # both ends go up onto the lattice, so that the reference stays at the safe end or beyond and no
+    # offset goes under the range (a pulse of no width)
+    ends = {key: (snap(low, math.ceil), snap(high, math.ceil)) for key, (low, high) in spans.items()}
 
     def run(asked):
         answer = measure(asked)

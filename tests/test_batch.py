@@ -115,6 +115,11 @@ def test_grid_deck_sets_every_point():
 
 
 # cost by count
+def cost_of(cost, name, corner):
+    """{kind: (processes, cycles, core-minutes)} of one cell and corner."""
+    return {kind: figures for (cell, at, kind), figures in cost.items() if (cell, at) == (name, corner)}
+
+
 def test_process_count_per_cell_kind():
     if not COST.is_file():
         pytest.fail(f"{COST} is missing: the characteriser writes it, run make first")
@@ -123,11 +128,36 @@ def test_process_count_per_cell_kind():
     for name in ("odds_delay_1", "odds_tdelay_1", "odds_endtap", "odds_fill_1"):
         cell = info(name)
         for corner in corners:
+            kinds = cost_of(cost, name, corner)
             if not cell.signals:
-                assert (name, corner) not in cost, f"{name} has no signal but ran ngspice at {corner}"
+                assert not kinds, f"{name} has no signal but ran ngspice at {corner}"
                 continue
-            assert (name, corner) in cost, f"no cost of {name} at {corner}"
-            processes, cycles, _ = cost[(name, corner)]
             # one run per arc for its whole grid, and one for the leakage of every input state
-            assert processes == len(cell.arcs) + 1, (name, corner)
-            assert cycles == len(cell.arcs) * len(lib.SLEWS_NS) * len(lib.LOADS_PF), (name, corner)
+            assert set(kinds) == {"grid", "leakage"}, (name, corner)
+            assert kinds["grid"][:2] == (len(cell.arcs), len(cell.arcs) * len(lib.SLEWS_NS) * len(lib.LOADS_PF))
+            assert kinds["leakage"][:2] == (1, 0), (name, corner)
+
+
+# A flip-flop runs one deck per slew for its grid and two for its leakage (the walk and one operating
+# point of every state). A search runs its offsets in one transient per round: a search from a whole
+# bracket took four runs and one from a neighbour's limit three to five, so six runs a search is the
+# bound, where a deck per offset would take eight for the bracket alone.
+SEARCHES = {"setup": 16, "recovery": 16, "pulse": 4, "clear": 4}
+RUNS_PER_SEARCH = 6
+FLIPFLOP_KINDS = {"odds_sample_1": {"setup", "pulse"}, "odds_tff_1": {"recovery", "pulse"},
+                  "odds_dffn_1": {"setup", "pulse", "recovery", "clear"}, "odds_detector_8": set()}
+
+
+@pytest.mark.parametrize("name", sorted(FLIPFLOP_KINDS))
+def test_flipflop_process_count(name):
+    if not COST.is_file():
+        pytest.fail(f"{COST} is missing: the characteriser writes it, run make first")
+    cost, cell = char.read_cost(str(COST)), info(name)
+    for corner in [corner["name"] for corner in char.corners(ROOT / "signoff" / "odds.limits.toml")]:
+        kinds = cost_of(cost, name, corner)
+        assert set(kinds) == {"grid", "leakage"} | FLIPFLOP_KINDS[name], (name, corner, sorted(kinds))
+        rows = len(lib.BLOCK_POINTS) if cell.block else len(lib.SLEWS_NS)
+        assert kinds["grid"][0] == rows and kinds["leakage"][0] == 2
+        for kind in FLIPFLOP_KINDS[name]:
+            searches = SEARCHES[kind]
+            assert searches <= kinds[kind][0] <= RUNS_PER_SEARCH * searches, (name, corner, kind, kinds[kind])

@@ -256,3 +256,10 @@ def test_guess_refused(start, resolution, match):
     measure, _ = counting({"limit": flip_flop(0.1)})
     with pytest.raises(ConstraintError, match=match):
         constraint.find_all(measure, {"limit": (-0.5, 0.7)}, resolution=resolution, start=start)
+
+
+def test_lattice_stays_inside_the_low_end():
+    measure, calls = counting({"limit": lambda width: None if width < 0.05 else REFERENCE})
+    found = constraint.find_all(measure, {"limit": (0.005, 0.7)}, pushout=None, resolution=LATTICE)
+    assert min(offset for call in calls for offset in call["limit"]) >= 0.005
+    assert found["limit"].failing < 0.05 <= found["limit"].value

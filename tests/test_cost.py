@@ -98,27 +98,31 @@ def test_run_jobs_charges_cell_and_corner(tmp_path, fake_ngspice):
     jobs.append(dict(cell=cell, corner={"name": "tt"}, deck="leak.sp", text="* spin 0\n", pdk_root=PDK_ROOT))
     assert len(char.run_jobs(jobs, 2, str(tmp_path))) == 7
     usage = ngspice.usage()
-    assert set(usage) == {("odds_delay_1", "tt"), ("odds_delay_1", "ss")}
-    assert (usage[("odds_delay_1", "tt")].processes, usage[("odds_delay_1", "tt")].cycles) == (4, 3)
-    assert (usage[("odds_delay_1", "ss")].processes, usage[("odds_delay_1", "ss")].cycles) == (3, 3)
+    assert set(usage) == {("odds_delay_1", "tt", "grid"), ("odds_delay_1", "ss", "grid")}
+    assert (usage[("odds_delay_1", "tt", "grid")].processes, usage[("odds_delay_1", "tt", "grid")].cycles) == (4, 3)
+    assert (usage[("odds_delay_1", "ss", "grid")].processes, usage[("odds_delay_1", "ss", "grid")].cycles) == (3, 3)
 
 
 def test_cost_file_round_trip(tmp_path):
-    usage = {("odds_tdelay_1", "tt"): ngspice.Usage(3, 98, 30.0), ("odds_delay_1", "ss"): ngspice.Usage(3, 98, 12.0),
-             None: ngspice.Usage(1, 0, 0.6)}
+    usage = {("odds_tdelay_1", "tt", "grid"): ngspice.Usage(2, 98, 24.0),
+             ("odds_tdelay_1", "tt", "leakage"): ngspice.Usage(1, 0, 6.0),
+             ("odds_delay_1", "ss", "grid"): ngspice.Usage(3, 98, 12.0), None: ngspice.Usage(1, 0, 0.6)}
     rows = char.cost_rows(usage)
-    assert [row[:2] for row in rows] == [("odds_delay_1", "ss"), ("odds_tdelay_1", "tt"), ("(none)", "(none)")]
+    assert [row[:3] for row in rows] == [("odds_delay_1", "ss", "grid"), ("odds_tdelay_1", "tt", "grid"),
+                                         ("odds_tdelay_1", "tt", "leakage"), ("(none)", "(none)", "(none)")]
+    assert char.cell_totals(rows)[1] == ("odds_tdelay_1", "tt", 3, 98, pytest.approx(0.5))
     path = tmp_path / "cost.csv"
     char.write_cost(rows, str(path))
     assert path.read_text().startswith("# written by odds/characterise.py")
     found = char.read_cost(str(path))
-    assert found[("odds_tdelay_1", "tt")] == (3, 98, 0.5)
-    assert found[("odds_delay_1", "ss")] == (3, 98, 0.2)
+    assert found[("odds_tdelay_1", "tt", "grid")] == (2, 98, 0.4)
+    assert found[("odds_delay_1", "ss", "grid")] == (3, 98, 0.2)
 
 
 @pytest.mark.parametrize("text", ["", "cell,corner,processes\n",
-                                  "cell,corner,processes,cycles,core_minutes\nodds_delay_1,tt,three,98,0.5\n",
-                                  "cell,corner,processes,cycles,core_minutes\nodds_delay_1,tt,3,98\n"])
+                                  "cell,corner,kind,processes,cycles,core_minutes\nodds_delay_1,tt,grid,three,98,0.5\n",
+                                  "cell,corner,kind,processes,cycles,core_minutes\nodds_delay_1,tt,grid,3,98\n",
+                                  "cell,corner,processes,cycles,core_minutes\nodds_delay_1,tt,3,98,0.5\n"])
 def test_cost_file_refused(tmp_path, text):
     path = tmp_path / "cost.csv"
     path.write_text(text)
