@@ -382,10 +382,7 @@ def characterise(cells, corner_list, netlists, lefs, work, workers, pdk_root):
     leakage, measured, flipflops = {}, [], {}
     for job, result in run_jobs(jobs, workers, work):
         name, corner = job["cell"].name, job["corner"]["name"]
-        if job.get("chain"):
-            for part, found in result.items():
-                flipflops[(corner, name, part)] = (job, found)
-        elif "part" in job:
+        if "part" in job:
             flipflops[(corner, name, job["part"])] = (job, result)
         elif "states" in job:
             for state, figures in leakage_states_figures(result, job).items():
@@ -506,46 +503,31 @@ def flipflop_jobs(base, corner):
     return jobs
 
 
-def chain(common, part, steps, weight):
-    """One job that runs searches in turn, each from the limits that the one before found, and
-    gives {part of each step: its limits}. steps is [(part, search(folder, start))]."""
+def search_job(common, part, weight, bench, name, first_slew, clock_slew, ranges, pushout):
+    """One search at one pair of slews, at the lightest load, its offsets run a round at a time."""
     def task(folder):
-        found, start = {}, None
-        for step, search in steps:
-            found[step] = search(folder, start)
-            start = {key: limit.value for key, limit in found[step].items()}
-        return found
-    return dict(common, part=part, chain=True, weight=weight * len(steps), task=task)
-
-
-def searcher(bench, name, first_slew, clock_slew, ranges, pushout):
-    """A search at one pair of slews, at the lightest load, from a guess or from a whole bracket."""
-    def search(folder, start):
         measure = bench.measure(folder, name, first_slew, clock_slew, lib.LOADS_PF[0])
-        return constraint.find_all(measure, ranges, pushout=pushout, resolution=RESOLUTION_NS, start=start)
-    return search
+        return constraint.find_all(measure, ranges, pushout=pushout, resolution=RESOLUTION_NS)
+    return dict(common, part=part, weight=weight, task=task)
 
 
-def grid_chains(bench, common, stem, kind, ranges, pushout):
-    """One chain for each slew of the constrained pin, over the clock's slews."""
-    slews = lib.CONSTRAINT_SLEWS_NS
-    return [chain(common, (kind, i), [((kind, i, j), searcher(bench, f"{stem}_{kind}_{i}{j}", first, clock,
-                                                                ranges(first, clock), pushout))
-                                      for j, clock in enumerate(slews)], 20)
-            for i, first in enumerate(slews)]
+def grid_searches(bench, common, stem, kind, ranges, pushout):
+    """A search for each pair of slews: the constrained pin's and the clock's."""
+    return [search_job(common, (kind, i, j), 20, bench, f"{stem}_{kind}_{i}{j}", first, clock, ranges(first, clock),
+                       pushout)
+            for (i, first), (j, clock) in itertools.product(enumerate(lib.CONSTRAINT_SLEWS_NS), repeat=2)]
 
 
-def pulse_chain(bench, common, stem, kind, ranges, first=None):
-    """One chain over the slews for pulse widths, whose first pin takes the clock's slew unless first gives one."""
-    return chain(common, (kind,), [((kind, j), searcher(bench, f"{stem}_{kind}_{j}", first or slew, slew,
-                                                        ranges(slew), None))
-                                   for j, slew in enumerate(lib.CONSTRAINT_SLEWS_NS)], 15)
+def pulse_searches(bench, common, stem, kind, ranges, first=None):
+    """A pulse width search for each slew; the first pin takes the clock's slew unless first gives one."""
+    return [search_job(common, (kind, j), 15, bench, f"{stem}_{kind}_{j}", first or slew, slew, ranges(slew), None)
+            for j, slew in enumerate(lib.CONSTRAINT_SLEWS_NS)]
 
 
 def setup_jobs(bench, common, stem):
     """Setup and hold for each pair of slews, and the clock's pulse widths for each slew."""
-    return grid_chains(bench, common, stem, "setup", sequential.setup_ranges, constraint.PUSHOUT) + [
-        pulse_chain(bench, common, stem, "pulse", sequential.pulse_ranges, lib.CONSTRAINT_SLEWS_NS[0])]
+    return (grid_searches(bench, common, stem, "setup", sequential.setup_ranges, constraint.PUSHOUT)
+            + pulse_searches(bench, common, stem, "pulse", sequential.pulse_ranges, lib.CONSTRAINT_SLEWS_NS[0]))
 
 
 def toggle_jobs(bench, common, stem):
@@ -553,14 +535,14 @@ def toggle_jobs(bench, common, stem):
     def pulses(slew):
         return {**sequential.pulse_ranges(slew), **sequential.clear_ranges(slew)}
 
-    return grid_chains(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS) + [
-        pulse_chain(bench, common, stem, "pulse", pulses)]
+    return (grid_searches(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS)
+            + pulse_searches(bench, common, stem, "pulse", pulses))
 
 
 def reset_jobs(bench, common, stem):
     """Recovery and removal for each pair of slews, and the reset's pulse width for each slew."""
-    return grid_chains(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS) + [
-        pulse_chain(bench, common, stem, "clear", sequential.clear_ranges)]
+    return (grid_searches(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS)
+            + pulse_searches(bench, common, stem, "clear", sequential.clear_ranges))
 
 
 def grid_points(cell):

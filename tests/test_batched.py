@@ -1,5 +1,5 @@
-"""The flip-flops' batched Liberty against one-point runs: a grid point run on its own, and
-constraint searches from a whole bracket at one pair of slews, outside any chain."""
+"""The flip-flops' batched Liberty against one-point runs: a grid point run on its own, recovery and
+removal searched in runs of their own, and setup, hold and pulse widths searched again at one point."""
 
 import os
 from pathlib import Path
@@ -69,7 +69,7 @@ def search(flop, folder, name, first, clock, ranges, pushout):
     return constraint.find_all(measure, ranges, pushout=pushout, resolution=char.RESOLUTION_NS)
 
 
-# setup and hold: a point in the middle of a chain, searched from a whole bracket
+# setup and hold at one pair of slews
 def test_setup_and_hold_alone(tmp_path):
     flop, i, j = bench("odds_sample_1", tmp_path), 1, 2
     first, clock = lib.CONSTRAINT_SLEWS_NS[i], lib.CONSTRAINT_SLEWS_NS[j]
@@ -80,19 +80,20 @@ def test_setup_and_hold_alone(tmp_path):
         assert close(batched, found[(kind, edge)].value), (kind, edge, batched, found[(kind, edge)].value)
 
 
-# recovery and removal of the falling-edge flip-flop
-def test_recovery_and_removal_alone(tmp_path):
-    flop, i, j = bench("odds_dffn_1", tmp_path), 2, 1
+# recovery and removal, which the characteriser seeks in shared runs, each in runs of its own
+@pytest.mark.parametrize("name, suffix", [("odds_tff_1", "rising"), ("odds_dffn_1", "falling")])
+def test_recovery_and_removal_alone(tmp_path, name, suffix):
+    flop, i, j = bench(name, tmp_path), 2, 1
     first, clock = lib.CONSTRAINT_SLEWS_NS[i], lib.CONSTRAINT_SLEWS_NS[j]
-    found = search(flop, tmp_path, "recovery", first, clock, sequential.recovery_ranges(first, clock),
-                   char.RECOVERY_PUSHOUTS)
-    cell = built_cell("odds_dffn_1")
-    for key, kind in ((sequential.RECOVERY_KEY, "recovery_falling"), (sequential.REMOVAL_KEY, "removal_falling")):
-        batched = lib.read_table(cell, "RN", "CLK", "rise_constraint", kind).values[i][j]
+    ranges = sequential.recovery_ranges(first, clock)
+    cell = built_cell(name)
+    for key, kind in ((sequential.RECOVERY_KEY, "recovery"), (sequential.REMOVAL_KEY, "removal")):
+        found = search(flop, tmp_path, kind, first, clock, {key: ranges[key]}, char.RECOVERY_PUSHOUTS[key])
+        batched = lib.read_table(cell, "RN", "CLK", "rise_constraint", f"{kind}_{suffix}").values[i][j]
         assert close(batched, found[key].value), (kind, batched, found[key].value)
 
 
-# pulse widths: the last point of the chain over the clock's slews
+# pulse widths at one slew
 def test_pulse_widths_alone(tmp_path):
     flop, j = bench("odds_sample_1", tmp_path), 3
     clock = lib.CONSTRAINT_SLEWS_NS[j]

@@ -313,7 +313,7 @@ def test_flipflop_bench_ports():
     assert (bench.clock, bench.data, bench.output, bench.inverted) == ("CLK", "D", "Q", "QN")
     jobs = char.flipflop_jobs(base, tt_corner())
     parts = [job["part"][0] for job in jobs]
-    assert parts.count("grid") == 7 and parts.count("setup") == 4 and parts.count("pulse") == 1
+    assert parts.count("grid") == 7 and parts.count("setup") == 16 and parts.count("pulse") == 4
     assert parts.count("leakage") == 1
 
 
@@ -331,7 +331,7 @@ def test_toggle_bench_ports():
     assert (bench.clock, bench.reset, bench.output, bench.inverted) == ("CLK", "RN", "Q", "QN")
     jobs = char.flipflop_jobs(toggle_base(), tt_corner())
     parts = [job["part"][0] for job in jobs]
-    assert parts.count("grid") == 7 and parts.count("recovery") == 4 and parts.count("pulse") == 1
+    assert parts.count("grid") == 7 and parts.count("recovery") == 16 and parts.count("pulse") == 4
     assert parts.count("leakage") == 1 and "setup" not in parts
 
 
@@ -671,19 +671,3 @@ def test_toggle_cell_assembly(tmp_path):
     clock = lib.find_group(group, "pin", "CLK")
     assert lib.read_power(clock, "rise_power", when="RN").values[0] == (0,) * 7
     assert lib.read_power(lib.find_group(group, "pin", "RN"), "fall_power", when="CLK&!Q").values[0][0] > 0
-
-
-def test_chain_starts_each_search_from_the_one_before():
-    seen = []
-
-    def search(offset):
-        def run(folder, start):
-            seen.append(start)
-            return {("setup", "rise"): constraint.Limit(offset, offset - 0.008, 0.1, 0.11, 2)}
-        return run
-
-    job = char.chain({}, ("setup", 0), [(("setup", 0, j), search(0.05 * j)) for j in range(3)], 20)
-    found = job["task"]("folder")
-    assert job["chain"] and job["weight"] == 60 and list(found) == [("setup", 0, j) for j in range(3)]
-    assert seen == [None, {("setup", "rise"): 0.0}, {("setup", "rise"): 0.05}]
-    assert found[("setup", 0, 2)][("setup", "rise")].value == pytest.approx(0.1)

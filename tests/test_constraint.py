@@ -39,7 +39,7 @@ def test_limit_inside_the_range(limit):
     found = constraint.find(lambda offsets: [flip_flop(limit)(o) for o in offsets], -0.5, 0.7,
                             resolution=RESOLUTION)
     assert found.failing < limit <= found.value
-    assert found.value - found.failing <= RESOLUTION + 1e-12
+    assert found.value - found.failing <= RESOLUTION
     assert found.reference == pytest.approx(REFERENCE)
     assert found.delay <= 1.1 * found.reference
 
@@ -48,7 +48,7 @@ def test_limit_just_inside_the_low_end():
     low, high = -0.5, 0.7
     found = constraint.find(lambda offsets: [flip_flop(low + 0.001, fail_below=low + 0.0005)(o) for o in offsets],
                             low, high, resolution=RESOLUTION)
-    assert found.failing == low and found.value - low <= RESOLUTION + 1e-12
+    assert found.failing == low and found.value - low <= RESOLUTION
 
 
 def test_limit_just_inside_the_safe_end():
@@ -197,69 +197,3 @@ def test_pushout_keys_must_match(pushout):
     measure, _ = counting({"recovery": flip_flop(0.1), "removal": flip_flop(0.1)})
     with pytest.raises(ConstraintError, match="pushouts"):
         constraint.find_all(measure, {"recovery": (-0.5, 0.7), "removal": (-0.5, 0.7)}, pushout=pushout)
-
-
-# on the lattice, from a neighbour's limit
-LATTICE = 0.008
-
-
-def offsets_tried(calls, key="limit"):
-    return sum(len(call.get(key, ())) for call in calls)
-
-
-@pytest.mark.parametrize("limit", [-0.41, -0.0333, 0.0, 0.207, 0.52])
-@pytest.mark.parametrize("guess", [-0.45, -0.1, 0.0, 0.05, 0.2, 0.6])
-def test_guess_ends_where_the_bracket_does(limit, guess):
-    cold, cold_calls = counting({"limit": flip_flop(limit)})
-    warm, warm_calls = counting({"limit": flip_flop(limit)})
-    ranges = {"limit": (-0.5, 0.7)}
-    whole = constraint.find_all(cold, ranges, resolution=LATTICE)["limit"]
-    near = constraint.find_all(warm, ranges, resolution=LATTICE, start={"limit": guess})["limit"]
-    assert near.value == whole.value and near.failing == whole.failing
-    assert whole.value - whole.failing == pytest.approx(LATTICE)
-    assert whole.failing < limit <= whole.value
-    assert warm_calls[0]["limit"][0] == cold_calls[0]["limit"][0] >= 0.7
-
-
-@pytest.mark.parametrize("limit", [-0.2, 0.1, 0.33])
-def test_guess_close_by_tries_fewer_offsets(limit):
-    cold, cold_calls = counting({"limit": flip_flop(limit)})
-    warm, warm_calls = counting({"limit": flip_flop(limit)})
-    ranges = {"limit": (-0.5, 0.7)}
-    constraint.find_all(cold, ranges, resolution=LATTICE)
-    constraint.find_all(warm, ranges, resolution=LATTICE, start={"limit": limit + 0.02})
-    assert offsets_tried(warm_calls) < offsets_tried(cold_calls) and len(warm_calls) <= len(cold_calls)
-
-
-def test_guess_for_one_key_of_two():
-    delays = {"setup": flip_flop(0.1), "hold": flip_flop(-0.2)}
-    cold, _ = counting(delays)
-    warm, calls = counting(delays)
-    ranges = {"setup": (-0.5, 0.7), "hold": (-0.5, 0.7)}
-    whole = constraint.find_all(cold, ranges, resolution=LATTICE)
-    near = constraint.find_all(warm, ranges, resolution=LATTICE, start={"hold": -0.15})
-    assert {key: limit.value for key, limit in near.items()} == {key: limit.value for key, limit in whole.items()}
-    assert len(calls[0]["setup"]) == constraint.BRACKET_POINTS and len(calls[0]["hold"]) < constraint.BRACKET_POINTS
-
-
-def test_guess_that_never_fails():
-    measure, _ = counting({"limit": lambda offset: REFERENCE})
-    with pytest.raises(ConstraintError, match="never fails"):
-        constraint.find_all(measure, {"limit": (-0.5, 0.7)}, resolution=LATTICE, start={"limit": 0.0})
-
-
-@pytest.mark.parametrize("start, resolution, match", [({"limit": 0.1}, 0.0, "resolution"),
-                                                      ({"other": 0.1}, LATTICE, "guesses"),
-                                                      ({"limit": "0.1"}, LATTICE, "no number"),
-                                                      ({"limit": math.nan}, LATTICE, "no number")])
-def test_guess_refused(start, resolution, match):
-    measure, _ = counting({"limit": flip_flop(0.1)})
-    with pytest.raises(ConstraintError, match=match):
-        constraint.find_all(measure, {"limit": (-0.5, 0.7)}, resolution=resolution, start=start)
-
-
-def test_lattice_stays_inside_the_low_end():
-    measure, calls = counting({"limit": lambda width: None if width < 0.05 else REFERENCE})
-    found = constraint.find_all(measure, {"limit": (0.005, 0.7)}, pushout=None, resolution=LATTICE)
-    assert min(offset for call in calls for offset in call["limit"]) >= 0.005
-    assert found["limit"].failing < 0.05 <= found["limit"].value
