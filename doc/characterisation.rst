@@ -216,8 +216,14 @@ for a limit in ``odds/constraint.py``.
 Clock to output
 ~~~~~~~~~~~~~~~
 
-One deck per grid point loads Q and QN alike and runs through twelve events,
-each in a slot of its own. A slot in which the outputs switch lasts the window
+A grid point loads Q and QN alike and runs through twelve events, each in a
+slot of its own. The seven points of one slew share one ngspice process, in
+the loop that the combinational cells use: it sets the loads and the sources
+of each point and reruns the transient (``Bench.grid_row_deck``). The run
+keeps the grid's own options and step, so it saves only the loading of the
+kit's models, and ``tests/test_batched.py`` holds a grid point of
+odds_dffn_1, run in a deck of its own, to the row's delays, slews and energies
+within 1 % or 1 ps. A slot in which the outputs switch lasts the window
 of the combinational decks, the others the ramp and 1 ns. D uses the slew of
 CLK, so the same decks give the data pin's energy against its own slew.
 
@@ -305,9 +311,13 @@ Leakage
 
 A flip-flop holds its state in two latches, so an operating point alone may
 settle in either. One transient walks through all eight states of CLK, D and
-Q, holding each for 2 ns, and writes every net. Each state then gets an
-operating point with ``.nodeset`` on every net of the cell, taken from the end
-of its hold, and the deck is refused if Q is not at the level of the state.
+Q, holding each for 2 ns, and writes every net. A second deck then holds one
+instance of the cell for every state, each with sources of its own, and one
+operating point solves them all, with ``.nodeset`` on every net of each
+instance taken from the end of its state's hold. The deck is refused if the Q
+of any instance is not at the level of its state. Release 1 gave each state
+an operating point of its own, and the comparison of the two Liberty files
+below finds the same leakage in every state.
 The ``when`` of a state names CLK, D, Q and QN, as the kit's does.
 
 Setup, hold and pulse width
@@ -337,6 +347,20 @@ never fails, or fails within the first step below the safe end, where the
 reference itself would be pushed out. The ranges reach 0.6 of the mean ramp of
 D and CLK beyond 0.3 ns below and 0.8 ns above zero, which left every limit
 well inside on the schematic and on the first extracted netlist.
+
+Each pair of slews is searched from a whole bracket. We tried fewer cycles by
+starting each search from the limit of the neighbouring pair: offsets on a
+lattice of 8 ps, a first run at the safe end and at 32 ps and 96 ps either
+side of the neighbour's limit, then the same refinement. On made-up
+flip-flops with the limits of the sampler's tables it ended where a whole
+bracket ends and ran a third fewer tests. On the extracted cells it did not.
+The characteriser of 759573f wrote the sampler's setup for D rising at the
+fastest data slew and the slowest clock slew as -280 ps at tt, where Release 1
+had -190.3 ps. The bracket had seen a failure less than 8 ps below
+-190.3 ps. The search from the neighbour's limit of -192 ps passed at
+-224 ps, never tried between, and went on down to a failure at -288 ps. A limit that skips a failing offset
+is optimistic, so every pair is again searched from a whole bracket, and the
+sampler's tables are back within 1 ps of Release 1.
 
 The minimum pulse width is searched the same way with the width as the offset
 and no push-out, so a width passes when Q takes the new level at all. A narrow
@@ -403,8 +427,7 @@ CLK, RN                     ``min_pulse_width``: CLK high and low, RN low
 
 The catalog entry in ``odds/cells.py`` names the data pin as empty, the next
 state as ``IQN`` and the clear as ``RN``. A flip-flop without a data pin must
-toggle and must have a clear, and the characteriser refuses a D flip-flop with
-a clear until it has a bench for one.
+toggle and must have a clear.
 
 Clock to output and clear
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -474,7 +497,13 @@ RN low                    a low pulse of RN clears Q, with the clock held low
 ========================  =====================================================
 
 Removal has no delay to push out, so it runs with ``pushout=None`` in runs of
-its own, and recovery takes its own runs with the 10 % push-out. The watched
+its own, and recovery takes its own runs with the 10 % push-out. We tried
+both in shared runs with a push-out for each key. The tests then take turns in
+one transient, and in the characteriser's run of 759573f five of the 64
+limits of odds_tff_1 at tt and ss moved by a refinement step (up to 7 ps, a
+removal of 2.5 ps became 8.8 ps) against Release 1's separate runs, past the
+1 % or 1 ps that batching may move a figure. Sharing saved only the loading of the models, so the runs
+stay apart. The watched
 span of a removal test starts before either edge and ends after the clock has
 fallen, 1.5 ns after the later of the two edges has ended. Both are sought over
 the setup range, with RN in D's place. The RN pulse is sought up to its whole
@@ -498,6 +527,81 @@ wall). The first run on its extracted netlist, together with the other four
 cells, took 15.4 core-minutes for the whole library at both corners with eight
 workers (117 s wall), where the other four cells alone had taken 8.6 with three
 workers, so odds_tff_1 costs about 7 core-minutes on either netlist.
+
+Falling-edge D flip-flop with reset
+-----------------------------------
+
+odds_dffn_1 is the divider's 90 degree stage. It stores D on the falling edge
+of CLK and has the T flip-flop's active-low clear. Its catalog entry in
+``odds/cells.py`` gives the data pin, the clear and ``edge="falling"``, and
+``ResetBench`` in ``odds/sequential.py`` is its bench:
+
+==========================  ==================================================
+Group                       Holds
+==========================  ==================================================
+``ff (IQ,IQN)``             ``next_state : "D"``, ``clocked_on : "!CLK"``,
+                            ``clear : "!RN"``
+Q, QN from CLK              ``falling_edge``, 7 by 7 over the clock's slew
+Q from RN, QN from RN       ``clear`` and ``preset``, as in the T flip-flop
+D against CLK               ``setup_falling`` and ``hold_falling``, 4 by 4
+RN against CLK              ``recovery_falling`` and ``removal_falling``, 4 by 4
+CLK, RN                     ``min_pulse_width``: CLK high and low, RN low
+==========================  ==================================================
+
+Every bench of ours was written for a clock that stores on its rising edge.
+Rather than write the schedules again, a bench with ``falling=True`` drives
+the clock with each waveform turned upside down, so the schedules, the grid
+and the searches all work in terms of the stored edge and the edge after it.
+The turn is undone where a figure gets its name. A pulse that follows the
+stored edge is a low pulse at a falling clock, so the schedule's high pulse
+goes into CLK's ``fall_constraint``. The clock's energy and capacitance take
+the edge of the pin, and a ``when`` names the clock at its level on the pin,
+so the data pin's energy while the master is open is under ``RN&CLK``.
+
+Setup, hold and the clock's pulses run the sampler's schedule with RN held
+high. Recovery, removal and the reset's pulse run the T flip-flop's schedule
+with D held high, because one stored edge then takes Q to 1 just as a toggle
+out of reset does. Both held pins rise once before the first event.
+
+The grid deck starts in reset, with the clock at its idle level, and runs
+through 27 events:
+
+======  ===============================  ========================================
+Slot    Event                            Gives
+======  ===============================  ========================================
+0       RN rises, clock idle             RN energy, clock idle and Q low
+1, 11   D rises, clock idle              D energy
+2       stored edge, D high              Q rise and QN fall delay and slew, energy
+3, 6    D falls and rises, clock stored  D energy while the master is closed
+4, 7    idle edge with D unlike Q        CLK energy, the master taking D
+5       stored edge, D low               Q fall and QN rise delay and slew, energy
+8       D falls, clock idle              D energy
+9, 10   stored and idle edge, D = Q = 0  CLK energy alone
+12, 16  stored edge, D high              Q rises again, so that a clear follows
+13      RN falls, clock stored           clear
+14, 24  RN rises, clock stored           RN energy, clock stored and Q low
+15      idle edge, D high and Q low      as slot 4
+17      idle edge, D = Q = 1             CLK energy alone
+18      RN falls, clock idle             clear
+19, 23  stored edge in reset             CLK energy, when ``!RN``
+20, 26  idle edge in reset               CLK energy, when ``!RN``
+21      RN rises, clock idle             as slot 0
+22, 25  RN falls with Q low              RN energy
+======  ===============================  ========================================
+
+As in the T flip-flop, the clear takes the slower of its two clock levels and
+each output carries half of a switching edge's energy. The leakage walk visits
+the twelve states of CLK, D, RN and Q that the reset allows.
+
+Datasheet
+~~~~~~~~~
+
+The datasheet sets the cell beside sg13g2_dfrbp_1, the kit's nearest
+flip-flop with a reset, which stores on the rising edge. Each of the kit's
+figures stands beside ours for the edge that stores: our ``falling_edge`` arc
+beside its ``rising_edge`` arc, ``setup_falling`` beside ``setup_rising``, and
+so on (``kit_kind`` in ``odds/datasheet.py``). Pulse widths stand level for
+level, CLK high beside CLK high.
 
 Droop detector
 --------------

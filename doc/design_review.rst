@@ -225,9 +225,8 @@ Release 2 review
 Before Release 2 the changed plan was read once more, against a stand-in
 detector built from the extracted Release 1 cells. Four cases held. R2-1 is
 covered since the detector was assembled, R2-2 since its sweep bench landed,
-and R2-3 since bench detector_points landed. The part that R2-4 concerns is
-not built yet, so its rule stands here and on the part's row of
-``signoff/pending``.
+R2-3 since bench detector_points landed, and R2-4 since the batched
+characteriser landed with odds_dffn_1.
 
 .. list-table::
    :header-rows: 1
@@ -303,9 +302,12 @@ not built yet, so its rule stands here and on the part's row of
      - Budgets are recomputed per cell-corner from Release 1's costs and held
        on the faster machine. CI is timed on 8 and on 2 cores at every issue,
        and a missed 2-core aim stands on ``signoff/pending`` as a plan row.
-     - The CI times in row DR8 and in each closing note. The characteriser's
-       process counts and core-minutes per cell kind come with the batched
-       characteriser (row ``plan:method:batched_characterisation``).
+     - The CI times in row DR8 and in each closing note. The characteriser
+       prints its ngspice processes, simulated cycles and core-minutes per
+       cell, corner and kind of run and writes them to ``build/lib/cost.csv``,
+       and ``tests/test_batch.py`` fixes the process count of each cell kind
+       from that file. A characterisation over its budget stands on
+       ``signoff/pending`` as ``plan:budget:characterisation``.
 
 Release 3 review
 ----------------

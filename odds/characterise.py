@@ -452,8 +452,6 @@ def power_pins(cell):
 # under the tenth of clock-to-Q by which signoff steps short of a limit, so that
 # its step lands below the greatest offset that failed here
 RESOLUTION_NS = 0.008
-# removal has no delay to push out: the output must hold its 0
-RECOVERY_PUSHOUTS = {sequential.RECOVERY_KEY: constraint.PUSHOUT, sequential.REMOVAL_KEY: None}
 
 
 def flipflop_bench(base, corner):
@@ -518,6 +516,22 @@ def grid_searches(bench, common, stem, kind, ranges, pushout):
             for (i, first), (j, clock) in itertools.product(enumerate(lib.CONSTRAINT_SLEWS_NS), repeat=2)]
 
 
+def recovery_searches(bench, common, stem):
+    """Recovery and removal for each pair of slews. Removal has no delay to push out, since the
+    output must hold its 0, so the two take runs of their own."""
+    jobs = []
+    for (i, first), (j, clock) in itertools.product(enumerate(lib.CONSTRAINT_SLEWS_NS), repeat=2):
+        def task(folder, first=first, clock=clock, name=f"{stem}_recovery_{i}{j}"):
+            ranges, found = sequential.recovery_ranges(first, clock), {}
+            for key, pushout in ((sequential.RECOVERY_KEY, constraint.PUSHOUT), (sequential.REMOVAL_KEY, None)):
+                measure = bench.measure(folder, f"{name}_{key[0]}", first, clock, lib.LOADS_PF[0])
+                found.update(constraint.find_all(measure, {key: ranges[key]}, pushout=pushout,
+                                                 resolution=RESOLUTION_NS))
+            return found
+        jobs.append(dict(common, part=("recovery", i, j), weight=20, task=task))
+    return jobs
+
+
 def pulse_searches(bench, common, stem, kind, ranges, first=None):
     """A pulse width search for each slew; the first pin takes the clock's slew unless first gives one."""
     return [search_job(common, (kind, j), 15, bench, f"{stem}_{kind}_{j}", first or slew, slew, ranges(slew), None)
@@ -535,14 +549,12 @@ def toggle_jobs(bench, common, stem):
     def pulses(slew):
         return {**sequential.pulse_ranges(slew), **sequential.clear_ranges(slew)}
 
-    return (grid_searches(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS)
-            + pulse_searches(bench, common, stem, "pulse", pulses))
+    return recovery_searches(bench, common, stem) + pulse_searches(bench, common, stem, "pulse", pulses)
 
 
 def reset_jobs(bench, common, stem):
     """Recovery and removal for each pair of slews, and the reset's pulse width for each slew."""
-    return (grid_searches(bench, common, stem, "recovery", sequential.recovery_ranges, RECOVERY_PUSHOUTS)
-            + pulse_searches(bench, common, stem, "clear", sequential.clear_ranges))
+    return recovery_searches(bench, common, stem) + pulse_searches(bench, common, stem, "clear", sequential.clear_ranges)
 
 
 def grid_points(cell):

@@ -43,15 +43,11 @@ def find_all(measure, ranges, pushout=PUSHOUT, bracket_points=BRACKET_POINTS, re
     the same order, None where the flip-flop did not take the value. The first offset
     of the first run is high, and its delay is the reference. An offset passes when its
     delay is at most (1 + pushout) times the reference; with pushout None, any delay
-    passes. pushout may also be {key: pushout or None}, one for each key of ranges.
-    Nothing here runs a simulator, so the same search serves our cells and the kit's.
+    passes. Nothing here runs a simulator, so the same search serves our cells and the
+    kit's.
     """
     if bracket_points < 2 or refine_points < 1 or rounds < 0:
         raise ConstraintError("the bracket needs two points and each refinement one")
-    pushouts = pushout if isinstance(pushout, dict) else {key: pushout for key in ranges}
-    if set(pushouts) != set(ranges):
-        raise ConstraintError(f"pushouts for {sorted(map(str, pushouts))} where the ranges are "
-                              f"{sorted(map(str, ranges))}")
     spans = {}
     for key, span in ranges.items():
         try:
@@ -83,7 +79,7 @@ def find_all(measure, ranges, pushout=PUSHOUT, bracket_points=BRACKET_POINTS, re
         reference[key] = first
 
     def passes(key, delay):
-        return delay is not None and (pushouts[key] is None or delay <= (1 + pushouts[key]) * reference[key])
+        return delay is not None and (pushout is None or delay <= (1 + pushout) * reference[key])
 
     def bracket(key):
         failed = [offset for offset, delay in seen[key] if not passes(key, delay)]
@@ -96,7 +92,7 @@ def find_all(measure, ranges, pushout=PUSHOUT, bracket_points=BRACKET_POINTS, re
 
     # A limit in the bracket's first step may have pushed out the reference itself.
     for key, (low, high) in spans.items():
-        if pushouts[key] is not None and bracket(key)[1] == high:
+        if pushout is not None and bracket(key)[1] == high:
             raise ConstraintError(f"{key}: the limit lies within one step of {high:g}, the safe end of the range, "
                                   "where the reference delay may already be pushed out")
 

@@ -141,9 +141,9 @@ def test_process_count_per_cell_kind():
 
 # A flip-flop runs one deck per slew for its grid and two for its leakage (the walk and one operating
 # point of every state). A search runs its offsets in one transient per round, a bracket and at most
-# ROUNDS refinements, where a deck per offset would take eight for the bracket alone; recovery and
-# removal share their runs.
-SEARCHES = {"setup": 16, "recovery": 16, "pulse": 4, "clear": 4}
+# ROUNDS refinements, where a deck per offset would take eight for the bracket alone. Recovery and
+# removal are two searches at each pair of slews.
+SEARCHES = {"setup": 16, "recovery": 32, "pulse": 4, "clear": 4}
 RUNS_PER_SEARCH = 1 + constraint.ROUNDS
 FLIPFLOP_KINDS = {"odds_sample_1": {"setup", "pulse"}, "odds_tff_1": {"recovery", "pulse"},
                   "odds_dffn_1": {"setup", "pulse", "recovery", "clear"}, "odds_detector_8": set()}

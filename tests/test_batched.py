@@ -1,5 +1,5 @@
-"""The flip-flops' batched Liberty against one-point runs: a grid point run on its own, recovery and
-removal searched in runs of their own, and setup, hold and pulse widths searched again at one point."""
+"""The flip-flops' batched Liberty against one-point runs: a grid point in a deck of its own, and each
+kind of constraint searched again at one pair of slews."""
 
 import os
 from pathlib import Path
@@ -80,7 +80,7 @@ def test_setup_and_hold_alone(tmp_path):
         assert close(batched, found[(kind, edge)].value), (kind, edge, batched, found[(kind, edge)].value)
 
 
-# recovery and removal, which the characteriser seeks in shared runs, each in runs of its own
+# recovery and removal
 @pytest.mark.parametrize("name, suffix", [("odds_tff_1", "rising"), ("odds_dffn_1", "falling")])
 def test_recovery_and_removal_alone(tmp_path, name, suffix):
     flop, i, j = bench(name, tmp_path), 2, 1
@@ -88,7 +88,8 @@ def test_recovery_and_removal_alone(tmp_path, name, suffix):
     ranges = sequential.recovery_ranges(first, clock)
     cell = built_cell(name)
     for key, kind in ((sequential.RECOVERY_KEY, "recovery"), (sequential.REMOVAL_KEY, "removal")):
-        found = search(flop, tmp_path, kind, first, clock, {key: ranges[key]}, char.RECOVERY_PUSHOUTS[key])
+        pushout = constraint.PUSHOUT if key == sequential.RECOVERY_KEY else None
+        found = search(flop, tmp_path, kind, first, clock, {key: ranges[key]}, pushout)
         batched = lib.read_table(cell, "RN", "CLK", "rise_constraint", f"{kind}_{suffix}").values[i][j]
         assert close(batched, found[key].value), (kind, batched, found[key].value)
 

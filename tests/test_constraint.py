@@ -172,28 +172,3 @@ def test_pushout_just_past_a_tenth():
 
     found = constraint.find(lambda offsets: [delay(o) for o in offsets], -0.5, 0.7, resolution=RESOLUTION)
     assert found.failing < 0.2 <= found.value <= 0.2 + RESOLUTION
-
-
-# one pushout for each key, as recovery and removal share a run
-def test_pushout_for_each_key():
-    pushed, steady = flip_flop(0.1), flip_flop(0.3, fail_below=0.25)
-    measure, calls = counting({"recovery": pushed, "removal": steady})
-    found = constraint.find_all(measure, {"recovery": (-0.5, 0.7), "removal": (-0.5, 0.7)},
-                                pushout={"recovery": constraint.PUSHOUT, "removal": None}, resolution=RESOLUTION)
-    # recovery stops where the delay has grown by a tenth; removal only where the output fails
-    assert found["recovery"].failing < 0.1 <= found["recovery"].value
-    assert found["removal"].failing < 0.25 <= found["removal"].value < 0.3
-    assert all(set(call) <= {"recovery", "removal"} for call in calls) and len(calls) == found["recovery"].runs
-    # the same, with the pushouts the other way round
-    measure, _ = counting({"recovery": steady, "removal": pushed})
-    found = constraint.find_all(measure, {"recovery": (-0.5, 0.7), "removal": (-0.5, 0.7)},
-                                pushout={"recovery": None, "removal": constraint.PUSHOUT}, resolution=RESOLUTION)
-    assert found["recovery"].failing < 0.25 <= found["recovery"].value < 0.3
-    assert found["removal"].failing < 0.1 <= found["removal"].value
-
-
-@pytest.mark.parametrize("pushout", [{"recovery": 0.1}, {"recovery": 0.1, "removal": None, "other": None}])
-def test_pushout_keys_must_match(pushout):
-    measure, _ = counting({"recovery": flip_flop(0.1), "removal": flip_flop(0.1)})
-    with pytest.raises(ConstraintError, match="pushouts"):
-        constraint.find_all(measure, {"recovery": (-0.5, 0.7), "removal": (-0.5, 0.7)}, pushout=pushout)

@@ -18,7 +18,10 @@ extracted, in the CI run of ec421cb). Under mismatch all 30 samples at tt hold
 at 0.97 of VDD and flip by 0.8 of VDD (bench `detector_points`, CI run of
 a12e803). Its Liberty at tt and ss, its Verilog model and its datasheet
 describe it at equal supplies, as a register that takes CAL to 1 and DET to 0
-on every rising CLK, so that a block can place it as a macro. The run ends in
+on every rising CLK, so that a block can place it as a macro. The divider's
+90 degree stage odds_dffn_1, a D flip-flop that stores on the falling edge
+with an active-low reset, has every view and a place in the routed block; the
+divider itself is not assembled yet. The run ends in
 `SIGNOFF OPEN` rather than `SIGNOFF PASS` because the rest of Release 2 is
 still open.
 
@@ -61,8 +64,9 @@ It also plots the trip study's committed data into build/trip_study.png.
 the sign-off compares them with what was just built. CI runs `make check`
 (`.ci/run`), and then prints the wall and processor time of each heavy step,
 which the Makefile records with `/usr/bin/time` in build/times.txt. The
-characteriser uses every core that `nproc` gives; doc/characterisation.rst
-describes it.
+characteriser uses every core that `nproc` gives. It prints the ngspice
+processes, simulated cycles and core-minutes of every cell and corner and
+writes them to build/lib/cost.csv; doc/characterisation.rst describes it.
 
 The build needs:
 
