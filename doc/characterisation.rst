@@ -119,28 +119,33 @@ With ``reltol=1e-6`` the loop stays within the allowance at about a tenth of
 the one-point decks' time and under half the time of the instances. We
 therefore use the loop.
 
-The same loop was then held to the committed Liberty of Release 1, which the
-one-point decks had written (a rerun of them on 998f04a matched it in every
-figure). ``python -m odds.liberty compare OLD NEW --cell odds_delay_1 --cell
-odds_tdelay_1`` reads both files and prints, for each cell and kind of figure,
-the largest relative and absolute difference and where each lies. Taken against
-``lib/`` as of 4ab7f51, the Liberty of both cells that 4ab7f51 wrote at tt and
-ss gave:
+Before the rebuilt Liberty replaced the committed one, the two were compared.
+The committed files were written by the one-point decks (a rerun of them on
+998f04a matched them in every figure). ``python -m odds.liberty compare OLD
+NEW --cell odds_delay_1 ...`` reads both files and prints, for each cell and
+kind of figure, the largest relative and absolute difference and where each
+lies, and exits 1 if any kind lies beyond 1 % or 1 ps. Taken against ``lib/``
+as of cf4d075, the Liberty that the build of cf4d075 wrote for the five
+Release 1 cells at tt and ss gave:
 
 ==============  ==========================================================
-Kind            Largest difference, both cells, tt and ss
+Kind            Largest difference, tt and ss
 ==============  ==========================================================
 slew            0.51 ps (odds_delay_1, fall_transition at ss, 0.6408 ns
                 and 1 fF); 1.9 % relative (odds_delay_1, rise_transition
-                at tt, 0.3294 ns and 1 fF)
+                at tt, 0.3294 ns and 1 fF); flip-flops 0.016 %
 delay           0.064 % relative, 0.13 ps absolute
-energy          0.28 %
+energy          0.28 % (odds_tdelay_1); flip-flops 0.028 %
 capacitance     0.062 %
-leakage         0 (the operating points are the same)
+leakage         0.001 pW, the last digit written
+setup, hold     none
+recovery,       none
+removal
+pulse width     none
 ==============  ==========================================================
 
 Every slew that moved by more than 1 % moved by less than 1 ps, so no figure
-lies outside its allowance.
+lies outside its allowance, and the command exited 0 for both corners.
 
 Cost report
 ~~~~~~~~~~~
@@ -152,52 +157,49 @@ prints a line per cell and corner with the number of processes, the
 simulated cycles and the core-minutes, and writes the same figures to
 ``cost.csv`` next to the Liberty. A grid point counts as one cycle (a rise and
 a fall of the input), and an operating point counts as none.
-The figures for the two combinational cells with four workers were:
+Each line also splits into the kinds of run (grid, leakage, setup, pulse,
+recovery, clear).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Corner
-     - Processes before
-     - Processes after
-     - Cycles
-     - Core-minutes before
-     - Core-minutes after
-   * - odds_delay_1
-     - tt
-     - 51
-     - 2
-     - 49
-     - 1.490
-     - 0.165
-   * - odds_delay_1
-     - ss
-     - 51
-     - 2
-     - 49
-     - 1.478
-     - 0.158
-   * - odds_tdelay_1
-     - tt
-     - 51
-     - 2
-     - 49
-     - 1.478
-     - 0.153
-   * - odds_tdelay_1
-     - ss
-     - 51
-     - 2
-     - 49
-     - 1.489
-     - 0.161
-
-Before is the tree of 998f04a, after that of 4ab7f51, each run as
+Before and after batching, the characteriser ran on the same extracted
+netlists, one run after the other on one 8-core machine with nothing else
+running and eight workers: the tree of 998f04a (one deck per grid point and
+per leakage state, with the cost report added) and that of cf4d075, each as
 ``python -m odds.characterise --netlists build/extracted --lef build/lef
---out build/lib_before --work build/char_before --jobs 4 odds_delay_1
-odds_tdelay_1`` (``lib_after`` and ``char_after`` for the second). Both cells
-and corners took 95.0 s of wall time before and 9.7 s after.
+--out build/lib_after --work build/char_after --jobs 8 odds_delay_1
+odds_tdelay_1 odds_sample_1 odds_tff_1 odds_endtap odds_fill_1
+odds_detector_8`` (``lib_before`` and ``char_before`` for the first).
+odds_dffn_1 has no bench before, so its figures are from the whole build of
+cf4d075, which ran all eight cells at once.
+
+========================  ======  ================  ===============  ===================  ==================
+Cell                      Corner  Processes before  Processes after  Core-minutes before  Core-minutes after
+========================  ======  ================  ===============  ===================  ==================
+odds_delay_1              tt      51                2                1.41                 0.11
+odds_delay_1              ss      51                2                1.42                 0.11
+odds_tdelay_1             tt      51                2                1.48                 0.11
+odds_tdelay_1             ss      51                2                1.27                 0.10
+odds_sample_1             tt      138               89               8.19                 7.84
+odds_sample_1             ss      138               89               6.50                 5.89
+odds_tff_1                tt      200               153              8.20                 7.31
+odds_tff_1                ss      200               153              6.00                 6.13
+odds_detector_8           tt      13                5                1.47                 1.23
+odds_detector_8           ss      13                5                1.01                 0.92
+odds_endtap, odds_fill_1  tt, ss  1 each            0                0.004 or less        0
+odds_dffn_1               tt                        233                                   13.75
+odds_dffn_1               ss                        233                                   12.13
+========================  ======  ================  ===============  ===================  ==================
+
+The seven cells took 36.94 core-minutes and 283 s before, and 29.73
+core-minutes and 229 s after. The combinational cells now cost a fourteenth
+of what they did. The flip-flops save only the loading of the models, since
+their transients are as long as before, and the grid of a flip-flop spends
+between a sixth and a third of its cell's time. Their constraint searches already ran every
+offset of a round in one transient and are left as they were, for the reasons
+given under the sampler and the T flip-flop below. The simulated cycles are
+counted by stored clock edges. The whole build of cf4d075 took 56.72
+core-minutes for all eight cells, over the plan's budget of 45, which
+``signoff/pending`` holds as ``plan:budget:characterisation``.
+
 ``tests/test_batch.py`` reads ``build/lib/cost.csv`` of the build that pytest
 runs after and fixes the count for the combinational cells: one process per
 arc and corner and one for leakage per corner, and none for a cell without
@@ -499,7 +501,7 @@ RN low                    a low pulse of RN clears Q, with the clock held low
 Removal has no delay to push out, so it runs with ``pushout=None`` in runs of
 its own, and recovery takes its own runs with the 10 % push-out. We tried
 both in shared runs with a push-out for each key. The tests then take turns in
-one transient, and in the characteriser's run of 759573f five of the 64
+one transient, and in the characteriser's run of d0a5c4c five of the 64
 limits of odds_tff_1 at tt and ss moved by a refinement step (up to 7 ps, a
 removal of 2.5 ps became 8.8 ps) against Release 1's separate runs, past the
 1 % or 1 ps that batching may move a figure. Sharing saved only the loading of the models, so the runs
