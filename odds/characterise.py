@@ -101,6 +101,7 @@ def point_measures(job, nodes, slew, load, prefix=""):
 
 
 def arc_header(job):
+    """The cell's nodes by port, and a deck's models, netlist, temperature and supplies."""
     cell, corner = job["cell"], job["corner"]
     nodes = {port: port.lower() for port in job["ports"]}
     nodes.update(VDD="vdd", VSS="vss")
@@ -232,16 +233,10 @@ def leakage_states_deck(job):
     """Every input state of a cell in one run: a .control loop that sets the inputs and runs .op."""
     cell, corner, states = job["cell"], job["corner"], job["states"]
     vdd = corner["vdd"]
-    nodes = {port: port.lower() for port in job["ports"]}
-    nodes.update(VDD="vdd", VSS="vss")
+    nodes, header = arc_header(job)
     lines = [
         f"* {cell.name} leakage in {len(states)} input states, {corner['name']}",
-        *ngspice.model_lines(corner["process"], job["pdk_root"]),
-        f".include '{job['netlist']}'",
-        f".temp {corner['temp']}",
-        f"vdd vdd 0 {vdd}",
-        *(f"v{name.lower()} {name.lower()} 0 {vdd}" for name in cell.supplies[1:]),
-        "vss vss 0 0",
+        *header,
         *(f"v{pin.lower()} {nodes[pin]} 0 0" for pin in cell.inputs),
         f"xdut {' '.join(nodes[port] for port in job['ports'])} {cell.name}",
         ".control",

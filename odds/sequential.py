@@ -643,6 +643,61 @@ class Bench:
                 raise SequentialError(f"{source}: {key[0]} {key[1]} is {min(found)} pF")
         return energy, {key: sum(found) / len(found) for key, found in charges.items()}
 
+    def clear_figures(self, values, slew, load, leakage, source, stored, clears, passive):
+        """Liberty figures of one grid point (ns, pF, pJ) of a flip-flop with an active-low clear.
+
+        stored gives the slots of the stored edges that take Q up and down, clears the slots of
+        the clears, and passive {(role, edge, when): slots} the inputs' own energy, with the
+        clock's edge and level in terms of the stored edge. Keys are (pin, table) for the clock's
+        arcs, (pin, table, reset) for the clear arcs, and (pin, table, when) for an input's own
+        energy, with table and when in the pins' own levels. leakage gives the supplies' static
+        power in W for each state.
+        """
+        slots = self.grid_slots(slew, load)
+        figures = {}
+
+        def delay(name):
+            value = values[name] * 1e9
+            if value <= 0:
+                raise SequentialError(f"{source}: {name} is {value} ns")
+            return value
+
+        for role, pin in (("q", self.output), ("qn", self.inverted)):
+            for table in lib.TIMING_TABLES:
+                figures[(pin, table)] = delay(f"{role}_{table}")
+
+        # the clear takes the slower of its two clock levels, slew and all
+        for role, pin, edge in (("q", self.output, "fall"), ("qn", self.inverted, "rise")):
+            tables = (f"cell_{edge}", f"{edge}_transition")
+            found = {slot: [delay(f"{role}_clear{slot}_{table}") for table in tables] for slot in clears}
+            slower = max(clears, key=lambda slot: found[slot][0])
+            for table, value in zip(tables, found[slower]):
+                figures[(pin, table, self.reset)] = value
+
+        energy, capacitance = self.slot_figures(values, slots, load, leakage, source)
+        figures.update(capacitance)
+
+        def mean(numbers):
+            return sum(energy[slot] for slot in numbers) / len(numbers)
+
+        # both outputs switch on a stored edge and on a clear, so each carries half of its energy
+        figures[(self.output, "rise_power")] = energy[stored[0]] / 2
+        figures[(self.inverted, "fall_power")] = energy[stored[0]] / 2
+        figures[(self.output, "fall_power")] = energy[stored[1]] / 2
+        figures[(self.inverted, "rise_power")] = energy[stored[1]] / 2
+        clear = mean(clears) / 2
+        figures[(self.output, "fall_power", self.reset)] = clear
+        figures[(self.output, "rise_power", self.reset)] = 0.0
+        figures[(self.inverted, "rise_power", self.reset)] = clear
+        figures[(self.inverted, "fall_power", self.reset)] = 0.0
+        for (role, edge, when), numbers in passive.items():
+            pin = self.role_pin(role)
+            # a stored edge of the clock is the edge of the pin that the cell's sense gives
+            if self.physical(pin, 1) == 0:
+                edge = "fall" if edge == "rise" else "rise"
+            figures[(pin, f"{edge}_power", self.passive_when(when))] = mean(numbers) if numbers else 0.0
+        return figures
+
     def clock_whens(self):
         """When the clock's energy is its own, and when a falling clock also lets a changed D into the master."""
         data, output = self.data, self.output
@@ -814,53 +869,10 @@ class ToggleBench(Bench):
         return tuple(names)
 
     def grid_figures(self, values, slew, load, leakage, source):
-        """Liberty figures of one grid point (ns, pF, pJ).
-
-        Keys are (pin, table) for the clock's arcs, (pin, table, reset) for the clear
-        arcs, and (pin, table, when) for an input's own energy. leakage gives the
-        supplies' static power in W for each state (CLK, RN, Q).
-        """
-        slots = self.grid_slots(slew, load)
-        figures = {}
-
-        def delay(name):
-            value = values[name] * 1e9
-            if value <= 0:
-                raise SequentialError(f"{source}: {name} is {value} ns")
-            return value
-
-        for role, pin in (("q", self.output), ("qn", self.inverted)):
-            for table in lib.TIMING_TABLES:
-                figures[(pin, table)] = delay(f"{role}_{table}")
-
-        # the clear takes the slower of its two clock levels, slew and all
-        for role, pin, edge in (("q", self.output, "fall"), ("qn", self.inverted, "rise")):
-            tables = (f"cell_{edge}", f"{edge}_transition")
-            found = {slot: [delay(f"{role}_clear{slot}_{table}") for table in tables] for slot in CLEAR_SLOTS}
-            slower = max(CLEAR_SLOTS, key=lambda slot: found[slot][0])
-            for table, value in zip(tables, found[slower]):
-                figures[(pin, table, self.reset)] = value
-
-        energy, capacitance = self.slot_figures(values, slots, load, leakage, source)
-        figures.update(capacitance)
-
-        def mean(numbers):
-            return sum(energy[slot] for slot in numbers) / len(numbers)
-
-        # both outputs switch on a toggle and on a clear, so each carries half of its energy
-        figures[(self.output, "rise_power")] = energy[TOGGLE_RISE] / 2
-        figures[(self.inverted, "fall_power")] = energy[TOGGLE_RISE] / 2
-        figures[(self.output, "fall_power")] = energy[TOGGLE_FALL] / 2
-        figures[(self.inverted, "rise_power")] = energy[TOGGLE_FALL] / 2
-        clear = mean(CLEAR_SLOTS) / 2
-        figures[(self.output, "fall_power", self.reset)] = clear
-        figures[(self.output, "rise_power", self.reset)] = 0.0
-        figures[(self.inverted, "rise_power", self.reset)] = clear
-        figures[(self.inverted, "fall_power", self.reset)] = 0.0
-        for (role, edge, when), numbers in PASSIVE_SLOTS.items():
-            pin = self.clock if role == "CLK" else self.reset
-            figures[(pin, f"{edge}_power", self.passive_when(when))] = mean(numbers) if numbers else 0.0
-        return figures
+        """Liberty figures of one grid point (ns, pF, pJ), as clear_figures gives them; leakage
+        is keyed by the state (CLK, RN, Q)."""
+        return self.clear_figures(values, slew, load, leakage, source, (TOGGLE_RISE, TOGGLE_FALL), CLEAR_SLOTS,
+                                  PASSIVE_SLOTS)
 
     def passive_when(self, when):
         """A when of PASSIVE_SLOTS in the cell's own pin names."""
@@ -966,56 +978,10 @@ class ResetBench(Bench):
         return tuple(names)
 
     def grid_figures(self, values, slew, load, leakage, source):
-        """Liberty figures of one grid point (ns, pF, pJ).
-
-        Keys are (pin, table) for the clock's arcs, (pin, table, reset) for the clear arcs,
-        and (pin, table, when) for an input's own energy, with table and when in the pins'
-        own levels. leakage gives the supplies' static power in W for each state (CLK, D, RN, Q).
-        """
-        slots = self.grid_slots(slew, load)
-        figures = {}
-
-        def delay(name):
-            value = values[name] * 1e9
-            if value <= 0:
-                raise SequentialError(f"{source}: {name} is {value} ns")
-            return value
-
-        for role, pin in (("q", self.output), ("qn", self.inverted)):
-            for table in lib.TIMING_TABLES:
-                figures[(pin, table)] = delay(f"{role}_{table}")
-
-        # the clear takes the slower of its two clock levels, slew and all
-        for role, pin, edge in (("q", self.output, "fall"), ("qn", self.inverted, "rise")):
-            tables = (f"cell_{edge}", f"{edge}_transition")
-            found = {slot: [delay(f"{role}_clear{slot}_{table}") for table in tables] for slot in RESET_CLEAR_SLOTS}
-            slower = max(RESET_CLEAR_SLOTS, key=lambda slot: found[slot][0])
-            for table, value in zip(tables, found[slower]):
-                figures[(pin, table, self.reset)] = value
-
-        energy, capacitance = self.slot_figures(values, slots, load, leakage, source)
-        figures.update(capacitance)
-
-        def mean(numbers):
-            return sum(energy[slot] for slot in numbers) / len(numbers)
-
-        # both outputs switch on a stored edge and on a clear, so each carries half of its energy
-        figures[(self.output, "rise_power")] = energy[RESET_RISE] / 2
-        figures[(self.inverted, "fall_power")] = energy[RESET_RISE] / 2
-        figures[(self.output, "fall_power")] = energy[RESET_FALL] / 2
-        figures[(self.inverted, "rise_power")] = energy[RESET_FALL] / 2
-        clear = mean(RESET_CLEAR_SLOTS) / 2
-        figures[(self.output, "fall_power", self.reset)] = clear
-        figures[(self.output, "rise_power", self.reset)] = 0.0
-        figures[(self.inverted, "rise_power", self.reset)] = clear
-        figures[(self.inverted, "fall_power", self.reset)] = 0.0
-        for (role, edge, when), numbers in RESET_PASSIVE_SLOTS.items():
-            pin = self.role_pin(role)
-            # a stored edge of the clock is the edge of the pin that the cell's sense gives
-            if self.physical(pin, 1) == 0:
-                edge = "fall" if edge == "rise" else "rise"
-            figures[(pin, f"{edge}_power", self.passive_when(when))] = mean(numbers) if numbers else 0.0
-        return figures
+        """Liberty figures of one grid point (ns, pF, pJ), as clear_figures gives them; leakage
+        is keyed by the state (CLK, D, RN, Q)."""
+        return self.clear_figures(values, slew, load, leakage, source, (RESET_RISE, RESET_FALL), RESET_CLEAR_SLOTS,
+                                  RESET_PASSIVE_SLOTS)
 
     def passive_when(self, when):
         """A when of RESET_PASSIVE_SLOTS, whose clock level is in terms of the stored edge, in the
