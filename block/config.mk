@@ -22,8 +22,8 @@ export ADDITIONAL_TYP_LIBS = $(ODDS_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(ODDS_SLOW_LIB)
 
 # floorplan
-export DIE_AREA = 0 0 30.72 26.46
-export CORE_AREA = 4.80 3.78 25.92 22.68
+export DIE_AREA = 0 0 30.72 30.24
+export CORE_AREA = 4.80 3.78 25.92 26.46
 export MAKE_TRACKS = $(BLOCK_DIR)/tracks.tcl
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep_slices.tcl

@@ -45,13 +45,13 @@ pdngen trimmed away a Metal3 VDDT stripe of its own that met nothing but the sli
 
 ## Results
 
-These figures are from the `make check` run of 2026-12-19 on this machine's 8 cores, in which the block was built from the characterised Liberty of all four cells and checked by `signoff run signoff/odds.toml`.
+With odds_dffn_1 added, five rows no longer held the cells and their padding: CTS's detailed placement could not place odds_sample_1 and the kit flip-flop (DPL-0036). The core therefore has a sixth row. These figures are from `make build/block/6_final.odb` and `signoff run signoff/odds.toml --only routed` on the tree of ef2cff5 with six rows, on this machine's 8 cores.
 
 | Item | Value |
 |---|---|
-| Die, core | 30.72 x 26.46 um, 21.12 x 18.90 um (5 rows) |
-| Detailed-route violations | 0 (6 after the first iteration) |
+| Die, core | 30.72 x 30.24 um, 21.12 x 22.68 um (6 rows) |
+| Detailed-route violations | 0 after the first iteration |
 | Peak memory of a flow step | 0.6 GB |
-| signoff `routed` | pass, 6 of 6 items (every row cell as drawn, KLayout DRC clean) |
+| signoff `routed` | pass, 9 of 9 items (every row cell as drawn, LVS and KLayout DRC clean) |
 
 An earlier run with the test-supply line and a kit flip-flop in place of odds_sample_1 took 67 s wall and 68 s CPU under `taskset -c 0,1` with BLOCK_THREADS=2, while other jobs kept the load average at 4 to 5. The block before the test-supply line took 57 s wall and 61 s CPU at a load average near 1.
