@@ -488,12 +488,11 @@ def flipflop_jobs(base, corner):
                          weight=5 * len(loads)))
     if isinstance(bench, sequential.DetectorBench):
         return jobs
+    if isinstance(bench, sequential.ResetBench):
+        return jobs + setup_jobs(bench, common, stem) + reset_jobs(bench, common, stem)
     if isinstance(bench, sequential.ToggleBench):
         return jobs + toggle_jobs(bench, common, stem)
-    jobs += setup_jobs(bench, common, stem)
-    if isinstance(bench, sequential.ResetBench):
-        jobs += reset_jobs(bench, common, stem)
-    return jobs
+    return jobs + setup_jobs(bench, common, stem)
 
 
 def search_job(common, part, weight, bench, name, first_slew, clock_slew, ranges, pushout):
@@ -629,10 +628,10 @@ def flipflop_cell(name, corner, lefs, results):
     measured = Measured(name, corner, results)
     if isinstance(measured.bench, sequential.DetectorBench):
         return detector_cell(cell, area, measured)
-    if isinstance(measured.bench, sequential.ToggleBench):
-        return toggle_cell(cell, area, measured)
     if isinstance(measured.bench, sequential.ResetBench):
         return reset_cell(cell, area, measured)
+    if isinstance(measured.bench, sequential.ToggleBench):
+        return toggle_cell(cell, area, measured)
     result, bench, grid, passive, capacitance = (measured.result, measured.bench, measured.grid, measured.passive,
                                                  measured.capacitance)
 

@@ -829,10 +829,18 @@ class ToggleBench(Bench):
     def schedule(self, tests, reset_slew, clock_slew):
         return toggle_schedule(tests, reset_slew, clock_slew, self.clock, self.reset)
 
-    # clock-to-output and clear grid points
+    # clock-to-output and clear grid points: the events, the slots of the stored edges that take
+    # Q up and down, the slots of the clears, and the slots of each input's own energy
     @staticmethod
     def grid_events():
         return TOGGLE_EVENTS
+
+    stored_slots = (1, 3)
+    clear_slots = (6, 13)
+
+    @property
+    def passive_slots(self):
+        return PASSIVE_SLOTS
 
     @staticmethod
     def next_state(state, role, level):
@@ -847,13 +855,13 @@ class ToggleBench(Bench):
 
     def arc_lines(self, slots):
         out, outn, vdd = self.node(self.output), self.node(self.inverted), self.vdd
-        rising_clock = self.trigger()
         falling_reset = f"v({self.node(self.reset)}) val={vdd * MID} fall=1"
+        rise, fall = self.stored_slots
         lines = []
-        for name, node, slot, edge_name in (("q", out, TOGGLE_RISE, "rise"), ("q", out, TOGGLE_FALL, "fall"),
-                                            ("qn", outn, TOGGLE_RISE, "fall"), ("qn", outn, TOGGLE_FALL, "rise")):
-            lines += arc_measures(f"{name}_", rising_clock, node, slots[slot][0], edge_name, vdd)
-        for slot in CLEAR_SLOTS:
+        for name, node, slot, edge_name in (("q", out, rise, "rise"), ("q", out, fall, "fall"),
+                                            ("qn", outn, rise, "fall"), ("qn", outn, fall, "rise")):
+            lines += arc_measures(f"{name}_", self.trigger(), node, slots[slot][0], edge_name, vdd)
+        for slot in self.clear_slots:
             lines += arc_measures(f"q_clear{slot}_", falling_reset, out, slots[slot][0], "fall", vdd)
             lines += arc_measures(f"qn_clear{slot}_", falling_reset, outn, slots[slot][0], "rise", vdd)
         return lines
@@ -861,18 +869,17 @@ class ToggleBench(Bench):
     def grid_measures(self):
         names = [f"{name}_cell_{edge}" for name in ("q", "qn") for edge in ("rise", "fall")]
         names += [f"{name}_{edge}_transition" for name in ("q", "qn") for edge in ("rise", "fall")]
-        for slot in CLEAR_SLOTS:
+        for slot in self.clear_slots:
             names += [f"q_clear{slot}_cell_fall", f"q_clear{slot}_fall_transition",
                       f"qn_clear{slot}_cell_rise", f"qn_clear{slot}_rise_transition"]
-        for slot in range(len(TOGGLE_EVENTS)):
+        for slot in range(len(self.grid_events())):
             names += [f"supply{slot}_{self.node(name)}" for name in self.supplies] + [f"input{slot}"]
         return tuple(names)
 
     def grid_figures(self, values, slew, load, leakage, source):
         """Liberty figures of one grid point (ns, pF, pJ), as clear_figures gives them; leakage
-        is keyed by the state (CLK, RN, Q)."""
-        return self.clear_figures(values, slew, load, leakage, source, (TOGGLE_RISE, TOGGLE_FALL), CLEAR_SLOTS,
-                                  PASSIVE_SLOTS)
+        is keyed by the state, (CLK, RN, Q) here."""
+        return self.clear_figures(values, slew, load, leakage, source, self.stored_slots, self.clear_slots, self.passive_slots)
 
     def passive_when(self, when):
         """A when of PASSIVE_SLOTS in the cell's own pin names."""
@@ -880,9 +887,9 @@ class ToggleBench(Bench):
         return re.sub(r"\b(CLK|RN|Q)\b", lambda match: names[match.group(1)], when)
 
     def passive_whens(self, pin):
-        """The whens of a pin's own energy, in the order of PASSIVE_SLOTS."""
-        role = "CLK" if pin == self.clock else "RN"
-        return list(dict.fromkeys(self.passive_when(when) for name, _, when in PASSIVE_SLOTS if name == role))
+        """The whens of a pin's own energy, in the order of PASSIVE."""
+        return list(dict.fromkeys(self.passive_when(when) for role, _, when in self.passive_slots
+                                  if self.role_pin(role) == pin))
 
     # leakage
     @staticmethod
@@ -903,7 +910,7 @@ class ToggleBench(Bench):
 
 
 @dataclass
-class ResetBench(Bench):
+class ResetBench(ToggleBench):
     """A D flip-flop with an active-low reset that clears the output to 0.
 
     Setup, hold and the clock's pulses run the D flip-flop's schedule with the reset held
@@ -911,7 +918,7 @@ class ResetBench(Bench):
     high, since one stored edge then takes the output to 1 as a toggle from reset does.
     """
 
-    reset: str = "RN"
+    data: str = "D"
 
     STATES = 12
 
@@ -936,11 +943,6 @@ class ResetBench(Bench):
         stimulus.points[held] = [(0.0, 0.0), (START_NS / 4, 0.0), (START_NS / 2, 1.0)]
         return stimulus, records, stop
 
-    # clock-to-output and clear grid points
-    @staticmethod
-    def grid_events():
-        return RESET_EVENTS
-
     @staticmethod
     def next_state(state, role, level):
         """(CLK, D, RN, Q) after one event, the clock in terms of the stored edge."""
@@ -952,36 +954,17 @@ class ResetBench(Bench):
         return clock, data, level, stored if level else 0
 
     POWER_UP = (0, 0, 0, 0)
-    grid_title = "clock to output and clear"
-    first_charged_slot = 0
 
-    def arc_lines(self, slots):
-        out, outn, vdd = self.node(self.output), self.node(self.inverted), self.vdd
-        falling_reset = f"v({self.node(self.reset)}) val={vdd * MID} fall=1"
-        lines = []
-        for name, node, slot, edge_name in (("q", out, RESET_RISE, "rise"), ("q", out, RESET_FALL, "fall"),
-                                            ("qn", outn, RESET_RISE, "fall"), ("qn", outn, RESET_FALL, "rise")):
-            lines += arc_measures(f"{name}_", self.trigger(), node, slots[slot][0], edge_name, vdd)
-        for slot in RESET_CLEAR_SLOTS:
-            lines += arc_measures(f"q_clear{slot}_", falling_reset, out, slots[slot][0], "fall", vdd)
-            lines += arc_measures(f"qn_clear{slot}_", falling_reset, outn, slots[slot][0], "rise", vdd)
-        return lines
+    @staticmethod
+    def grid_events():
+        return RESET_EVENTS
 
-    def grid_measures(self):
-        names = [f"{name}_cell_{edge}" for name in ("q", "qn") for edge in ("rise", "fall")]
-        names += [f"{name}_{edge}_transition" for name in ("q", "qn") for edge in ("rise", "fall")]
-        for slot in RESET_CLEAR_SLOTS:
-            names += [f"q_clear{slot}_cell_fall", f"q_clear{slot}_fall_transition",
-                      f"qn_clear{slot}_cell_rise", f"qn_clear{slot}_rise_transition"]
-        for slot in range(len(RESET_EVENTS)):
-            names += [f"supply{slot}_{self.node(name)}" for name in self.supplies] + [f"input{slot}"]
-        return tuple(names)
+    stored_slots = (2, 5)
+    clear_slots = (13, 18)
 
-    def grid_figures(self, values, slew, load, leakage, source):
-        """Liberty figures of one grid point (ns, pF, pJ), as clear_figures gives them; leakage
-        is keyed by the state (CLK, D, RN, Q)."""
-        return self.clear_figures(values, slew, load, leakage, source, (RESET_RISE, RESET_FALL), RESET_CLEAR_SLOTS,
-                                  RESET_PASSIVE_SLOTS)
+    @property
+    def passive_slots(self):
+        return RESET_PASSIVE_SLOTS
 
     def passive_when(self, when):
         """A when of RESET_PASSIVE_SLOTS, whose clock level is in terms of the stored edge, in the
@@ -995,11 +978,6 @@ class ResetBench(Bench):
 
         when = re.sub(r"(!?)\bCLK\b", clock, when)
         return re.sub(r"\b(D|RN|Q)\b", lambda match: names[match.group(1)], when)
-
-    def passive_whens(self, pin):
-        """The whens of a pin's own energy, in the order of RESET_PASSIVE_SLOTS."""
-        return list(dict.fromkeys(self.passive_when(when) for role, _, when in RESET_PASSIVE_SLOTS
-                                  if self.role_pin(role) == pin))
 
     # leakage
     @staticmethod
@@ -1157,8 +1135,8 @@ TOGGLE_EVENTS = (
     ("RN", 1, False),   # 16: out of reset, clock low
     ("RN", 0, False),   # 17: into reset with Q low, clock low
 )
-TOGGLE_RISE, TOGGLE_FALL = 1, 3
-CLEAR_SLOTS = (6, 13)
+TOGGLE_RISE, TOGGLE_FALL = ToggleBench.stored_slots
+CLEAR_SLOTS = ToggleBench.clear_slots
 # an input's own energy: (pin, edge, when) and the slots that give it; a rising clock out
 # of reset always toggles the outputs, whose tables hold its energy
 PASSIVE_SLOTS = {
@@ -1229,8 +1207,8 @@ RESET_EVENTS = (
     ("RN", 0, False),   # 25: into reset with Q low, clock stored
     ("CLK", 0, False),  # 26: idle edge in reset
 )
-RESET_RISE, RESET_FALL = 2, 5
-RESET_CLEAR_SLOTS = (13, 18)
+RESET_RISE, RESET_FALL = ResetBench.stored_slots
+RESET_CLEAR_SLOTS = ResetBench.clear_slots
 # an input's own energy: (pin, edge, when) and the slots that give it, with the clock's edge and
 # level in terms of the stored edge; a stored edge with D unlike Q always switches the outputs,
 # whose tables hold its energy
