@@ -158,7 +158,12 @@ part it needs stands on ``signoff/pending``.
        5.3 / 5.8, detector_sweep 10.3 / 12.6), so on two cores they missed
        their budget of 28 (``plan:budget:benches``). Characterisation met
        the plan's budget of 45 in both runs, and the row that held it to an
-       earlier budget of 40 is closed.
+       earlier budget of 40 is closed. In issue 17, which added odds_dffn_1,
+       its place in the block (a sixth row) and its fault, and batched the
+       characteriser, a clean clone of 0ca7217 took 14 min 56 s on 8 cores:
+       characterisation 37.4 (the characteriser printed 37.23, of which
+       odds_dffn_1 17.07), the block 1.8, ``signoff run`` 25.2 (the benches
+       printed 24.9 of it), the tests 3.1.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
