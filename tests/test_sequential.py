@@ -621,3 +621,20 @@ def test_row_deck_holds_each_point():
     del values["b_1"]
     with pytest.raises(KeyError):
         seq.Bench.row_values(values, ("a", "b"), 3)
+
+
+def test_leakage_deck_holds_every_state_on_its_own_instance():
+    flop = reset_bench()
+    states = {state: 1.0 + number for number, (*_, state) in enumerate(seq.ResetBench.state_steps())}
+    columns = {"time": [0.0, 20e-9], "xdut.m1": [0.0, 1.2], "xdut.s1": [1.2, 0.0], "q": [0.0, 1.2], "qn": [1.2, 0.0]}
+    deck = flop.leakage_deck(states, columns).splitlines()
+    instances = [line for line in deck if line.startswith("xstate")]
+    assert len(instances) == len(states) == seq.ResetBench.STATES
+    # each instance has its own supply and input sources, and its nodesets name its own nets
+    assert instances[3].split()[1:8] == ["clk_3", "d_3", "rn_3", "q_3", "qn_3", "vdd_3", "vss"]
+    nodeset = next(line for line in deck if line.startswith(".nodeset") and "xstate3." in line)
+    assert "v(xstate3.m1)=" in nodeset and "v(q_3)=" in nodeset and "xdut" not in nodeset
+    # the falling clock's stored level is low at the pin
+    state = list(states)[3]
+    assert f"vclk_3 clk_3 0 {0 if state[0] else VDD}" in deck
+    assert deck[-3].startswith("print ") and len(deck[-3].split()) == 1 + 3 * len(states)
