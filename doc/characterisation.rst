@@ -741,6 +741,19 @@ level an ideal T flip-flop holds before and after each test), the reading of an
 output, a held level and waveform files, the energy split and the choice of
 the slower clear in both orders. The Liberty writer is tested in
 ``tests/test_liberty.py``.
+
+The batched runs are held to the one-point runs they replaced on the Liberty
+that the build just wrote. ``tests/test_batch.py`` does so for the
+combinational cells at two grid points, and ``tests/test_batched.py`` for the
+flip-flops: a grid point of odds_dffn_1 in a deck of its own (delays, slews
+and energies), and setup and hold of odds_sample_1, recovery and removal of
+odds_tff_1 and odds_dffn_1, and the sampler's pulse widths, each searched again
+at one pair of slews. All must agree within 1 % or 1 ps. ``tests/test_batch.py``
+also fixes the process count of every cell kind from ``build/lib/cost.csv``,
+and ``tests/test_cost.py`` holds the accounting to a stand-in ngspice that
+burns a known amount of CPU time. ``tests/test_sequential.py`` covers the
+falling clock: the turned waveform, the measurement trigger on the clock's
+fall, and the edges and whens of the clock's energy in both senses.
 ``tests/test_batch.py`` runs the batched grid at two points of odds_delay_1 at tt,
 one of them the point with the largest relative slew difference of the grid,
 and holds delay, slew, energy and capacitance to the one-point decks within
