@@ -160,10 +160,15 @@ part it needs stands on ``signoff/pending``.
        the plan's budget of 45 in both runs, and the row that held it to an
        earlier budget of 40 is closed. In issue 17, which added odds_dffn_1,
        its place in the block (a sixth row) and its fault, and batched the
-       characteriser, a clean clone of 0ca7217 took 14 min 56 s on 8 cores:
-       characterisation 37.4 (the characteriser printed 37.23, of which
-       odds_dffn_1 17.07), the block 1.8, ``signoff run`` 25.2 (the benches
-       printed 24.9 of it), the tests 3.1.
+       characteriser, a clean clone of 0ca7217 took 14 min 56 s on 8 cores,
+       and one of ac083ae (0ca7217 with a refactoring of the benches and this
+       text) 37 min 57 s under ``taskset -c 0,1``: characterisation 37.4 /
+       40.9 (the characteriser printed 37.23 / 40.67, of which odds_dffn_1
+       17.07 / 18.91), the block 1.8 / 2.1, ``signoff run`` 25.2 / 22.4 (the
+       benches printed 24.9 / 22.5, detector_sweep 14.5 / 13.4 of it), the
+       tests 3.1 / 3.2. Characterisation met the plan's budget of 45 and the
+       benches their 28 in both runs, so the row that held the benches' miss
+       is closed.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
