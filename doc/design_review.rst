@@ -366,8 +366,9 @@ are not built yet, so each rule stands here and on the part's row of
        ``signoff/pending`` with its figures.
      - odds_detector_8 is characterised on 3 by 3 slews and loads (the
        characterisation document, section "Droop detector"). CI times in row
-       DR8 and in each closing note; the benches' 2-core miss of 33fae44 is
-       ``plan:budget:benches``.
+       DR8 and in each closing note. The benches' 2-core miss of 33fae44
+       stood as ``plan:budget:benches`` until both CI runs of issue 17 met
+       the budget.
    * - R3-4
      - Eight step phases 312.5 ps apart put a droop step inside the
        experimental line's flight only once or twice, never at the time when
