@@ -197,10 +197,11 @@ between a sixth and a third of its cell's time. Their constraint searches alread
 offset of a round in one transient and are left as they were, for the reasons
 given under the sampler and the T flip-flop below. The simulated cycles are
 counted by stored clock edges. For all eight cells the build of cf4d075
-printed 56.72 core-minutes, and the clean-clone CI run of 0ca7217 printed
-37.23 on the same machine with the same eight workers, which shows how far one
-machine wanders from run to run. Row DR8 of the design review holds the CI
-runs against the plan's budget of 45.
+printed 56.72 core-minutes, and the clean-clone CI runs of 0ca7217 and
+36ba2b9 printed 37.23 and 49.08 on the same machine with the same eight
+workers, which shows how far one machine wanders from run to run. Row DR8 of
+the design review holds the CI runs against the plan's budget of 45, and
+``signoff/pending`` holds the miss as ``plan:budget:characterisation``.
 
 ``tests/test_batch.py`` reads ``build/lib/cost.csv`` of the build that pytest
 runs after and fixes the count for the combinational cells: one process per

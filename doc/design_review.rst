@@ -168,7 +168,11 @@ part it needs stands on ``signoff/pending``.
        benches printed 24.9 / 22.5, detector_sweep 14.5 / 13.4 of it), the
        tests 3.1 / 3.2. Characterisation met the plan's budget of 45 and the
        benches their 28 in both runs, so the row that held the benches' miss
-       is closed.
+       is closed. A last clean clone of 36ba2b9, which changed only text,
+       took 17 min 39 s on 8 cores, and there the characteriser printed
+       49.08 core-minutes (odds_dffn_1 21.85), over the budget, so it stands
+       as ``plan:budget:characterisation``. The benches printed 26.9 in that
+       run, within their 28.
    * - DR9
      - The platform's make_tracks puts Metal1 y-tracks every 0.48 um and
        Metal2 every 0.42 um from 0, so the line track at 1.89 um is off every
