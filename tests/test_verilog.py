@@ -88,11 +88,7 @@ def constraint(offset):
 
 
 def flipflop_liberty(path, register=lib.Register("IQ", "IQN", "CLK", "D")):
-    index = lib.CONSTRAINT_SLEWS_NS
-    widths = {"rise_constraint": lib.Table(index, None, ((0.1, 0.3, 0.5, 0.7),)),
-              "fall_constraint": lib.Table(index, None, ((0.07, 0.27, 0.47, 0.67),))}
-    clock = lib.Pin("CLK", "input", 0.0037, 0.0036, 0.0038, clock=True,
-                    timings=[lib.Timing("CLK", None, widths, "min_pulse_width")])
+    clock = clock_pin()
     data = lib.Pin("D", "input", 0.005, 0.0049, 0.0051, timings=[
         lib.Timing("CLK", None, {"rise_constraint": constraint(0.03), "fall_constraint": constraint(0.004)},
                    "hold_rising"),
@@ -184,17 +180,16 @@ def test_flipflop_without_ff_group(tmp_path):
 
 
 # T flip-flop with an active-low clear
-def toggle_liberty(path, register=lib.Register("IQ", "IQN", "CLK", "IQN", "!RN"), recovery=True):
+def clock_pin():
+    """CLK of a flip-flop: its capacitances and its high and low pulse widths."""
     index = lib.CONSTRAINT_SLEWS_NS
-    clock = lib.Pin("CLK", "input", 0.0037, 0.0036, 0.0038, clock=True, timings=[lib.Timing("CLK", None, {
+    return lib.Pin("CLK", "input", 0.0037, 0.0036, 0.0038, clock=True, timings=[lib.Timing("CLK", None, {
         "rise_constraint": lib.Table(index, None, ((0.1, 0.3, 0.5, 0.7),)),
         "fall_constraint": lib.Table(index, None, ((0.07, 0.27, 0.47, 0.67),))}, "min_pulse_width")])
-    timings = [lib.Timing("RN", None, {"fall_constraint": lib.Table(index, None, ((0.12, 0.32, 0.52, 0.72),))},
-                          "min_pulse_width")]
-    if recovery:
-        timings = [lib.Timing("CLK", None, {"rise_constraint": constraint(0.03)}, "recovery_rising"),
-                   lib.Timing("CLK", None, {"rise_constraint": constraint(-0.05)}, "removal_rising")] + timings
-    reset = lib.Pin("RN", "input", 0.0054, 0.0053, 0.0055, timings=timings)
+
+
+def clearing_outputs(clock_kind):
+    """Q and QN of a flip-flop that RN clears: clock arcs of clock_kind, Q's clear and QN's preset."""
     outputs = []
     for pin, state, offset, sense, kind, edge in (("Q", "IQ", 0.2, "positive_unate", "clear", "fall"),
                                                   ("QN", "IQN", 0.25, "negative_unate", "preset", "rise")):
@@ -202,7 +197,20 @@ def toggle_liberty(path, register=lib.Register("IQ", "IQN", "CLK", "IQN", "!RN")
                   "rise_transition": delays(0.05), "fall_transition": delays(0.04)}
         clear = {f"cell_{edge}": delays(offset + 0.1), f"{edge}_transition": delays(0.06)}
         outputs.append(lib.Pin(pin, "output", function=state, timings=[
-            lib.Timing("CLK", "non_unate", tables, "rising_edge"), lib.Timing("RN", sense, clear, kind)]))
+            lib.Timing("CLK", "non_unate", tables, clock_kind), lib.Timing("RN", sense, clear, kind)]))
+    return outputs
+
+
+def toggle_liberty(path, register=lib.Register("IQ", "IQN", "CLK", "IQN", "!RN"), recovery=True):
+    index = lib.CONSTRAINT_SLEWS_NS
+    clock = clock_pin()
+    timings = [lib.Timing("RN", None, {"fall_constraint": lib.Table(index, None, ((0.12, 0.32, 0.52, 0.72),))},
+                          "min_pulse_width")]
+    if recovery:
+        timings = [lib.Timing("CLK", None, {"rise_constraint": constraint(0.03)}, "recovery_rising"),
+                   lib.Timing("CLK", None, {"rise_constraint": constraint(-0.05)}, "removal_rising")] + timings
+    reset = lib.Pin("RN", "input", 0.0054, 0.0053, 0.0055, timings=timings)
+    outputs = clearing_outputs("rising_edge")
     cell = lib.Cell("odds_tff_1", 61.6896, pins=[clock, reset, *outputs], register=register,
                     power_pins=(("VDD", "primary_power"), ("VSS", "primary_ground")))
     lib.write_liberty(lib.Library("odds_test", "tt", 1.2, 25, cells=[cell]), path)
@@ -283,9 +291,7 @@ def test_toggle_without_recovery(tmp_path):
 # D flip-flop with an active-low clear, on the falling clock
 def reset_liberty(path, clocked_on="!CLK"):
     index = lib.CONSTRAINT_SLEWS_NS
-    clock = lib.Pin("CLK", "input", 0.0037, 0.0036, 0.0038, clock=True, timings=[lib.Timing("CLK", None, {
-        "rise_constraint": lib.Table(index, None, ((0.1, 0.3, 0.5, 0.7),)),
-        "fall_constraint": lib.Table(index, None, ((0.07, 0.27, 0.47, 0.67),))}, "min_pulse_width")])
+    clock = clock_pin()
     data = lib.Pin("D", "input", 0.002, 0.002, 0.002, nextstate_type="data", timings=[
         lib.Timing("CLK", None, {"rise_constraint": constraint(-0.02), "fall_constraint": constraint(-0.01)},
                    "hold_falling"),
@@ -296,14 +302,7 @@ def reset_liberty(path, clocked_on="!CLK"):
         lib.Timing("CLK", None, {"rise_constraint": constraint(-0.05)}, "removal_falling"),
         lib.Timing("RN", None, {"fall_constraint": lib.Table(index, None, ((0.12, 0.32, 0.52, 0.72),))},
                    "min_pulse_width")])
-    outputs = []
-    for pin, state, offset, sense, kind, edge in (("Q", "IQ", 0.2, "positive_unate", "clear", "fall"),
-                                                  ("QN", "IQN", 0.25, "negative_unate", "preset", "rise")):
-        tables = {"cell_rise": delays(offset), "cell_fall": delays(offset + 0.02),
-                  "rise_transition": delays(0.05), "fall_transition": delays(0.04)}
-        clear = {f"cell_{edge}": delays(offset + 0.1), f"{edge}_transition": delays(0.06)}
-        outputs.append(lib.Pin(pin, "output", function=state, timings=[
-            lib.Timing("CLK", "non_unate", tables, "falling_edge"), lib.Timing("RN", sense, clear, kind)]))
+    outputs = clearing_outputs("falling_edge")
     cell = lib.Cell("odds_dffn_1", 70.0, pins=[clock, data, reset, *outputs],
                     register=lib.Register("IQ", "IQN", clocked_on, "D", "!RN"),
                     power_pins=(("VDD", "primary_power"), ("VSS", "primary_ground")))
